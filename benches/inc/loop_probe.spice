@@ -1,0 +1,41 @@
+* OleLineFront bench part: the loop probes and their analyses, for the loop_* decks.
+* The deck names the OTA under test Xota (with cmprobe={cmi}), its outputs oa_p/oa_n, and the
+* network side of the break xp/xn (where its feedback network and its next stage hang).
+* Differential loop: Tian's method with differential injection, a 0 V source in series in each
+* output line (+1/2 on p, -1/2 on n) and a current into the network side of each; two AC runs:
+*   tv = -v_dm(amplifier side)/v_dm(network side)        (voltage injection)
+*   ti = i_dm(into the amplifier side)/i_dm(into the network side)   (current injection)
+*   T  = (tv ti - 1)/(tv + ti + 2)
+* (checked on an ideal fully differential single-pole loop, where it gives the analytic return
+* ratio exactly). Common-mode loop: voltage injection at the CM error pair's gate inside the OTA,
+* placed by meas/loopbench.tcl: T = -v(cms)/v(cms_inj).
+.param vi=1 ii=0 cmi=0
+Vip xp oa_p dc 0 ac {vi/2}
+Vin xn oa_n dc 0 ac {-vi/2}
+Iip 0 xp dc 0 ac {ii/2}
+Iin 0 xn dc 0 ac {-ii/2}
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 2g
+let tv = -(v(oa_p)-v(oa_n))/(v(xp)-v(xn))
+alterparam vi=0
+alterparam ii=1
+reset
+ac dec 40 1k 2g
+let iy = (i(Vip)-i(Vin))/2
+let ti = iy/(0.5-iy)
+let tva = ac1.tv
+let tdm = (tva*ti-1)/(tva+ti+2)
+let tdm_re = real(tdm)
+let tdm_im = imag(tdm)
+wrdata loop_dm.txt tdm_re tdm_im
+alterparam ii=0
+alterparam cmi=1
+reset
+ac dec 40 1k 2g
+let tcm = -v(xota.cms)/v(xota.cms_inj)
+let tcm_re = real(tcm)
+let tcm_im = imag(tcm)
+wrdata loop_cm.txt tcm_re tcm_im
+.endc

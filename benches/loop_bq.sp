@@ -1,0 +1,23 @@
+* OleLineFront bench loop_bq: the biquad's differential loop and its OTA's common-mode loop
+* The chain as olf_top wires it, with the biquad taken apart into its OTA and its feedback network
+* (olf_bq_fb) and the loop probes between them; the ADC input model loads it as in use.
+* Run by meas/loopbench.tcl; prints pm_dm, ugf_mhz, gm_db, pm_cm, ugf_cm_mhz, gm_cm_db.
+.include ../spice/olf_lna.spice
+.include ../spice/olf_eq.spice
+.include ../spice/olf_bq.spice
+.include inc/line.spice
+.include inc/adc.spice
+Vdd vdd 0 {vdd}
+Vocm vocm 0 0.9
+Vsp emfp 0 0
+Vsn emfn 0 0
+Xline emfp emfn inp inn olf_tb_line
+Xbias vdd 0 ib_lna ib_eq ib_bq olf_bias
+Xlna inp inn lna_op lna_on vocm ib_lna vdd 0 olf_lna
+Xeq lna_op lna_on eq_op eq_on vocm ib_eq vdd 0 olf_eq
+Xota sum_p sum_n oa_p oa_n vocm ib_bq vdd 0 olf_ota_flt cmprobe={cmi}
+Xfb eq_op eq_on sum_p sum_n xp xn 0 olf_bq_fb
+* the biquad's outputs are crossed onto the block's: outp is the network side of oa_n
+Xadc xn xp vocm olf_tb_adc
+.include inc/loop_probe.spice
+.end

@@ -1,0 +1,23 @@
+* OleLineFront bench loop_eq: the equalizer's differential loop and its OTA's common-mode loop
+* The chain as olf_top wires it, with the equalizer taken apart into its OTA and its feedback
+* network (olf_eq_fb) and the loop probes between them; the biquad and the ADC load it as in use.
+* Run by meas/loopbench.tcl; prints pm_dm, ugf_mhz, gm_db, pm_cm, ugf_cm_mhz, gm_cm_db.
+.include ../spice/olf_lna.spice
+.include ../spice/olf_eq.spice
+.include ../spice/olf_bq.spice
+.include inc/line.spice
+.include inc/adc.spice
+Vdd vdd 0 {vdd}
+Vocm vocm 0 0.9
+Vsp emfp 0 0
+Vsn emfn 0 0
+Xline emfp emfn inp inn olf_tb_line
+Xbias vdd 0 ib_lna ib_eq ib_bq olf_bias
+Xlna inp inn lna_op lna_on vocm ib_lna vdd 0 olf_lna
+Xota sum_p sum_n oa_p oa_n vocm ib_eq vdd 0 olf_ota_flt cmprobe={cmi}
+Xfb lna_op lna_on sum_p sum_n xp xn 0 olf_eq_fb
+* the equalizer's outputs are crossed onto the block's: eq_op is the network side of oa_n
+Xbq xn xp outp outn vocm ib_bq vdd 0 olf_bq
+Xadc outp outn vocm olf_tb_adc
+.include inc/loop_probe.spice
+.end

@@ -1,0 +1,24 @@
+* OleLineFront bench loop_lna: the LNA's differential loop and its OTA's common-mode loop
+* The chain as olf_top wires it, with the LNA taken apart into its OTA and its feedback network
+* (olf_lna_fb) and the loop probes between them; the equalizer and the biquad load it as in use.
+* Run by meas/loopbench.tcl, which opens the CM loop inside the OTA; prints pm_dm, ugf_mhz, gm_db,
+* pm_cm, ugf_cm_mhz, gm_cm_db.
+.include ../spice/olf_lna.spice
+.include ../spice/olf_eq.spice
+.include ../spice/olf_bq.spice
+.include inc/line.spice
+.include inc/adc.spice
+Vdd vdd 0 {vdd}
+Vocm vocm 0 0.9
+Vsp emfp 0 0
+Vsn emfn 0 0
+Xline emfp emfn inp inn olf_tb_line
+Xbias vdd 0 ib_lna ib_eq ib_bq olf_bias
+Xota sum_p sum_n oa_p oa_n vocm ib_lna vdd 0 olf_ota_lna cmprobe={cmi}
+Xfb inp inn sum_p sum_n xp xn 0 olf_lna_fb
+* the LNA's outputs are crossed onto the block's: lna_op is the network side of oa_n
+Xeq xn xp eq_op eq_on vocm ib_eq vdd 0 olf_eq
+Xbq eq_op eq_on outp outn vocm ib_bq vdd 0 olf_bq
+Xadc outp outn vocm olf_tb_adc
+.include inc/loop_probe.spice
+.end

@@ -1,0 +1,156 @@
+# Noise shares: each block's part of the input-referred noise density, at one frequency.
+#
+#   tclsh meas/noiseshare.tcl RAW -group NAME=PATH ?-group NAME=PATH ...?
+#
+# RAW is an ngspice ASCII raw file of a noise analysis's spectral plot at one frequency (written
+# with `set filetype=ascii`, `setplot noise1`, `write RAW` after a one-point .noise with
+# pts_per_summary 1), which holds every noise generator's output density. A generator's total is
+# a vector onoise.X or onoise_X that is not a part of another (onoise.X.id or onoise_X_thermal are
+# parts of X). Each total goes to the first group whose instance path it contains (xtop.xlna. is
+# matched after a '.' or '_' or at the start of the device's name), the rest to 'other'.
+# Printed, input-referred in nV/rtHz (output density over the gain onoise/inoise):
+#   noise_NAME_nv for each group, noise_other_nv, and noise_sum_nv (all of them, root-sum-square).
+# The totals must add up to the analysis's own onoise_spectrum within 1 %, else the file is not
+# read as meant and the run fails. Any bad input prints one 'Error: ...' line and exits 1.
+
+proc fail {text} {
+    return -code error -errorcode OLF "Error: $text"
+}
+
+# {names values} of the raw file's first point.
+proc read_raw {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set stream [open $path r]
+    set lines [split [read $stream] "\n"]
+    close $stream
+    set count -1
+    set names {}
+    set values {}
+    set part head
+    foreach line $lines {
+        switch -- $part {
+            head {
+                if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} { continue }
+                if {[regexp {^Flags:\s*(\S+)} $line -> flags] && $flags ne "real"} { fail "$path holds $flags data, not real densities" }
+                if {[string match "Variables:*" $line]} { set part vars }
+            }
+            vars {
+                if {[string match "Values:*" $line]} { set part values; continue }
+                set words [regexp -all -inline {\S+} $line]
+                if {[llength $words] < 2 || ![string is integer -strict [lindex $words 0]]} { fail "$path: unreadable variable line '$line'" }
+                lappend names [lindex $words 1]
+            }
+            values {
+                foreach word [regexp -all -inline {\S+} $line] { lappend values $word }
+                if {[llength $values] > $count} { break }
+            }
+        }
+    }
+    if {$count < 2 || [llength $names] != $count} { fail "$path is not an ngspice ASCII raw file with its variables" }
+    # The first value is the point's index.
+    set values [lrange $values 1 $count]
+    if {[llength $values] != $count} { fail "$path has [llength $values] values for $count variables" }
+    foreach value $values {
+        if {![string is double -strict $value]} { fail "$path: '$value' is not a number" }
+    }
+    return [list $names $values]
+}
+
+# The generators' totals: {name density ...}, leaving out the parts of a generator.
+proc totals {names values} {
+    set found {}
+    foreach name $names value $values {
+        if {![regexp {^onoise[._]} $name] || $name eq "onoise_spectrum"} { continue }
+        set part 0
+        foreach other $names {
+            if {$other ne $name && [regexp {^onoise[._]} $other] && $other ne "onoise_spectrum"
+                && [string length $name] > [string length $other]
+                && [string first $other $name] == 0
+                && [string index $name [string length $other]] in {. _}} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} { lappend found $name $value }
+    }
+    return $found
+}
+
+# Whether the instance path part stands in the device's name, at its start or after a '.' or '_'.
+proc in_path {device part} {
+    set at [string first $part $device]
+    while {$at >= 0} {
+        if {$at == 0 || [string index $device [expr {$at - 1}]] in {. _}} { return 1 }
+        set at [string first $part $device [expr {$at + 1}]]
+    }
+    return 0
+}
+
+# {group nV/rtHz ...} in the groups' order, then other and sum.
+proc shares {path groups} {
+    lassign [read_raw $path] names values
+    foreach wanted {frequency inoise_spectrum onoise_spectrum} {
+        if {$wanted ni $names} { fail "$path has no $wanted" }
+    }
+    set inoise [lindex $values [lsearch -exact $names inoise_spectrum]]
+    set onoise [lindex $values [lsearch -exact $names onoise_spectrum]]
+    if {$inoise <= 0 || $onoise <= 0} { fail "$path has no noise (inoise $inoise, onoise $onoise)" }
+    set gain [expr {$onoise / $inoise}]
+    set order {}
+    foreach {name path_part} $groups {
+        lappend order $name
+        set power($name) 0.0
+    }
+    lappend order other
+    set power(other) 0.0
+    set sum 0.0
+    foreach {name density} [totals $names $values] {
+        set device [regsub {^onoise[._]} $name ""]
+        set group other
+        foreach {group_name path_part} $groups {
+            if {[in_path $device $path_part]} {
+                set group $group_name
+                break
+            }
+        }
+        set power($group) [expr {$power($group) + $density * $density}]
+        set sum [expr {$sum + $density * $density}]
+    }
+    if {abs(sqrt($sum) - $onoise) > 0.01 * $onoise} {
+        fail "the generators add up to [format %.4g [expr {sqrt($sum)}]] V/rtHz, not the analysis's [format %.4g $onoise]"
+    }
+    set result {}
+    foreach name $order {
+        lappend result $name [expr {1e9 * sqrt($power($name)) / $gain}]
+    }
+    lappend result sum [expr {1e9 * sqrt($sum) / $gain}]
+    return $result
+}
+
+proc main {argv} {
+    set path ""
+    set groups {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {$word eq "-group"} {
+            set argv [lassign $argv spec]
+            if {![regexp {^(\w+)=(\S+)$} $spec -> name path_part]} { fail "-group takes NAME=PATH, not '$spec'" }
+            lappend groups $name $path_part
+        } elseif {$path eq "" && ![string match -* $word]} {
+            set path $word
+        } else {
+            fail "usage: tclsh meas/noiseshare.tcl RAW -group NAME=PATH ..."
+        }
+    }
+    if {$path eq "" || ![llength $groups]} { fail "usage: tclsh meas/noiseshare.tcl RAW -group NAME=PATH ..." }
+    foreach {name value} [shares $path $groups] {
+        puts [format "noise_%s_nv = %.6g" $name $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {main $::argv} text]} {
+        puts [expr {[string match "Error: *" $text] ? $text : "Error: $text"}]
+        exit 1
+    }
+}

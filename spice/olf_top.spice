@@ -1,0 +1,14 @@
+* olf_top: the OleLineFront receive chain, LNA -> equalizer -> biquad, with its bias.
+* Ports: inp inn (chip inputs, after the board's coupling capacitors), outp outn (to the ADC),
+* vocm (output common-mode reference from the ADC, 0.9 V), vdd vss.
+* Inner nets are named for the benches: lna_op/lna_on (LNA out, equalizer in), eq_op/eq_on
+* (equalizer out, biquad in), ib_lna/ib_eq/ib_bq (bias currents into each OTA).
+.include olf_lna.spice
+.include olf_eq.spice
+.include olf_bq.spice
+.subckt olf_top inp inn outp outn vocm vdd vss
+Xbias vdd vss ib_lna ib_eq ib_bq olf_bias
+Xlna inp inn lna_op lna_on vocm ib_lna vdd vss olf_lna
+Xeq lna_op lna_on eq_op eq_on vocm ib_eq vdd vss olf_eq
+Xbq eq_op eq_on outp outn vocm ib_bq vdd vss olf_bq
+.ends olf_top

@@ -1,0 +1,1 @@
+* an include file of the loop_deck.sp case
