@@ -12,7 +12,7 @@ alter @Vsn[acmag] = 1
 alter @Vsn[acphase] = 0
 ac lin 1 100k 100k
 let acm = abs((v(outp)-v(outn))/((v(emfp)+v(emfn))/2))
-let cmrr_db = db(ac1.adm[0]/acm[0])
+let cmrr_db = db(ac1.adm/acm)
 print cmrr_db
 .endc
 .end

@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 200k 200k
 let g200 = abs((v(outp)-v(outn))/(v(emfp)-v(emfn)))
-let a = 0.25/g200[0]
+let a = 0.25/g200
 alterparam amp = $&a
 reset
 tran 10n 62u 0 10n

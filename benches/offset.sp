@@ -11,7 +11,7 @@ let out_cm = (v(outp)+v(outn))/2
 let lna_cm = (v(xtop.lna_op)+v(xtop.lna_on))/2
 ac lin 1 100k 100k
 let gpass = abs((v(outp)-v(outn))/(v(emfp)-v(emfn)))
-let vos_mv = 1000*op1.vos_out/gpass[0]
+let vos_mv = 1000*op1.vos_out/gpass
 let out_cm_v = op1.out_cm
 let lna_cm_v = op1.lna_cm
 print vos_mv out_cm_v lna_cm_v

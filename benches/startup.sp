@@ -26,7 +26,7 @@ Xadc outp outn vocm olf_tb_adc
 .control
 set wr_singlescale
 set wr_vecnames
-save all @BIAS_LNA[id] @BIAS_EQ[id] @BIAS_BQ[id]
+save all @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
 op
 let lna_icm = (v(xtop.xlna.sum_p)+v(xtop.xlna.sum_n))/2
 let lna_ocm = (v(xtop.lna_op)+v(xtop.lna_on))/2
@@ -37,9 +37,9 @@ let eq_od = v(xtop.eq_op)-v(xtop.eq_on)
 let bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2
 let bq_ocm = (v(outp)+v(outn))/2
 let bq_od = v(outp)-v(outn)
-let ib1 = @BIAS_LNA[id]
-let ib2 = @BIAS_EQ[id]
-let ib3 = @BIAS_BQ[id]
+let ib1 = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
+let ib2 = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
+let ib3 = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
 let cmerr = vector(6)
 let cmerr[0] = abs(lna_icm-0.9)
 let cmerr[1] = abs(lna_ocm-0.9)
@@ -59,12 +59,12 @@ let e_eq_od = v(xtop.eq_op)-v(xtop.eq_on) - op1.eq_od
 let e_bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2 - op1.bq_icm
 let e_bq_ocm = (v(outp)+v(outn))/2 - op1.bq_ocm
 let e_bq_od = v(outp)-v(outn) - op1.bq_od
-let r_ib_lna = @BIAS_LNA[id]/op1.ib1 - 1
-let r_ib_eq = @BIAS_EQ[id]/op1.ib2 - 1
-let r_ib_bq = @BIAS_BQ[id]/op1.ib3 - 1
-let ib_lna = @BIAS_LNA[id]
-let ib_eq = @BIAS_EQ[id]
-let ib_bq = @BIAS_BQ[id]
+let r_ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]/op1.ib1 - 1
+let r_ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]/op1.ib2 - 1
+let r_ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]/op1.ib3 - 1
+let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
+let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
+let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
 wrdata startup.txt e_lna_icm e_lna_ocm e_lna_od e_eq_icm e_eq_ocm e_eq_od e_bq_icm e_bq_ocm e_bq_od r_ib_lna r_ib_eq r_ib_bq ib_lna ib_eq ib_bq
 let wt = 2*pi*100e3*time
 let yc = (v(outp)-v(outn))*cos(wt)
