@@ -37,7 +37,7 @@ signoff: netlists
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
 
 clean:

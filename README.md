@@ -22,7 +22,40 @@ loss, and a 1.1 to 1.9 MHz lowpass corner.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic (xschem leaf cells netlisted by the build, SPICE levels
+above them; no layout is extracted yet). They are spec/table.md as `signoff run
+signoff/olelinefront.toml` left it inside `.ci/run` on a clean clone of commit f80a59e
+(2026-12-25; that .ci/run then failed on the Makefile's reading of the verdict line, fixed since), at the typical, slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff,
+1.89 V, 85 C, passives low) corners; "Worst" is the worst corner or sample, "Least" and
+"Greatest" the spread. The verdict of that run was SIGNOFF OPEN: the model row has no bench yet
+and stands in signoff/pending with every other part not built. At tt: gain 12.05 dB (ac), biquad
+corner 1.425 MHz, noise 9.40 / 11.66 nV/rtHz at -40 / 85 C, offset sigma 0.16 mV, HD3 -81.8 dBc,
+power 7.20 mW.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| differential gain from the 100 ohm source's EMF to the ADC input at 100 kHz, with the extracted LNA in the chain | at least 11.5, at most 12.5 | 12.31 | dB | slow_cold | 11.802 | 12.31 | met on the schematic |
+| -3 dB frequency of the biquad's own response, biquad output over biquad input, in the chain | at least 1.1, at most 1.9 | 1.1503 | MHz | slow_cold | 1.1503 | 1.8204 | met on the schematic |
+| input-referred noise density at 200 kHz, referred to the source's EMF, from .noise with the extracted LNA; worst corner | at most 15 | 11.961 | nV/rtHz | slow_cold temp=85 | 9.0847 | 11.961 | met on the schematic |
+| untrimmed input-referred offset: differential output DC over the passband gain, 40-sample mismatch, schematic | at most 3 | 0.15991 | mV | tt, sigma of 40 samples | 0.15991 | 0.15991 | met on the schematic |
+| phase margin of the LNA's differential loop, transistors | at least 55 | 78.412 | deg | fast_hot temp=-40 | 78.412 | 88.227 | met on the schematic |
+| phase margin of the LNA OTA's common-mode loop, transistors | at least 50 | 69.819 | deg | fast_hot temp=85 | 69.819 | 74.968 | met on the schematic |
+| phase margin of the equalizer's differential loop, transistors | at least 55 | 85.621 | deg | fast_hot temp=-40 | 85.621 | 92.118 | met on the schematic |
+| phase margin of the equalizer OTA's common-mode loop, transistors | at least 50 | 65.943 | deg | fast_hot temp=85 | 65.943 | 73.683 | met on the schematic |
+| phase margin of the biquad's differential loop, transistors | at least 55 | 77.306 | deg | fast_hot temp=-40 | 77.306 | 84.923 | met on the schematic |
+| phase margin of the biquad OTA's common-mode loop, transistors | at least 50 | 60.397 | deg | fast_hot temp=85 | 60.397 | 69.357 | met on the schematic |
+| third harmonic at 1 Vpp differential output and 200 kHz, transistors | at most -55 | -76.653 | dBc | slow_cold | -84.54 | -76.653 | met on the schematic |
+| supply power with no signal, averaged over a window of a transient run | at most 8 | 7.1954 | mW | tt | 7.1954 | 7.1954 | met on the schematic |
+| transient gain from the source's EMF to the ADC input of a 100 kHz tone, whole chain, typical corner | at least 11.5, at most 12.5 | 12.047 | dB | tt | 12.047 | 12.047 | met on the schematic |
+| transient gain from the source's EMF to the ADC input of a 100 kHz tone, whole chain, every corner | at least 11.5, at most 12.5 | 12.305 | dB | slow_cold | 11.797 | 12.305 | met on the schematic |
+| start-up of the constant-gm bias: from the supply's reaching 90 % (ramped from zero in 10 us, every node at 0 V, the whole chain attached) until every bias output current is within 5 % of its final value | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
+| \|chain gain at 1 MHz with the Verilog-A OTA model - with the transistor OTAs\|, model fed that corner's measured gain, poles, noise and input capacitance | at most 0.5 |  | dB |  |  |  | not measured |
+| CMRR at 100 kHz under mismatch, worst of 40 samples | at least 60 | 54.561 | dB | tt sample 38 | 54.561 | 98.131 | missed on the schematic (stretch) |
+| untrimmed input-referred offset sigma, 40-sample mismatch | at most 1.5 | 0.15991 | mV | tt, sigma of 40 samples | 0.15991 | 0.15991 | met on the schematic (stretch) |
+| design review F1 and second review case 1: from zero, supply ramped in 10 us, line ground-referenced, until every OTA's input CM, output CM and differential output and every bias current stay near the chain's live operating point | at most 2000 | 1494.8 | us | slow_cold | 1157.9 | 1494.8 | met on the schematic |
+| second review case 1: the operating point that chain_start settles to is the live one: every OTA's input and output CM within 30 mV of VOCM | at most 30 | 15.727 | mV | fast_hot | 9.1998 | 15.727 | met on the schematic |
+| second review case 1: after the start from zero, the 100 kHz tone's gain in the same run | at least 11.5, at most 12.5 | 12.307 | dB | slow_cold | 11.797 | 12.307 | met on the schematic |
+| design review F5: the LNA's differential loop at beta 1/3 (R2 tapped for the later gain step), transistors | at least 55 | 64.835 | deg | fast_hot temp=-40 | 64.835 | 74.961 | met on the schematic |
 
 ## Use
 
