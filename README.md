@@ -25,7 +25,8 @@ loss, and a 1.1 to 1.9 MHz lowpass corner.
 The figures below are from the schematic (xschem leaf cells netlisted by the build, SPICE levels
 above them; no layout is extracted yet). They are spec/table.md as `signoff run
 signoff/olelinefront.toml` left it inside `.ci/run` on a clean clone of commit f80a59e
-(2026-12-25; that .ci/run then failed on the Makefile's reading of the verdict line, fixed since), at the typical, slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff,
+(2026-12-25; that .ci/run then failed on the Makefile's reading of the verdict line, fixed since;
+the green `.ci/run` of commit 90cfe11 gave the same table and values to the last digit), at the typical, slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff,
 1.89 V, 85 C, passives low) corners; "Worst" is the worst corner or sample, "Least" and
 "Greatest" the spread. The verdict of that run was SIGNOFF OPEN: the model row has no bench yet
 and stands in signoff/pending with every other part not built. At tt: gain 12.05 dB (ac), biquad

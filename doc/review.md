@@ -3,6 +3,7 @@
 One line for each finding F1 to F9 of the design review of the architecture. "The CI run" is the
 `signoff run signoff/olelinefront.toml` inside `.ci/run` on a clean clone of commit f80a59e,
 2026-12-25 (schematic, corners tt / slow_cold / fast_hot); its figures are in the README's table.
+The green `.ci/run` of commit 90cfe11 gave the same values to the last digit.
 Every figure here is from the schematic: no block is drawn yet.
 
 | | finding | what shows it closed | status | run |
