@@ -59,12 +59,12 @@ let e_eq_od = v(xtop.eq_op)-v(xtop.eq_on) - op1.eq_od
 let e_bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2 - op1.bq_icm
 let e_bq_ocm = (v(outp)+v(outn))/2 - op1.bq_ocm
 let e_bq_od = v(outp)-v(outn) - op1.bq_od
-let r_ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]/op1.ib1 - 1
-let r_ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]/op1.ib2 - 1
-let r_ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]/op1.ib3 - 1
 let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
 let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
 let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+let r_ib_lna = ib_lna/op1.ib1 - 1
+let r_ib_eq = ib_eq/op1.ib2 - 1
+let r_ib_bq = ib_bq/op1.ib3 - 1
 wrdata startup.txt e_lna_icm e_lna_ocm e_lna_od e_eq_icm e_eq_ocm e_eq_od e_bq_icm e_bq_ocm e_bq_od r_ib_lna r_ib_eq r_ib_bq ib_lna ib_eq ib_bq
 let wt = 2*pi*100e3*time
 let yc = (v(outp)-v(outn))*cos(wt)

@@ -7,13 +7,14 @@
 # value at the window's end). TOL: absolute (0.02) or relative to |TARGET| ('5%').
 # Result: the time after T0 from which every banded column stays inside its band to the end of the
 # window, in microseconds. The window is T0 to T1 (-to; default the end of the data): what follows
-# T1 (a test tone, say) is not looked at, and the value at T1 is interpolated. Each column's last entry into its band is interpolated linearly between
-# the last sample outside and the next one (on the band edge it crosses); the value at T0 itself
-# is interpolated. A column that never leaves its band after T0 gives 0; a column that ends
-# outside its band is an error ('never settles').
+# T1 (a test tone, say) is not looked at, and the value at T1 is interpolated. Each column's last
+# entry into its band is interpolated linearly between the last sample outside and the next one
+# (on the band edge it crosses); the value at T0 itself is interpolated. A column that never
+# leaves its band after T0 gives 0; a column that ends the window outside its band is an error
+# ('never settles').
 #
-# As a library: ::meas::settle::analyse T COLUMNS BANDS T0 ?LABELS? ?T1? -> dict t_s (seconds after T0) and
-#   per_band {{t_s target tol} ...}; COLUMNS is a list of value lists, BANDS a list of
+# As a library: ::meas::settle::analyse T COLUMNS BANDS T0 ?LABELS? ?T1? -> dict t_s (seconds
+#   after T0) and per_band {{t_s target tol} ...}; COLUMNS is a list of value lists, BANDS a list of
 #   {TARGET TOL} in the same order. ::meas::settle::measure FILE T0 BANDS -> the same from a file,
 #   BANDS as given on the command line ({COL TARGET TOL} ...), ?T1? as in analyse.
 package require Tcl 8.6
@@ -21,7 +22,7 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::meas::settle {}
 
-# Target and absolute tolerance of one band, against column values XS.
+# Target and absolute tolerance of one band; FINAL is the column's value at the window's end.
 proc ::meas::settle::band_limits {final target tol label} {
     if {$target eq "final"} {
         set tv $final
