@@ -6,6 +6,13 @@ set root [file dirname [file dirname $here]]
 set cases [file join $root tests cases meas]
 set tool [file join $root meas noiseshare.tcl]
 source $tool
+# The raw files come from tests/cases/meas/gen_cases.tcl, written into this run's scratch folder.
+source [file join $cases gen_cases.tcl]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] olf_noiseshare_[pid]]
+file mkdir $scratch
+::tcltest::configure -tmpdir $scratch
+set raw [makeDirectory noiseshare_raw]
+::cases::write_noise $raw
 
 proc run_cli {args} {
     set code [catch {exec tclsh $::tool {*}$args} text]
@@ -16,30 +23,30 @@ proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 # noise_known.raw: gain 4; LNA generators 3 and 4 nV at the output (5 -> 1.25 nV in), equalizer 12
 # (-> 3.0), and 27 nV^2 of others (one under xxtop.xlna., which must not count as the LNA's).
 test noiseshare-known "known shares, input-referred" -body {
-    array set got [shares [file join $cases noise_known.raw] {lna xtop.xlna. eq xtop.xeq.}]
+    array set got [shares [file join $raw noise_known.raw] {lna xtop.xlna. eq xtop.xeq.}]
     list [near $got(lna) 1.25 1e-9] [near $got(eq) 3.0 1e-9] [near $got(other) [expr {sqrt(27)/4}] 1e-9] [near $got(sum) 3.5 1e-9]
 } -result {1 1 1 1}
 
 test noiseshare-order "the groups' order does not move a share" -body {
-    array set got [shares [file join $cases noise_known.raw] {eq xtop.xeq. lna xtop.xlna.}]
+    array set got [shares [file join $raw noise_known.raw] {eq xtop.xeq. lna xtop.xlna.}]
     list [near $got(lna) 1.25 1e-9] [near $got(eq) 3.0 1e-9]
 } -result {1 1}
 
 test noiseshare-parts "a generator's parts (.id, _thermal) are not counted twice" -body {
-    lassign [read_raw [file join $cases noise_known.raw]] names values
+    lassign [read_raw [file join $raw noise_known.raw]] names values
     dict keys [totals $names $values]
 } -result {onoise.m.xtop.xlna.xota.xm1.msky130_fd_pr__nfet_01v8 onoise_r.xtop.xlna.xfb.xr1.rbody onoise.m.xtop.xeq.xota.xm1.msky130_fd_pr__nfet_01v8 onoise.m.xxtop.xlna.xm9.msky130_fd_pr__nfet_01v8 onoise_r9}
 
 test noiseshare-cli "the command line prints the figures" -body {
-    lindex [run_cli [file join $cases noise_known.raw] -group lna=xtop.xlna. -group eq=xtop.xeq.] 1
+    lindex [run_cli [file join $raw noise_known.raw] -group lna=xtop.xlna. -group eq=xtop.xeq.] 1
 } -result "noise_lna_nv = 1.25\nnoise_eq_nv = 3\nnoise_other_nv = 1.29904\nnoise_sum_nv = 3.5"
 
 test noiseshare-unbalanced "generators that do not add up to the total fail" -body {
-    run_cli [file join $cases noise_unbalanced.raw] -group lna=xtop.xlna.
+    run_cli [file join $raw noise_unbalanced.raw] -group lna=xtop.xlna.
 } -match glob -result {1 {Error: the generators add up to*}}
 
 test noiseshare-garbled "a value that is not a number fails" -body {
-    run_cli [file join $cases noise_garbled.raw] -group lna=xtop.xlna.
+    run_cli [file join $raw noise_garbled.raw] -group lna=xtop.xlna.
 } -match glob -result {1 {Error: *is not a number*}}
 
 test noiseshare-missing "a missing file fails" -body {
@@ -51,7 +58,8 @@ test noiseshare-empty "an empty file fails" -body {
 } -match glob -result {1 {Error: *not an ngspice ASCII raw file*}}
 
 test noiseshare-nogroup "a call without groups fails" -body {
-    run_cli [file join $cases noise_known.raw]
+    run_cli [file join $raw noise_known.raw]
 } -match glob -result {1 {Error: usage*}}
 
 cleanupTests
+file delete -force $scratch

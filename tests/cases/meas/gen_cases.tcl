@@ -5,7 +5,7 @@
 # Sourced (by tests/meas/*.test) it only defines the signals and their analytic answers:
 # the answers come from the formulas below (bisection on the formula, never from the sampled
 # files), so a test compares what a procedure reads off a sampled file with the exact value.
-# Every file is in the ngspice wrdata form (wr_singlescale, wr_vecnames): a first line saying
+# Every file it writes to its folder is in the ngspice wrdata form (wr_singlescale, wr_vecnames): a first line saying
 # which generator made it (# comment), then the column names, then rows.
 package require Tcl 8.6
 
@@ -260,6 +260,57 @@ proc ::cases::write_all {dir} {
     puts $ch " 1.0e+04  10.0"
     puts $ch " 1.0e+05  1.0  -1.0"
     close $ch
+}
+
+# ---- noise shares: ngspice ASCII raw files of one .noise point, typed in by hand (not a simulation).
+# Not committed: tests/meas/noiseshare.test writes them into its scratch folder. Gain 4; LNA
+# generators 3 and 4 nV at the output, equalizer 12 nV, 27 nV^2 of others (one of them under
+# xxtop.xlna., which must not count as the LNA's); onoise 14 nV.
+set ::cases::noise_vars {
+    frequency frequency inoise_spectrum voltage-density
+    onoise.m.xtop.xlna.xota.xm1.msky130_fd_pr__nfet_01v8 voltage-density
+    onoise.m.xtop.xlna.xota.xm1.msky130_fd_pr__nfet_01v8.1overf voltage-density
+    onoise.m.xtop.xlna.xota.xm1.msky130_fd_pr__nfet_01v8.id voltage-density
+    onoise_r.xtop.xlna.xfb.xr1.rbody voltage-density
+    onoise_r.xtop.xlna.xfb.xr1.rbody_thermal voltage-density
+    onoise.m.xtop.xeq.xota.xm1.msky130_fd_pr__nfet_01v8 voltage-density
+    onoise.m.xtop.xeq.xota.xm1.msky130_fd_pr__nfet_01v8.id voltage-density
+    onoise.m.xxtop.xlna.xm9.msky130_fd_pr__nfet_01v8 voltage-density
+    onoise.m.xxtop.xlna.xm9.msky130_fd_pr__nfet_01v8.id voltage-density
+    onoise_r9 voltage-density onoise_r9_thermal voltage-density onoise_spectrum voltage-density
+}
+set ::cases::noise_values {
+    2.000000000000000e+05 3.500000000000000e-09 3.000000000000000e-09 0.000000000000000e+00
+    3.000000000000000e-09 4.000000000000000e-09 4.000000000000000e-09 1.200000000000000e-08
+    1.200000000000000e-08 3.000000000000000e-09 3.000000000000000e-09 4.242640687119285e-09
+    4.242640687119285e-09 1.400000000000000e-08
+}
+# One raw file: TITLE after the '* ', VALUES in the order of noise_vars.
+proc ::cases::write_raw {dir name title values} {
+    variable noise_vars
+    set ch [open [file join $dir $name] w]
+    puts $ch "Title: * known-answer case for meas/noiseshare.tcl, $title"
+    puts $ch "Date: none"
+    puts $ch "Plotname: Noise Spectral Density Curves"
+    puts $ch "Flags: real"
+    puts $ch "No. Variables: [expr {[llength $noise_vars] / 2}]"
+    puts $ch "No. Points: 1"
+    puts $ch "Variables:"
+    set k 0
+    foreach {v kind} $noise_vars { puts $ch "\t$k\t$v\t$kind"; incr k }
+    puts $ch "Values:"
+    puts $ch " 0\t[lindex $values 0]"
+    foreach v [lrange $values 1 end] { puts $ch "\t$v" }
+    close $ch
+}
+proc ::cases::write_noise {dir} {
+    variable noise_values
+    file mkdir $dir
+    write_raw $dir noise_known.raw "typed in by hand (not a simulation)" $noise_values
+    write_raw $dir noise_unbalanced.raw "typed in by hand: its generators do not add up to onoise_spectrum" \
+        [lreplace $noise_values end end 1.600000000000000e-08]
+    write_raw $dir noise_garbled.raw "typed in by hand: one value is not a number" \
+        [lreplace $noise_values 7 7 1.2e-08x]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
