@@ -1,20 +1,23 @@
 # OleLineFront: build and checks.
 #   make            netlists the leaf cells and runs the chain's benches at tt, printing their figures
-#   make test       the measurement procedures' known-answer tests, then `signoff run` on every
-#                   configuration in signoff/ (what CI runs)
+#   make test       the measurement procedures' known-answer tests, the plain decks, then `signoff run`
+#                   on every configuration in signoff/ (what CI runs)
+#   make layout     the drawn cells' GDS and flat extractions in build/layout/
+#   make crossings  each block's shortest bench at every crossing of the ranges (outside CI): doc/crossings.md
 SHELL   := /bin/bash
-CELLS   := olf_ota_lna olf_ota_flt olf_bias
+CELLS   := olf_ota_lna olf_ota_flt olf_bias olf_lna_fb
 NETS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 # The benches of the chain at the typical corner (mismatch rows run one plain sample here).
-TT_BENCHES := ac noise offset tran hd3 startup loop_lna loop_lna_b3 loop_eq loop_bq cmrr
+TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr
 # The ports of each leaf cell, in the architecture's order.
 PORTS_olf_ota_lna := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_ota_flt := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_bias    := vdd vss ib_lna ib_eq ib_bq
+PORTS_olf_lna_fb  := inp inn sum_p sum_n oa_p oa_n vss r2p1 r2p2 r2p3 r2p4 r2n1 r2n2 r2n3 r2n4
 
-.PHONY: all netlists tt test test-meas signoff clean
+.PHONY: all netlists layout tt test test-meas test-decks signoff crossings clean
 all: tt
 
 netlists: $(NETS)
@@ -25,20 +28,47 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -qx '\.subckt $* $(PORTS_$*)' $@ || { echo "Error: $@ lacks '.subckt $* $(PORTS_$*)'"; rm -f $@; exit 1; }
 
-tt: netlists
+# The drawn cells: each layout/CELL.tcl is a Magic script on the kit's device generators that writes
+# build/layout/CELL.gds (run in build/layout, with the kit's magicrc); layout/flat_ext.tcl then
+# writes the flat extraction build/layout/CELL_flat.ext that meas/matching.tcl reads.
+DRAWN   := olf_ota_lna olf_lna_fb
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_flat.ext)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "Error: layout/$*.tcl wrote no $@"; exit 1; }
+
+build/layout/%_flat.ext: build/layout/%.gds layout/flat_ext.tcl
+	cd build/layout && OLF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flat_ext.tcl > $*_flat.log 2>&1 < /dev/null || { tail -n 20 $*_flat.log; exit 1; }
+	@grep -q '^device ' $@ || { echo "Error: $@ has no devices"; exit 1; }
+
+tt: netlists layout
 	signoff sim signoff/olelinefront.toml $(TT_BENCHES) --corner tt --samples 0
 
-test: test-meas signoff
+test: test-meas test-decks signoff
 
 test-meas:
 	tclsh tests/meas/all.tcl
 
-signoff: netlists
+# Plain decks of the cells, run as a user would (no simulator flags), held to their expect lines.
+test-decks: netlists
+	tclsh tests/decks/run.tcl
+
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
+
+# The crossings of the specification's ranges, outside CI: process ss and ff, passives low and high, vdd 1.71
+# and 1.89 V, -40 and 85 C; each block's shortest bench, judged by signoff, tabled in doc/crossings.md.
+crossings: netlists
+	tclsh benches/crossings.tcl
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,7 @@
 * OleLineFront bench loop_lna: the LNA's differential loop and its OTA's common-mode loop
 * The chain as olf_top wires it, with the LNA taken apart into its OTA and its feedback network
 * (olf_lna_fb) and the loop probes between them; the equalizer and the biquad load it as in use.
+* R2's taps are open nets of their own, as in olf_lna.
 * Run by meas/loopbench.tcl, which opens the CM loop inside the OTA; prints pm_dm, ugf_mhz, gm_db,
 * pm_cm, ugf_cm_mhz, gm_cm_db.
 .include ../spice/olf_lna.spice
@@ -15,7 +16,7 @@ Vsn emfn 0 0
 Xline emfp emfn inp inn olf_tb_line
 Xbias vdd 0 ib_lna ib_eq ib_bq olf_bias
 Xota sum_p sum_n oa_p oa_n vocm ib_lna vdd 0 olf_ota_lna cmprobe={cmi}
-Xfb inp inn sum_p sum_n xp xn 0 olf_lna_fb
+Xfb inp inn sum_p sum_n xp xn 0 r2p1 r2p2 r2p3 r2p4 r2n1 r2n2 r2n3 r2n4 olf_lna_fb
 * the LNA's outputs are crossed onto the block's: lna_op is the network side of oa_n
 Xeq xn xp eq_op eq_on vocm ib_eq vdd 0 olf_eq
 Xbq eq_op eq_on outp outn vocm ib_bq vdd 0 olf_bq

@@ -11,14 +11,23 @@
 
 .subckt olf_lna_fb_b3 inp inn sum_p sum_n oa_p oa_n vss
 * R1 a side: one unit, as in olf_lna_fb. R2 a side: 2 units in series + 5 in parallel (2.2 units).
-XR1P inp sum_p vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=1 m=1
-XR1N inn sum_n vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=1 m=1
-XR2P1 sum_p r2p1 vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=1 m=1
-XR2P2 r2p1 r2p2 vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=1 m=1
-XR2P3 r2p2 oa_n vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=5 m=5
-XR2N1 sum_n r2n1 vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=1 m=1
-XR2N2 r2n1 r2n2 vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=1 m=1
-XR2N3 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.73 L=7.6 mult=5 m=5
+* The unit is olf_lna_fb's (W=5.7 L=7.55, 503 ohm at tt), each unit its own instance.
+XR1P inp sum_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR1N inn sum_n vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P1 sum_p r2p1 vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P2 r2p1 r2p2 vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P3 r2p2 oa_n vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P4 r2p2 oa_n vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P5 r2p2 oa_n vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P6 r2p2 oa_n vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2P7 r2p2 oa_n vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N1 sum_n r2n1 vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N2 r2n1 r2n2 vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N3 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N4 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N5 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N6 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
+XR2N7 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
 XCFP sum_p oa_n sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=5 m=5
 XCFN sum_n oa_p sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=5 m=5
 .ends olf_lna_fb_b3

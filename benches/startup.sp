@@ -1,81 +1,36 @@
-* OleLineFront bench startup: the whole chain from zero, line ground-referenced
-* Every node starts at 0 V (uic); the supply and VOCM ramp from 0 in 10 us; the line's coupling
-* capacitors charge through the LNA's R2 + R1 + the source (tau about 0.26 ms).
-* First an operating point with the supply up: the live state that the start-up must reach. It is
-* shown live by op_cm_err_mv, the worst distance of any OTA's input or output CM from VOCM.
-* Then the transient. startup.txt holds, against time, for each OTA (lna, eq, bq) its input CM,
-* output CM and differential output less their operating-point values, and each bias output
-* current over its operating-point value less one. The post step (meas/settle.tcl) reads it:
-*   t_start_us  bias currents within 5 % of their final values (the locked row), and
-*   t_chain_us  every CM within 20 mV and every differential output within 10 mV of the
-*               operating point, and every bias current within 5 % of it (design review F1,
-*               second review case 1),
-* both from the supply's 90 % (9 us), in the window before the tone. At 2.05 ms a 100 kHz tone
-* (50 mVpp differential EMF) starts; tone_gain_db is its gain over four whole periods after four
-* periods of settling, in the same run.
+* OleLineFront bench startup: the constant-gm bias's start-up, with the whole chain attached
+* Every node starts at 0 V (uic); the supply and VOCM ramp from 0 in 10 us; the line is
+* ground-referenced, as in use. Only the bias's three output currents are saved (the drain current
+* of each output cascode Mco, which the OTA's PMOS diode takes). The window is 60 us: the bias
+* settles within microseconds, while the chain's coupling capacitors take milliseconds (that is
+* the chain_start bench). startup.txt holds the three currents against time; the post step
+* (meas/settle.tcl) gives t_start_us, from the supply's 90 % (9 us) until every current stays
+* within 5 % of its value at the window's end (the locked row startup). Since a bias that never
+* starts is also 'settled' (at picoamps), ib_end_ua prints the least of the three currents at the
+* window's end, in uA: the project's row bias_live holds it to the live state.
 .include ../spice/olf_top.spice
 .include inc/line.spice
 .include inc/adc.spice
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vocm vocm 0 dc 0.9 pwl(0 0 10u 0.9)
-Vsp emfp 0 dc 0 sin(0 25m 100k 2050u)
-Vsn emfn 0 dc 0 sin(0 -25m 100k 2050u)
+Vsp emfp 0 0
+Vsn emfn 0 0
 Xline emfp emfn inp inn olf_tb_line
 Xtop inp inn outp outn vocm vdd 0 olf_top
 Xadc outp outn vocm olf_tb_adc
 .control
 set wr_singlescale
 set wr_vecnames
-save all @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
-op
-let lna_icm = (v(xtop.xlna.sum_p)+v(xtop.xlna.sum_n))/2
-let lna_ocm = (v(xtop.lna_op)+v(xtop.lna_on))/2
-let lna_od = v(xtop.lna_op)-v(xtop.lna_on)
-let eq_icm = (v(xtop.xeq.sum_p)+v(xtop.xeq.sum_n))/2
-let eq_ocm = (v(xtop.eq_op)+v(xtop.eq_on))/2
-let eq_od = v(xtop.eq_op)-v(xtop.eq_on)
-let bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2
-let bq_ocm = (v(outp)+v(outn))/2
-let bq_od = v(outp)-v(outn)
-let ib1 = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
-let ib2 = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
-let ib3 = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
-let cmerr = vector(6)
-let cmerr[0] = abs(lna_icm-0.9)
-let cmerr[1] = abs(lna_ocm-0.9)
-let cmerr[2] = abs(eq_icm-0.9)
-let cmerr[3] = abs(eq_ocm-0.9)
-let cmerr[4] = abs(bq_icm-0.9)
-let cmerr[5] = abs(bq_ocm-0.9)
-let op_cm_err_mv = 1000*vecmax(cmerr)
-print op_cm_err_mv
-tran 0.2u 2.14m 0 0.2u uic
-let e_lna_icm = (v(xtop.xlna.sum_p)+v(xtop.xlna.sum_n))/2 - op1.lna_icm
-let e_lna_ocm = (v(xtop.lna_op)+v(xtop.lna_on))/2 - op1.lna_ocm
-let e_lna_od = v(xtop.lna_op)-v(xtop.lna_on) - op1.lna_od
-let e_eq_icm = (v(xtop.xeq.sum_p)+v(xtop.xeq.sum_n))/2 - op1.eq_icm
-let e_eq_ocm = (v(xtop.eq_op)+v(xtop.eq_on))/2 - op1.eq_ocm
-let e_eq_od = v(xtop.eq_op)-v(xtop.eq_on) - op1.eq_od
-let e_bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2 - op1.bq_icm
-let e_bq_ocm = (v(outp)+v(outn))/2 - op1.bq_ocm
-let e_bq_od = v(outp)-v(outn) - op1.bq_od
+save @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+tran 0.05u 60u 0 0.05u uic
 let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
 let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
 let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
-let r_ib_lna = ib_lna/op1.ib1 - 1
-let r_ib_eq = ib_eq/op1.ib2 - 1
-let r_ib_bq = ib_bq/op1.ib3 - 1
-wrdata startup.txt e_lna_icm e_lna_ocm e_lna_od e_eq_icm e_eq_ocm e_eq_od e_bq_icm e_bq_ocm e_bq_od r_ib_lna r_ib_eq r_ib_bq ib_lna ib_eq ib_bq
-let wt = 2*pi*100e3*time
-let yc = (v(outp)-v(outn))*cos(wt)
-let ys = (v(outp)-v(outn))*sin(wt)
-let xc = (v(emfp)-v(emfn))*cos(wt)
-let xs = (v(emfp)-v(emfn))*sin(wt)
-meas tran yci integ yc from=2090u to=2130u
-meas tran ysi integ ys from=2090u to=2130u
-meas tran xci integ xc from=2090u to=2130u
-meas tran xsi integ xs from=2090u to=2130u
-let tone_gain_db = db(sqrt(yci^2+ysi^2)/sqrt(xci^2+xsi^2))
-print tone_gain_db
+wrdata startup.txt ib_lna ib_eq ib_bq
+meas tran ie_lna find ib_lna at=60u
+meas tran ie_eq find ib_eq at=60u
+meas tran ie_bq find ib_bq at=60u
+let ib_end_ua = 1e6*min(ie_lna, min(ie_eq, ie_bq))
+print ib_end_ua
 .endc
 .end

@@ -12,6 +12,14 @@
 #   noise_NAME_nv for each group, noise_other_nv, and noise_sum_nv (all of them, root-sum-square).
 # The totals must add up to the analysis's own onoise_spectrum within 1 %, else the file is not
 # read as meant and the run fails. Any bad input prints one 'Error: ...' line and exits 1.
+#
+#   -noisy PATH=N   at least N resistor units under PATH must make noise (design review G4). A unit
+#                   is the instance of a resistor generator onoise_r.UNIT.ELEMENT (the kit's
+#                   res_high_po has the elements rhead and rbody); it makes noise when the sum of its
+#                   generators' densities is above zero. A unit that the extraction names by a
+#                   noiseless model has no generator at all, and one with no signal path (a dummy
+#                   shorted to vss) none at the output: either leaves the count short, and the run
+#                   fails. Prints noisy_units, the count found.
 
 proc fail {text} {
     return -code error -errorcode OLF "Error: $text"
@@ -58,15 +66,20 @@ proc read_raw {path} {
 
 # The generators' totals: {name density ...}, leaving out the parts of a generator.
 proc totals {names values} {
+    # every generator's name, to look each name's prefixes up in (a part's name is its generator's
+    # name and a '.' or '_' and more): linear in the number of names, which runs to thousands on an
+    # extracted netlist
+    set generator [dict create]
+    foreach name $names {
+        if {[regexp {^onoise[._]} $name] && $name ne "onoise_spectrum"} { dict set generator $name 1 }
+    }
     set found {}
     foreach name $names value $values {
-        if {![regexp {^onoise[._]} $name] || $name eq "onoise_spectrum"} { continue }
+        if {![dict exists $generator $name]} { continue }
         set part 0
-        foreach other $names {
-            if {$other ne $name && [regexp {^onoise[._]} $other] && $other ne "onoise_spectrum"
-                && [string length $name] > [string length $other]
-                && [string first $other $name] == 0
-                && [string index $name [string length $other]] in {. _}} {
+        foreach cut [regexp -all -indices -inline {[._]} $name] {
+            set at [lindex $cut 0]
+            if {$at > 6 && [dict exists $generator [string range $name 0 [expr {$at - 1}]]]} {
                 set part 1
                 break
             }
@@ -127,12 +140,33 @@ proc shares {path groups} {
     return $result
 }
 
+# {count silent}: the resistor units under PATH_PART that make noise, and those whose generators are all zero.
+proc noisy_units {path path_part} {
+    lassign [read_raw $path] names values
+    set units {}
+    foreach {name density} [totals $names $values] {
+        if {![regexp {^onoise_r\.(.+)\.[^.]+$} $name -> unit] || ![in_path $unit $path_part]} { continue }
+        dict set units $unit [expr {[dict exists $units $unit] ? [dict get $units $unit] + $density * $density : $density * $density}]
+    }
+    set count 0
+    set silent {}
+    dict for {unit power} $units {
+        if {$power > 0} { incr count } else { lappend silent $unit }
+    }
+    return [list $count $silent]
+}
+
 proc main {argv} {
     set path ""
     set groups {}
+    set noisy {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
-        if {$word eq "-group"} {
+        if {$word eq "-noisy"} {
+            set argv [lassign $argv spec]
+            if {![regexp {^(\S+)=(\d+)$} $spec -> part least] || $least < 1} { fail "-noisy takes PATH=N with N at least 1, not '$spec'" }
+            set noisy [list $part $least]
+        } elseif {$word eq "-group"} {
             set argv [lassign $argv spec]
             if {![regexp {^(\w+)=(\S+)$} $spec -> name path_part]} { fail "-group takes NAME=PATH, not '$spec'" }
             lappend groups $name $path_part
@@ -145,6 +179,15 @@ proc main {argv} {
     if {$path eq "" || ![llength $groups]} { fail "usage: tclsh meas/noiseshare.tcl RAW -group NAME=PATH ..." }
     foreach {name value} [shares $path $groups] {
         puts [format "noise_%s_nv = %.6g" $name $value]
+    }
+    if {[llength $noisy]} {
+        lassign $noisy part least
+        lassign [noisy_units $path $part] count silent
+        puts "noisy_units = $count"
+        if {$count < $least} {
+            set why [expr {[llength $silent] ? "; silent: [join $silent {, }]" : ""}]
+            fail "only $count resistor units under $part make noise, of the $least expected$why"
+        }
     }
 }
 

@@ -157,25 +157,51 @@ C {lab_pin.sym} 3520 570 0 1 {name=l58 lab=no_bq}
 C {lab_pin.sym} 3520 630 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 3480 600 0 0 {name=l60 lab=nbias}
 C {lab_pin.sym} 3520 600 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mpu1 L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mpu1 L=7.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 4220 30 0 1 {name=l63 lab=xu1}
-C {lab_pin.sym} 4180 0 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 4220 0 0 1 {name=l65 lab=vdd}
-T {Mpu1, Mpu2 W=0.42 L=20 in series, gate at vss:
-weak pull-up of x (0.20 to 0.36 uA over the
-corners), the leg's only current once started} 4250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 300 0 0 {name=Mpu2 L=20 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 4220 -30 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 4220 30 0 1 {name=l201 lab=xu1}
+C {lab_pin.sym} 4180 0 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 4220 0 0 1 {name=l203 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 300 0 0 {name=Mpu2 L=7.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 270 0 1 {name=l66 lab=xu1}
-C {lab_pin.sym} 4220 330 0 1 {name=l67 lab=x}
-C {lab_pin.sym} 4180 300 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 4220 300 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 4220 270 0 1 {name=l204 lab=xu1}
+C {lab_pin.sym} 4220 330 0 1 {name=l205 lab=xu2}
+C {lab_pin.sym} 4180 300 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 4220 300 0 1 {name=l207 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=Mpu3 L=7.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -30 0 1 {name=l208 lab=xu2}
+C {lab_pin.sym} 5620 30 0 1 {name=l209 lab=xu3}
+C {lab_pin.sym} 5580 0 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 5620 0 0 1 {name=l211 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 300 0 0 {name=Mpu4 L=7.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 270 0 1 {name=l212 lab=xu3}
+C {lab_pin.sym} 5620 330 0 1 {name=l213 lab=xu4}
+C {lab_pin.sym} 5580 300 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 5620 300 0 1 {name=l215 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 600 0 0 {name=Mpu5 L=7.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 570 0 1 {name=l216 lab=xu4}
+C {lab_pin.sym} 5620 630 0 1 {name=l217 lab=x}
+C {lab_pin.sym} 5580 600 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 5620 600 0 1 {name=l219 lab=vdd}
+T {Mpu1..Mpu5 W=0.42 L=7.5 in series, gate at vss:
+weak pull-up of x, the leg's only current once
+started. Five units of L=7.5 (37.5 um in all) in
+place of two of L=20, which lie in a bin whose
+model fails its check at ss (design review R3)} 4250 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 900 0 0 {name=Mpd L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,7 +210,7 @@ C {lab_pin.sym} 4220 870 0 1 {name=l70 lab=x}
 C {lab_pin.sym} 4220 930 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 4180 900 0 0 {name=l72 lab=nbias}
 C {lab_pin.sym} 4220 900 0 1 {name=l73 lab=vss}
-T {Mpd W=1 L=1: strong against Mpu's 0.2-0.36 uA,
+T {Mpd W=1 L=1: strong against Mpu's sub-uA pull-up,
 holds x at 15 to 21 mV at the operating point
 (nbias 0.67 to 0.70 V)} 4250 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 300 0 0 {name=Minj L=4 W=0.42 nf=1 mult=1

@@ -67,7 +67,7 @@ C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
 T {tail, 80 units: 0.30 mA; Vds 0.28 V at tt, Vdsat 0.08 V, room under the pair at slow_cold} 2560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3p L=2 W=72.0 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3p L=1.5 W=72.0 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 20 370 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=vcmfb}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=d1p}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vdd}
-T {first-stage load on the CMFB, W=72 L=2: 156 uA, 4 x MC3; L=2 for low gm (noise) and channel-length modulation matched to MC3} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=M3n L=2 W=72.0 nf=24 mult=1
+T {first-stage load on the CMFB, W=72 L=1.5: 156 uA, 4 x MC3, channel-length modulation matched to MC3; L=1.5 (not 2) keeps its Vsg low enough that the CM pair MC1 stays saturated at ss, 1.71 V, 85 C (design notes, section 10)} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=M3n L=1.5 W=72.0 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 980 1600 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1020 1630 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1020 1600 0 1 {name=l95 lab=vss}
 T {CM pair tail, reference half, as MTC1} 1060 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MC3 L=2 W=18.0 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MC3 L=1.5 W=18.0 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 1520 1570 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 1480 1600 0 0 {name=l97 lab=vcmfb}
 C {lab_pin.sym} 1520 1630 0 1 {name=l98 lab=vcmfb}
 C {lab_pin.sym} 1520 1600 0 1 {name=l99 lab=vdd}
-T {CMFB diode W=18 L=2, 39 uA: mirrors x4 into M3p and M3n} 1560 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MC4 L=2 W=18.0 nf=6 mult=1
+T {CMFB diode W=18 L=1.5, 39 uA: mirrors x4 into M3p and M3n; its Vsg sets the CM pair MC1 drain, so L=1.5 for headroom at 1.71 V} 1560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MC4 L=1.5 W=18.0 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -61,5 +61,27 @@ test noiseshare-nogroup "a call without groups fails" -body {
     run_cli [file join $raw noise_known.raw]
 } -match glob -result {1 {Error: usage*}}
 
+# -noisy: xtop.xlna.xfb.xr1 makes 4 nV at the output; in noise_silent_unit.raw xr2 makes none.
+# With lna as the only group, other is the equalizer's 12 nV and the 27 nV^2: sqrt(171)/4 = 3.26917.
+test noiseshare-noisy-met "one noisy unit under the LNA's network, one expected" -body {
+    lindex [run_cli [file join $raw noise_known.raw] -group lna=xtop.xlna. -noisy xtop.xlna.xfb.=1] 1
+} -result "noise_lna_nv = 1.25\nnoise_other_nv = 3.26917\nnoise_sum_nv = 3.5\nnoisy_units = 1"
+
+test noiseshare-noisy-short "two units expected where one makes noise: fails" -body {
+    run_cli [file join $raw noise_known.raw] -group lna=xtop.xlna. -noisy xtop.xlna.xfb.=2
+} -match glob -result {1 {*noisy_units = 1*Error: only 1 resistor units under xtop.xlna.xfb. make noise, of the 2 expected*}}
+
+test noiseshare-noisy-silent "a unit whose generators are zero is named and fails the count" -body {
+    run_cli [file join $raw noise_silent_unit.raw] -group lna=xtop.xlna. -noisy xtop.xlna.xfb.=2
+} -match glob -result {1 {*noisy_units = 1*Error: only 1 *of the 2 expected; silent: xtop.xlna.xfb.xr2*}}
+
+test noiseshare-noisy-path "units elsewhere do not count: the equalizer's path has none" -body {
+    run_cli [file join $raw noise_known.raw] -group lna=xtop.xlna. -noisy xtop.xeq.xfb.=1
+} -match glob -result {1 {*noisy_units = 0*Error: only 0 resistor units under xtop.xeq.xfb.*}}
+
+test noiseshare-noisy-garbled "a garbled -noisy fails" -body {
+    run_cli [file join $raw noise_known.raw] -group lna=xtop.xlna. -noisy xtop.xlna.xfb.
+} -match glob -result {1 {Error: -noisy takes PATH=N*}}
+
 cleanupTests
 file delete -force $scratch

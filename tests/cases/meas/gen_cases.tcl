@@ -285,19 +285,20 @@ set ::cases::noise_values {
     1.200000000000000e-08 3.000000000000000e-09 3.000000000000000e-09 4.242640687119285e-09
     4.242640687119285e-09 1.400000000000000e-08
 }
-# One raw file: TITLE after the '* ', VALUES in the order of noise_vars.
-proc ::cases::write_raw {dir name title values} {
+# One raw file: TITLE after the '* ', VALUES in the order of VARS (default noise_vars).
+proc ::cases::write_raw {dir name title values {vars {}}} {
     variable noise_vars
+    if {![llength $vars]} { set vars $noise_vars }
     set ch [open [file join $dir $name] w]
     puts $ch "Title: * known-answer case for meas/noiseshare.tcl, $title"
     puts $ch "Date: none"
     puts $ch "Plotname: Noise Spectral Density Curves"
     puts $ch "Flags: real"
-    puts $ch "No. Variables: [expr {[llength $noise_vars] / 2}]"
+    puts $ch "No. Variables: [expr {[llength $vars] / 2}]"
     puts $ch "No. Points: 1"
     puts $ch "Variables:"
     set k 0
-    foreach {v kind} $noise_vars { puts $ch "\t$k\t$v\t$kind"; incr k }
+    foreach {v kind} $vars { puts $ch "\t$k\t$v\t$kind"; incr k }
     puts $ch "Values:"
     puts $ch " 0\t[lindex $values 0]"
     foreach v [lrange $values 1 end] { puts $ch "\t$v" }
@@ -311,6 +312,14 @@ proc ::cases::write_noise {dir} {
         [lreplace $noise_values end end 1.600000000000000e-08]
     write_raw $dir noise_garbled.raw "typed in by hand: one value is not a number" \
         [lreplace $noise_values 7 7 1.2e-08x]
+    # A second unit under xtop.xlna.xfb. (xr2) whose head and body generators are both zero, as a
+    # unit with no signal path would be; the totals still add up to onoise_spectrum.
+    variable noise_vars
+    set at [lsearch -exact $noise_vars onoise_r9]
+    set vars [linsert $noise_vars $at onoise_r.xtop.xlna.xfb.xr2.rbody voltage-density \
+                  onoise_r.xtop.xlna.xfb.xr2.rhead voltage-density]
+    set values [linsert $noise_values [expr {$at / 2}] 0.000000000000000e+00 0.000000000000000e+00]
+    write_raw $dir noise_silent_unit.raw "typed in by hand: a second resistor unit of the LNA's network makes no noise" $values $vars
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

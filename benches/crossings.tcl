@@ -1,0 +1,140 @@
+# benches/crossings.tcl: each block's shortest bench at the specification's crossings, outside CI.
+#
+#   tclsh benches/crossings.tcl ?BENCH ...?          (from the project's root; `make crossings`)
+#
+# Writes build/crossings/crossings_ss.toml and crossings_ff.toml: the project's configuration
+# (signoff/olelinefront.toml: its [library], [spice], [[bench]] and own [[spec]] rows) and the rows
+# of the locked limits file copied in, with the crossings as corners in place of the project's.
+# The copies leave out the drawn cells' layout keys and the planted faults: the crossings run every
+# cell from its schematic (about 10 minutes; the extracted LNA core takes some twenty times as long
+# a run, and is held at the configuration's own five corners in CI instead). The crossings are
+# process ss or ff, passives (res and cap together) low or high, vdd 1.71 or 1.89 V, -40 or 85 C,
+# eight corners a file. The corner sets the temperature and supply, so a row's `at = {...}` is dropped;
+# rows held to named corners (`corners = [...]`) are left out, since no crossing is one of them.
+# Then it runs each bench (default: ac loop_lna loop_eq loop_bq hd3 noise startup chain_start) one at a time,
+# `signoff sim CONFIG BENCH --corner C` for every corner, and writes doc/crossings.md from what
+# signoff prints: every row's figure and signoff's own word for it (met, missed, not measured).
+# It judges nothing itself. Exits 1 when a run could not be read.
+package require Tcl 8.6
+
+set benches [expr {[llength $argv] ? $argv : {ac loop_lna loop_eq loop_bq hd3 noise startup chain_start}}]
+set project signoff/olelinefront.toml
+set limits  signoff/olelinefront.limits.toml
+set out     build/crossings
+set doc     doc/crossings.md
+
+proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+
+# A TOML file as blocks: the top-level lines, then one block for each [table] or [[table]] line.
+proc blocks {text} {
+    set list {}; set cur {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*\[} $line]} { lappend list $cur; set cur {} }
+        lappend cur $line
+    }
+    return [lappend list $cur]
+}
+
+# The configuration text for one process: no include, no locked corner; rows copied.
+proc config {process} {
+    global project limits
+    set text "# Scratch configuration written by benches/crossings.tcl (make crossings): the crossings\n"
+    append text "# of process $process; rows copied from $project and $limits, limits unchanged.\n"
+    set left {}
+    foreach path [list $limits $project] {
+        # without the file's own comments: they describe it, not this copy
+        foreach block [blocks [regsub -all -line {^\s*#.*\n} [slurp $path] {}]] {
+            set head [string trim [lindex $block 0]]
+            # the crossings run the schematics: no drawn cell's layout key, no planted fault
+            if {$head in {{[[corner]]} {[[cell]]} {[[fault]]}}} continue
+            if {$head eq {[[spec]]}} {
+                if {[lsearch -regexp $block {^\s*corners\s*=}] >= 0} {
+                    regexp {name\s*=\s*"([^"]+)"} [join $block] -> name
+                    lappend left $name
+                    continue
+                }
+                set block [lsearch -all -inline -not -regexp $block {^\s*at\s*=}]
+            }
+            set block [lsearch -all -inline -not -regexp $block {^\s*include\s*=}]
+            append text [join $block "\n"] "\n"
+        }
+    }
+    foreach rc {low high} {
+        foreach vdd {1.71 1.89} {
+            foreach temp {-40 85} {
+                append text "\n\[\[corner\]\]\nname = \"[corner $process $rc $vdd $temp]\"\n"
+                append text "process = \"$process\"\nvdd = $vdd\ntemp = $temp\nres = \"$rc\"\ncap = \"$rc\"\n"
+            }
+        }
+    }
+    return [list $text $left]
+}
+proc corner {process rc vdd temp} {
+    return "${process}_${rc}_[string map {. v} $vdd]_[string map {- m} $temp]c"
+}
+
+file mkdir $out
+set corners {}
+foreach process {ss ff} {
+    lassign [config $process] text left
+    spit $out/crossings_$process.toml $text
+    foreach rc {low high} { foreach vdd {1.71 1.89} { foreach temp {-40 85} {
+        lappend corners [list $process [corner $process $rc $vdd $temp] "$process, $rc, $vdd V, $temp C"]
+    } } }
+}
+
+# Run: one bench at a time, one corner at a time. Keep what signoff printed: its row lines and the figures.
+set status 0
+set rows {}
+set printed {}
+foreach bench $benches {
+    foreach c $corners {
+        lassign $c process name label
+        set config $out/crossings_$process.toml
+        puts "== signoff sim $config $bench --corner $name --samples 0"
+        set code [catch {exec signoff sim $config $bench --corner $name --samples 0 2>@1} log]
+        spit $out/$bench.$name.log $log
+        set found 0
+        foreach line [split $log "\n"] {
+            if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row word rest]} {
+                # "VALUE UNIT (LIMIT) at CORNER", or signoff's reason where it measured nothing
+                if {![regexp {^(\S+) ?(\S*) \((.*)\) at } $rest -> value unit limit]} {
+                    lassign [list $rest "" ""] value unit limit
+                }
+                lappend rows [list $bench $label $row $limit [string map {| /} $value] $unit $word]
+                set found 1
+            } elseif {[regexp "^$bench $name\[^:\]*: (.*)$" $line -> figures]} {
+                lappend printed [list $bench $label $figures]
+            }
+        }
+        if {!$found} {
+            set status 1
+            set why [lindex [lsearch -all -inline -regexp [split $log "\n"] {(?i)error|fail}] 0]
+            lappend rows [list $bench $label "(the run)" "" "" "" "signoff gave no table: [string trim $why]"]
+            puts $log
+        }
+    }
+}
+
+# doc/crossings.md
+set commit [string trim [exec git rev-parse --short HEAD]]
+set dirty [expr {[string length [exec git status --porcelain -- spice xschem benches meas signoff]] ? " with uncommitted changes to the sources" : ""}]
+set md "# OleLineFront: the crossings\n\n"
+append md "Generated by benches/crossings.tcl (`make crossings`); do not edit. Run on [clock format [clock seconds] -format %Y-%m-%d]"
+append md " at commit $commit$dirty, schematic netlists.\nEach run is `signoff sim build/crossings/crossings_P.toml BENCH --corner C`;"
+append md " the configurations hold the project's benches and rows and the locked rows, limits unchanged,\nwith the crossings as corners"
+append md " (process, passives res and cap together, vdd, temperature). The last column is signoff's own word for the row,\nas `signoff sim` printed it.\n"
+append md "Rows held to named corners are left out: [join $left {, }].\n\n"
+set head "| Bench | Crossing | Row | Limit | Figure | Unit | signoff |\n|---|---|---|---|---|---|---|\n"
+append md "## What signoff did not call met\n\n$head"
+foreach r $rows {
+    if {![string match "met *" [lindex $r end]]} { append md "| [join $r { | }] |\n" }
+}
+append md "\n## Every row at every crossing\n\n$head"
+foreach r $rows { append md "| [join $r { | }] |\n" }
+append md "\n## Every figure printed\n\n| Bench | Crossing | Figures |\n|---|---|---|\n"
+foreach p $printed { append md "| [join $p { | }] |\n" }
+spit $doc $md
+puts "wrote $doc ([llength $rows] rows)"
+exit $status

@@ -41,13 +41,19 @@ same models and the same start-up file as signoff's.
 - offset, cmrr, hd3: a one-point .ac gives scalars, and indexing them ([0]) is an ngspice error;
   the decks now use the scalar.
 
-## 4. Start-up leg and ngspice's model checks
+## 4. Start-up leg and ngspice's model checks (design review R3)
 
-- The bias's start-up devices Mpu1 and Mpu2 (pfet W = 0.42 um, L = 20 um) fail ngspice's BSIM
-  parameter check at the ss corner (Pclm negative, "Fatal error") in a deck run without
-  `set ng_nomodcheck`; signoff's start-up file sets it, so the benches run. A scratch deck that
-  leaves it out stops at the operating point. Not changed in this issue: a user of the cell in
-  another set-up needs the same setting, or a shorter L, which would raise the leg's idle current.
+- Seen: the bias's start-up devices Mpu1 and Mpu2 (pfet W = 0.42 um, L = 20 um) fail ngspice's BSIM
+  parameter check at the ss corner (bin 41, W 0.42 to 0.55 um and L 8 to 20.2 um: "Fatal: Pclm =
+  -0.00102272 is not positive") in a deck run without `set ng_nomodcheck`; signoff's start-up
+  file sets it, so the benches ran, but a user's plain deck stopped at the operating point.
+- Cause: that bin's ss parameters are out of the model's own range; the device was legal in size.
+- Fix: five pfets W = 0.42 um, L = 7.5 um in series (37.5 um of length in all, against 40), in the
+  bin L 4 to 8 um, which passes the check at tt, ss, ff, sf and fs (scratch .op of olf_bias alone,
+  2026-12-25). tests/decks/olf_bias_ss.sp is that plain deck at ss, 1.71 V, -40 C, run by
+  `make test-decks` in CI: 8.33 uA from each output; the old cell fails it with the Fatal line.
+  The startup bench at tt still reads t_start_us 0 (every output within 5 % before the supply's
+  90 %) and 10.0 uA at the window's end.
 
 ## 5. Still open
 
@@ -55,3 +61,178 @@ same models and the same start-up file as signoff's.
   threshold for class-AB output stages. The filter OTAs draw 1.17 mA each and the LNA 1.63 mA. Not
   changed in this issue.
 - CMRR (stretch row): 54.6 dB worst of 40 samples at tt, under 60 dB; see signoff/pending.
+
+## 6. The LNA's feedback network drawn (olf_lna_fb)
+
+- The unit moved from W = 5.73 L = 7.6 to W = 5.7 L = 7.55 (503.2 to 503.0 ohm at tt and 27 C, a
+  scratch .op of one unit on the kit's tt models): Magic names a 5.73 um high-poly resistor by the
+  kit's fixed-width model, which ngspice runs noiseless (design review G4). The extraction now
+  holds the generic sky130_fd_pr__res_high_po, w=5.7 l=7.55, for all 20 units, and each of the 18
+  units of R1 and R2 shows in the noise bench's generators (only the two dummies are silent). ac at
+  tt: gain_db 12.052 on the schematic before and after, 12.052 with the extracted network.
+- Seen: the first drawing failed DRC, 8 mcon spacings under 0.19 um (KLayout ct.2, Magic mcon.2) at
+  the tap ring's corners. Cause: each side of the ring carried its own contact strip, and where two
+  strips met at a corner their cut arrays, generated apart, came too close. Fix: the upright sides'
+  contacts stop 1.2 um short of the corners.
+- Seen: the GDS held a 22 x 20 um boundary (235/4) at the origin, outside the cell, and signoff's
+  area figure read 15354 um2 instead of 12869. Cause: the kit's MIM generator sets the cell's
+  FIXED_BBOX property to the unit it draws, and Magic writes that property to GDS as a boundary.
+  Fix: the script drops the property once the devices are placed.
+- Seen: on the first DRC-clean drawing the extraction put 10.6 fF between inn and oa_n but 0.8 fF between
+  inp and oa_p (and 10.4 fF sum_p to r2n4 against 0.5 fF sum_n to r2p4). Cause: the channel's
+  track order was not the same for the two sides. Fix: each input track has its own side's output
+  beside it and each summing node its own side's tap (now 10.2 / 10.5 fF and 10.4 / 10.4 fF).
+- Open: Magic's extraction adds about 38 fF between the plates of each 20 x 20 um MIM unit (188
+  and 189 fF a side, 4.6 % of Cf), the same on a bare unit of the kit's generator (35.8 fF). The
+  kit's tech file keeps the MIM layer out of the plane order, so metal4 over metal3 under the top
+  plate is counted as wiring on top of the device, whose model already holds its area and
+  perimeter. The extracted loop reads a little more lead (loop_lna pm_dm 83.1 deg at tt, -40 C,
+  against 82.7 on the schematic). Not changed.
+
+## 7. The crossings, first run (`make crossings`)
+
+- Run: `make crossings` (benches/crossings.tcl: `signoff sim` of ac, loop_lna, loop_eq, loop_bq,
+  hd3, noise and startup at 16 crossings: ss and ff, passives low and high, 1.71 and 1.89 V, -40
+  and 85 C), schematic, 2026-12-25, on commit 75dbf0f as it stood.
+- Seen: bq_corner missed at 8 of the 16: 1.940 MHz (ss, passives low, -40 C, either supply),
+  1.910 (ff, low, -40 C), 1.096 (ss, high, 85 C), 1.080 (ff, high, 85 C); window 1.1 to 1.9. The
+  gain held, 11.72 dB (ss, low, 1.71 V, -40 C) to 12.41 dB (ff, high, 1.89 V, 85 C), 0.085 dB
+  under its maximum. Also chain_start_live missed, 35.1 mV at ss, low, 1.71 V, 85 C (limit 30;
+  24.2 at 1.89 V), and signoff did not measure the startup row at ss, low, 1.71 V, -40 C:
+  t_start_us = 0.0132 us reads to it as a figure without its unit's prefix. Every other row met.
+  Both are open (signoff/pending, crossing_runs); neither moved with the mends below.
+
+## 8. The biquad's corner over the crossings
+
+- Cause, from scratch .op and .ac runs of single units and one MIM unit on signoff's models
+  (2026-12-25): the kit's res_high_po is a head element (345.8 ohm um / (w + 0.156), +-12.5 % over
+  the res corners) and a body (325 ohm/sq, +13.8/-14.8 %, +0.514e-3/K, tnom 30 C). The head has no
+  temperature coefficient in the model that ngspice runs (the -0.43e-3/K stands only in a
+  commented-out line): a W=0.69 L=0.5 unit went from 751.2 to 773.0 ohm over -40 to 85 C, which
+  is the body alone. The biquad's unit, W=1.41 L=3.137, is 22 % head: it drifted 4.9 % over the
+  temperature range, and the poly CD that the kit moves with the MOS corner (+-5.5 nm) moved it
+  +-0.8 % between ss and ff. With the MIM's +12.2/-11.6 % (area and edge), the RC product spread
+  1.79:1 from (ss, low, -40 C) to (ff, high, 85 C); the OTA added 0.4 % (1.797:1 measured),
+  against the window's 1.727:1. The crossings were already centred (geometric mean 1.447 MHz).
+- Attempt 1, kept: units whose heads carry most of their value, then re-centred. Each biquad unit
+  is now 10 segments W=5.73 L=0.5 in series (olf_bq_ru, 1.011 k at tt): 58 % head, 2.6 % drift,
+  +-0.2 % poly CD; R1 = R2 = 4 units and R3 = 1 unit as before. Its spread over the crossings is
+  1.346:1 (1.411:1 before), the RC product's 1.708:1. C1 and C2 scaled by 0.989 (C2 16 units of
+  30 x 26.5 um, C1 30 units of 30 x 26.81 um) centre the extremes on 1.446 MHz.
+  Figures (`make crossings`, 2026-12-25): bq_corner 1.104 MHz (ff, high, 1.71 V, 85 C) to
+  1.894 MHz (ss, low, 1.89 V, -40 C), met at all 16 crossings; 1.427 / 1.138 / 1.838 MHz at tt /
+  slow_cold / fast_hot (signoff sim ac). The margin is 0.4 % at each end: the passives alone take
+  1.708 of the 1.727 that the window allows, and W=5.73 at L=0.5 is about the greatest head
+  share the kit's least length allows (an unbounded width gives 59 %). What is left is the OTA's
+  0.4 %, which a filter OTA with more loop gain at the corner would take back. W = 5.73 is one of
+  the kit's fixed widths, which Magic would extract as a noiseless model (design review G4): the
+  filters are not drawn, and a drawing of them must take the segments off that width.
+- Side effects, signoff sim at tt / slow_cold / fast_hot with this and the equalizer's change
+  below, against the same runs on commit 75dbf0f: pm_bq_dm 80.8 / 83.9 / 77.1 degrees (80.9 /
+  84.1 / 77.3), pm_bq_cm 65.2 / 69.3 / 60.4 (65.3 / 69.4 / 60.4); noise at 85 C 11.77 / 12.10 /
+  11.31 nV/rtHz (11.66 / 11.96 / 11.23; the lower lift gives the equalizer's and biquad's noise
+  less gain to be divided by); HD3 -81.5 / -76.4 / -84.4 dBc (-81.8 / -76.7 / -84.5). Offset
+  sigma 0.162 mV and CMRR worst 54.3 dB (sample 38; stretch, still unmet) over 40 samples at tt
+  (0.160 mV and 54.6 dB in the CI run).
+
+## 9. The gain centred with the equalizer's lift
+
+- Cause: the gain at 100 kHz is the LNA's plus the equalizer's lift, and both rise with the RC
+  corner; the lift ran 0.20 to 0.62 dB over the crossings (zero 300 kHz, plateau x2.4), so the
+  gain ran 11.72 to 12.41 dB, centred on 12.07 with 0.085 dB left at the top.
+- Fix, kept: zero at 333 kHz and plateau x2.556 (Rb = 1.556 Ra): the lift at tt falls from 0.37
+  to 0.30 dB, and the boost at 1 MHz stays 6.23 dB (6.16 before). Units W=2.85 L=4.15 (616 ohm):
+  Ra 4.5 units (4 in series and 2 in parallel), Rb 7, Rf 11.5 (11 and 2 in parallel), Cb 61 units
+  of 30 x 30 um (110.9 pF; was 71). A first cut at x2.5 (Ra 4, Rb 6, Rf 10 units of 709 ohm, Cb
+  62 units) centred the gain as well but gave 6.12 dB of boost at tt (signoff sim ac, scratch
+  copy), and was not kept.
+  Figures (`make crossings`, 2026-12-25): gain 11.68 dB (ss, low, 1.71 V, -40 C) to 12.31 dB (ff,
+  high, 1.89 V, 85 C), margins 0.18 and 0.19 dB; 11.99 / 12.21 / 11.76 dB at tt / slow_cold /
+  fast_hot (ac; tran 11.98 / 12.21 / 11.75), boost 6.23 / 6.72 / 5.49 dB, lift 0.30 / 0.46 /
+  0.18 dB; pm_eq_dm 89.1 / 91.5 / 86.3 degrees (88.4 / 90.8 / 85.6). The LNA's extraction and its new unit will move
+  these figures: the crossings should be run again then.
+
+## 10. The filter OTA's CM pair ran out of headroom at ss, 1.71 V, 85 C
+
+- Seen: chain_start_live missed at the crossing ss, passives low, 1.71 V, 85 C: 35.1 mV against 30
+  (`make crossings`, section 7; the same in `signoff sim signoff/olelinefront.toml offset --corner
+  slow_lowrc --at vdd=1.71 --at temp=85`, op_cm_err_mv 35.1). The worst node was the equalizer's
+  output CM (34.1 mV), then the biquad's input and output.
+- Cause, from the operating point of that run: the CMFB diode MC3 (pfet W 18, L 2) took a Vsg of
+  1.40 V at 56 uA there, so its drain, the sense pair MC1's drain, sat at 0.31 V while MC1's source
+  sat at 0.21 V: Vds 0.10 V against a Vdsat of 0.14 V. MC1 was in triode and the CM loop's gain fell.
+  Halving the LNA's degeneration (section 11) did not move it: the error was the filter OTA's.
+- First attempt, not kept: the start sinks MSp and MSn at L = 1 like the bias diode (36.5 mV; not
+  the cause).
+- Second attempt, not kept: loads and diodes twice as wide (M3 W 144, MC3 W 36, L 2): 22.9 mV at
+  the crossing, but the CM loop's margin fell to 52.1 degrees at fast_hot (loop_bq), its vcmfb
+  pole lowered by the doubled gate area.
+- Third attempt, kept: loads M3p, M3n and diodes MC3, MC4 at L = 1.5 (W unchanged, ratio 4 kept):
+  22.9 to 24.9 mV at the crossing, and the vcmfb node's smaller gate area raised the CM loop's
+  margin: pm_bq_cm 69.9 and pm_eq_cm 74.9 degrees at fast_hot (60.4 and 66.0 before); noise at
+  slow_cold, 85 C 12.12 nV/rtHz (12.10), HD3 -76.3 dBc at slow_cold (-76.4). Scratch copy,
+  `signoff sim ... --corner C`, 2026-12-25.
+
+## 11. The LNA OTA's output CM under mismatch
+
+- Seen: the new row offset_live (every OTA's CM within 30 mV of VOCM at the offset bench's
+  operating point, every one of 40 samples) missed: 33.8 mV at tt, sample 40, 3 of 40 over
+  (`signoff sim signoff/olelinefront.toml offset --corner tt`, 2026-12-25). The LNA's output CM
+  was the one off; section 1 had already seen its 40-sample spread reach 36 mV.
+- Cause: DC sensitivities of the LNA's output CM to a 1 mV step on each gate (scratch .op of the
+  chain, gate sources added to a copy of the cell): CMFB tail MCT1 -10.0, CMFB diode MC3 -5.8, main
+  tail MT +11.2, each load M3/M4 +2.9, error pair MC1/MC2 about 1. With the kit's mismatch
+  (sw_mm_vth0 3.36 mV um for nfets, 5.86 for pfets, over sqrt(W L)), MC3 (W 12) and MCT1 (W 20)
+  give 9.8 and 7.5 mV of CM sigma. The 24 k degeneration between the CM pair's sources turns each
+  tail's current error straight into CM error (the pair's gm is about 71 uS).
+- Fix, kept: the degeneration halved to 12.0 k (two units W 0.75 L 12.76 in place of L 26.65,
+  same drawn place): offset_live 18.5 mV worst of 40 (sigma 3.1 mV), the CM loop's margin 64.9
+  degrees at tt and 59.6 at its worst corner, slow_lowrc (schematic, 2026-12-25); section 1's
+  4.6 k had given 51 degrees. The drawn cell passes DRC and LVS with it (`signoff run
+  signoff/olf_lna.toml --only drc,lvs`).
+
+## 12. The LNA's OTA drawn (olf_ota_lna)
+
+- The cell is 161.0 x 181.2 um (signoff's area figure 29193 um2); with olf_lna_fb (155.0 x 82.9 um)
+  the core holds about 42,000 um2, 5 % over the plan's 200 x 200 um target. The two Miller-cap
+  arrays lie over the input quad, mirror-symmetric, so that both sides' gates and drains sit under
+  them alike; the extracted plate-to-pair coupling nets about 1 fF onto the inputs and 10 fF onto
+  each first-stage output. A first drawing with the arrays beside the quad was 162 x 237 um.
+- Schematic changes for the drawing: the estimated wire loads went; the pair's nf 20 -> 50 and
+  M8/M9's 8 -> 24 as drawn; RZP/RZN W 5.73 L 4 -> W 5 L 3.33 (299 ohm, off the kit's fixed width,
+  design review G4); RCMP/RCMN as 4 series units W 1.5 L 31 (27.9 k a side); RDEG as 2 series
+  units W 0.75. `signoff extract` holds only the generic models (746 nfet and 100 pfet fingers,
+  12 res_high_po, 14 MIMs).
+- Seen: Magic's full rules found 180 LU.2 places (N-diff more than 15 um from a P-tap) on a first
+  quad of 40 um fingers. Fix: four sub-rows of 20 um fingers with taps between them.
+- Seen: 8180 DRC errors from device cells left in build/layout by an earlier run, which Magic's
+  `load` read back and the generator drew over. Fix: the script deletes its own .mag files first
+  and saves none.
+- Seen: rpm.1a between resistor units at 2.2 um pitch, each its own cell. Fix: 2.8 um pitch.
+- Seen: every high-poly resistor read back as res_generic_po and LVS failed: a `drc check` before
+  `gds write` drops the RPM layer (86/20) from the GDS in Magic 8.3.629. Fix: the GDS is written
+  before Magic's own DRC.
+- Seen: LVS put the CMFB tails' gates on a net of their own (a via stack missing). Fixed.
+- Open, not changed: Magic's extraction adds about 483 fF between outp and zp (and outn and zn),
+  its metal4-over-metal3 rate over the MIM arrays, which the MIM model already holds: Cc reads
+  about 4 % high on the extraction (the same as section 6's Cf), pessimistic for the margins.
+
+## 13. The noise post step on the extraction
+
+- Seen: the noise bench at tt took 225 to 239 s a temperature on the extracted core, against a few
+  seconds on the schematic; its ngspice run took about a minute of it.
+- Cause: meas/noiseshare.tcl looked for each generator's parts by comparing every name with every
+  other: 14,347 names on the extraction (746 fingers in the LNA's OTA alone), some 2e8 comparisons.
+- Fix: each name's prefixes at its '.' and '_' are looked up in a dictionary of the generators'
+  names; the same totals (its known-answer tests unchanged) in 0.6 s.
+
+## 14. The filters' MIM arrays made with m= (design review R5)
+
+- The equalizer's Cb (61 units) and the biquad's C1 (30) and C2 (16) are each one instance with
+  mult=N and m=N. The kit's model draws the capacitance's mismatch as sw_mm_cmim / sqrt(w l mult)
+  (4.7e-3 um), so the one shared draw of an instance with mult=N has the spread of N independent
+  units' sum: 0.016 % for one 30 x 30 um unit, 0.002 % for Cb. Only the array's total reaches the
+  circuit (its units are in parallel between the same two nets), so repeating the instances would
+  change no figure's statistics. Against the resistors' 0.6 to 1.0 % a unit (sw_mm 2.06e-2 um over
+  sqrt(w l)), capacitor mismatch bears on CMRR and offset by less than a hundredth; the arrays stay
+  as they are. olf_lna_fb's Cf is drawn and netlisted unit by unit.

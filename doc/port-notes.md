@@ -29,12 +29,16 @@ RC product by x1.231 (slow_cold: res and cap high, -40 C) and x0.782 (fast_hot: 
 - Gains are ratios of one unit resistor per block (units in series and parallel), so they do not
   move with the sheet resistance. Only the LNA's ratio against the board's fixed 50 ohm moves:
   +0.08/-0.12 dB at 100 kHz.
-- The equalizer's zero and pole move with RC; its lift at 100 kHz stays within 0.25 to 0.5 dB over
-  the RC corners, and its boost at 1 MHz is held by the x2.4 plateau (design review F4).
-- The biquad's corner moves with RC: the specification's 1.1 to 1.9 MHz window is 1.73:1 wide, the
-  RC spread at the CI corners 1.57:1; the typical corner is set in 1.37 to 1.47 MHz, pre-distorted
-  for the OTA's finite gain-bandwidth (design review F9). Over the whole range the spread (1.78:1)
-  is wider than the window: that crossing is a listed risk, run outside CI.
+- The equalizer's zero and pole move with RC; its lift at 100 kHz runs 0.16 to 0.52 dB over the
+  crossings (0.30 dB at tt), and its boost at 1 MHz is held by the x2.556 plateau (design review
+  F4). Its zero sits at 333 kHz, not 300, so that the chain's gain is centred over the crossings
+  (design notes, section 9).
+- The biquad's corner moves with RC: the specification's 1.1 to 1.9 MHz window is 1.73:1 wide.
+  With one long resistor unit the crossings spread it 1.80:1 (1.08 to 1.94 MHz); the kit's poly
+  head has no temperature coefficient and a smaller process spread than the body, so the biquad's
+  resistors are built of short segments (W 5.73, L 0.5, 58 % head), which bring the RC product to
+  1.71:1 and the corner to 1.104 to 1.894 MHz over the crossings, 1.427 MHz at tt (design notes,
+  section 8; `make crossings` writes doc/crossings.md).
 - Filter values are pre-distorted for the transistor OTA at the typical corner, not for an ideal
   amplifier: the OTA's gain-bandwidth droops the biquad's corner by a few percent.
 
