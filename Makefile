@@ -4,10 +4,12 @@
 #                   on every configuration in signoff/ (what CI runs)
 #   make layout     the drawn cells' GDS and flat extractions in build/layout/
 #   make crossings  each block's shortest bench at every crossing of the ranges (outside CI): doc/crossings.md
+#   make png        doc/lna_core.png, the drawn LNA core (KLayout in batch)
 SHELL   := /bin/bash
 CELLS   := olf_ota_lna olf_ota_flt olf_bias olf_lna_fb
 NETS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 # The benches of the chain at the typical corner (mismatch rows run one plain sample here).
 TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr
@@ -17,7 +19,7 @@ PORTS_olf_ota_flt := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_bias    := vdd vss ib_lna ib_eq ib_bq
 PORTS_olf_lna_fb  := inp inn sum_p sum_n oa_p oa_n vss r2p1 r2p2 r2p3 r2p4 r2n1 r2n2 r2n3 r2n4
 
-.PHONY: all netlists layout tt test test-meas test-decks signoff crossings clean
+.PHONY: all netlists layout tt test test-meas test-decks signoff crossings png clean
 all: tt
 
 netlists: $(NETS)
@@ -69,6 +71,10 @@ signoff: netlists layout
 # and 1.89 V, -40 and 85 C; each block's shortest bench, judged by signoff, tabled in doc/crossings.md.
 crossings: netlists
 	tclsh benches/crossings.tcl
+
+# The drawn core as a picture for the datasheet: a generated file, committed with its generator.
+png: layout
+	$(PYTHON_EXE) layout/core_png.py
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,8 @@
 # meas/matching.tcl: the matching that LVS can't see, read off a drawn cell's flat Magic extraction.
 #
-#   tclsh meas/matching.tcl EXT -mode pair -a NET -b NET -name NAME
+#   tclsh meas/matching.tcl EXT -mode pair -a NET -b NET -name NAME ?-netlist SPICE -cell CELL?
 #   tclsh meas/matching.tcl EXT -mode row -side S=NET,NET,... -side T=NET,... ?-dummy NET? -name NAME
+#                           ?-netlist SPICE -cell CELL?
 #
 # EXT is the .ext file that Magic writes for a flattened cell (layout/flat_ext.tcl): one `device`
 # line for each transistor finger or resistor unit, with its reference point (the lower-left
@@ -22,6 +23,10 @@
 #   NAME_centroid_um: the distance between the area centroids of the first two sides given,
 #   NAME_pitch_um: the least distance between two neighbouring units along the row, and
 #   NAME_centroid_pitches: the first over the second (0 for a mirrored order, 1 for p n p n ...).
+# -netlist and -cell: the extracted netlist that is signed off (as a signoff command bench gets it,
+# $SIGNOFF_NETLIST) must hold, in .subckt CELL, as many MOS fingers with their gate on each net
+# (pair), or as many resistor units on each side (row), as the .ext: so the figures are those of
+# the circuit that is simulated, not of another drawing. A count that differs fails.
 # Any missing or unreadable input, or a net with no device, prints one 'Error: ...' line and
 # exits 1.
 package require Tcl 8.6
@@ -79,6 +84,42 @@ proc ::meas::matching::read_ext {file} {
     return [list $unit $devices]
 }
 
+# The device lines of .subckt CELL in a SPICE netlist, each as a list of words (continuations joined).
+proc ::meas::matching::subckt_lines {file cell} {
+    if {![file isfile $file] || ![file readable $file]} { ::meas::fail "can't read $file" }
+    set ch [open $file r]
+    set text [read $ch]
+    close $ch
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set out {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} { set inside 1; set found 1; continue }
+        if {$inside && [string match ".ends*" $first]} { break }
+        if {$inside && [string match {x*} $first]} { lappend out $words }
+    }
+    if {!$found} { ::meas::fail "$file has no .subckt $cell" }
+    return $out
+}
+
+# The model's name in a netlist's device line: the first word after the nodes that names a kit device.
+proc ::meas::matching::model_of {words} {
+    foreach w [lrange $words 1 end] {
+        if {[string match sky130_fd_pr__* $w]} { return $w }
+    }
+    return ""
+}
+
 proc ::meas::matching::is_mos {device} {
     expr {[regexp {fet} [dict get $device model]] && [llength [dict get $device terms]] >= 4}
 }
@@ -101,7 +142,7 @@ proc ::meas::matching::centroid {devices} {
     return [list [expr {$sx / $sa}] [expr {$sy / $sa}] [llength $devices]]
 }
 
-proc ::meas::matching::pair {file net_a net_b name} {
+proc ::meas::matching::pair {file net_a net_b name {netlist {}} {cell {}}} {
     lassign [read_ext $file] unit devices
     set on_a {}
     set on_b {}
@@ -115,6 +156,18 @@ proc ::meas::matching::pair {file net_a net_b name} {
     if {![llength $on_b]} { ::meas::fail "$file: no MOS gate on net $net_b" }
     lassign [centroid $on_a] xa ya na
     lassign [centroid $on_b] xb yb nb
+    if {$netlist ne ""} {
+        set ka 0
+        set kb 0
+        foreach words [subckt_lines $netlist $cell] {
+            if {![regexp {fet} [model_of $words]]} { continue }
+            if {[lindex $words 2] eq $net_a} { incr ka }
+            if {[lindex $words 2] eq $net_b} { incr kb }
+        }
+        if {$ka != $na || $kb != $nb} {
+            ::meas::fail "$netlist's $cell has $ka and $kb fingers with their gate on $net_a and $net_b, $file $na and $nb: not the same drawing"
+        }
+    }
     set dx [expr {($xb - $xa) * $unit}]
     set dy [expr {($yb - $ya) * $unit}]
     return [list "${name}_centroid_um = [::meas::format_value [expr {hypot($dx, $dy)}]]" \
@@ -122,7 +175,7 @@ proc ::meas::matching::pair {file net_a net_b name} {
                  "${name}_fingers_a = $na" "${name}_fingers_b = $nb"]
 }
 
-proc ::meas::matching::row {file sides dummy name} {
+proc ::meas::matching::row {file sides dummy name {netlist {}} {cell {}}} {
     lassign [read_ext $file] unit devices
     set units {}
     foreach d $devices {
@@ -159,6 +212,21 @@ proc ::meas::matching::row {file sides dummy name} {
         foreach u $units { if {[dict get $u side] eq $s} { lappend members($s) $u } }
         if {![llength $members($s)]} { ::meas::fail "$file: no resistor unit on side $s" }
     }
+    if {$netlist ne ""} {
+        foreach {s nets} $sides { set count($s) 0; set want($s) 0 }
+        foreach u $units { if {[dict get $u side] ne "D"} { incr want([dict get $u side]) } }
+        foreach words [subckt_lines $netlist $cell] {
+            if {![regexp {res_} [model_of $words]]} { continue }
+            foreach {s nets} $sides {
+                if {[lindex $words 1] in $nets && [lindex $words 2] in $nets} { incr count($s); break }
+            }
+        }
+        foreach {s nets} $sides {
+            if {$count($s) != $want($s)} {
+                ::meas::fail "$netlist's $cell has $count($s) resistor units on side $s, $file $want($s): not the same drawing"
+            }
+        }
+    }
     lassign [centroid $members($first)] x1 y1
     lassign [centroid $members($second)] x2 y2
     set dist [expr {hypot($x2 - $x1, $y2 - $y1) * $unit}]
@@ -176,13 +244,16 @@ proc ::meas::matching::row {file sides dummy name} {
 }
 
 proc ::meas::matching::cli {argv} {
-    set usage "\nusage: tclsh meas/matching.tcl EXT -mode pair -a NET -b NET -name NAME\n   or: tclsh meas/matching.tcl EXT -mode row -side S=NET,... -side T=NET,... ?-dummy NET? -name NAME"
-    set a [::meas::parse_cli $argv {-mode {} -a {} -b {} -dummy vss -name {}} {-side} $usage]
+    set usage "\nusage: tclsh meas/matching.tcl EXT -mode pair -a NET -b NET -name NAME ?-netlist SPICE -cell CELL?\n   or: tclsh meas/matching.tcl EXT -mode row -side S=NET,... -side T=NET,... ?-dummy NET? -name NAME ?-netlist SPICE -cell CELL?"
+    set a [::meas::parse_cli $argv {-mode {} -a {} -b {} -dummy vss -name {} -netlist {} -cell {}} {-side} $usage]
     set name [::meas::check_name [dict get $a -name] -name]
+    set netlist [dict get $a -netlist]
+    set cell [dict get $a -cell]
+    if {($netlist eq "") != ($cell eq "")} { ::meas::fail "-netlist and -cell go together$usage" }
     switch -- [dict get $a -mode] {
         pair {
             foreach o {-a -b} { if {[dict get $a $o] eq ""} { ::meas::fail "-mode pair needs $o$usage" } }
-            return [pair [dict get $a file] [dict get $a -a] [dict get $a -b] $name]
+            return [pair [dict get $a file] [dict get $a -a] [dict get $a -b] $name $netlist $cell]
         }
         row {
             set sides {}
@@ -191,7 +262,7 @@ proc ::meas::matching::cli {argv} {
                 lappend sides $s [split $nets ,]
             }
             if {[llength $sides] < 4} { ::meas::fail "-mode row needs two sides or more$usage" }
-            return [row [dict get $a file] $sides [dict get $a -dummy] $name]
+            return [row [dict get $a file] $sides [dict get $a -dummy] $name $netlist $cell]
         }
         default { ::meas::fail "-mode is pair or row, not '[dict get $a -mode]'$usage" }
     }

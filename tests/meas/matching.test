@@ -73,4 +73,30 @@ test matching-empty "an empty file fails" -body {
     failure [run_cli matching [case empty.txt] -mode pair -a inp -b inn -name pair]
 } -match glob -result {1 1 {Error: *}}
 
+# -netlist: the signed-off netlist must hold the same fingers and units as the .ext
+test matching-netlist-same "a netlist with the .ext's 4 fingers a side passes, figures unchanged" -body {
+    set v [pair quad_centred.ext -a inp -b inn -netlist [case quad_net.spice] -cell olf_ota_lna]
+    all_near [near centroid [dict get $v pair_centroid_um] 0 1e-9] [near fingers_b [dict get $v pair_fingers_b] 4 0]
+} -result {}
+
+test matching-netlist-short "a netlist with one inn finger fewer is another drawing: fails" -body {
+    failure [run_cli matching [case quad_centred.ext] -mode pair -a inp -b inn -name pair -netlist [case quad_net_short.spice] -cell olf_ota_lna]
+} -match glob -result {1 1 {Error: *has 4 and 3 fingers*4 and 4: not the same drawing}}
+
+test matching-netlist-row "the row's netlist with 4 units a side passes against the mirrored row" -body {
+    dict get [values [lindex [run_cli matching [case row_mirror.ext] -mode row -name row {*}$::row_sides -netlist [case row_net.spice] -cell olf_lna_fb] 1]] row_centroid_pitches
+} -result 0
+
+test matching-netlist-row-other "the same netlist against a row of 2 units a side fails" -body {
+    failure [run_cli matching [case row_abab.ext] -mode row -name row {*}$::row_sides -netlist [case row_net.spice] -cell olf_lna_fb]
+} -match glob -result {1 1 {Error: *4 resistor units on side p*2: not the same drawing}}
+
+test matching-netlist-nocell "a netlist without the cell fails" -body {
+    failure [run_cli matching [case quad_centred.ext] -mode pair -a inp -b inn -name pair -netlist [case quad_net.spice] -cell olf_nocell]
+} -match glob -result {1 1 {Error: *has no .subckt olf_nocell}}
+
+test matching-netlist-alone "-netlist without -cell fails" -body {
+    failure [run_cli matching [case quad_centred.ext] -mode pair -a inp -b inn -name pair -netlist [case quad_net.spice]]
+} -match glob -result {1 1 {Error: -netlist and -cell go together*}}
+
 finish
