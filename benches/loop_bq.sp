@@ -19,5 +19,11 @@ Xota sum_p sum_n oa_p oa_n vocm ib_bq vdd 0 olf_ota_flt cmprobe={cmi}
 Xfb eq_op eq_on sum_p sum_n xp xn 0 olf_bq_fb
 * the biquad's outputs are crossed onto the block's: outp is the network side of oa_n
 Xadc xn xp vocm olf_tb_adc
+* The loops are taken about the chain's live operating point (shown live by the rows offset_live
+* and chain_start_live): each OTA's inputs and outputs are set near VOCM as Newton's starting point.
+* Without it, at slow_lowrc and -40 C with the extracted LNA core, gmin and source stepping failed
+* and the .op fell into the LNA's all-low state (outputs 0.60 V, inputs 0.19 V), where |T| never
+* crossed 1 (design notes, section 15).
+.nodeset v(xlna.sum_p)=0.9 v(xlna.sum_n)=0.9 v(lna_op)=0.9 v(lna_on)=0.9 v(xeq.sum_p)=0.9 v(xeq.sum_n)=0.9 v(eq_op)=0.9 v(eq_on)=0.9 v(sum_p)=0.9 v(sum_n)=0.9 v(oa_p)=0.9 v(oa_n)=0.9
 .include inc/loop_probe.spice
 .end

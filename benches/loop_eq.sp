@@ -19,5 +19,11 @@ Xfb lna_op lna_on sum_p sum_n xp xn 0 olf_eq_fb
 * the equalizer's outputs are crossed onto the block's: eq_op is the network side of oa_n
 Xbq xn xp outp outn vocm ib_bq vdd 0 olf_bq
 Xadc outp outn vocm olf_tb_adc
+* The loops are taken about the chain's live operating point (shown live by the rows offset_live
+* and chain_start_live): each OTA's inputs and outputs are set near VOCM as Newton's starting point.
+* Without it, at slow_lowrc and -40 C with the extracted LNA core, gmin and source stepping failed
+* and the .op fell into the LNA's all-low state (outputs 0.60 V, inputs 0.19 V), where |T| never
+* crossed 1 (design notes, section 15).
+.nodeset v(xlna.sum_p)=0.9 v(xlna.sum_n)=0.9 v(lna_op)=0.9 v(lna_on)=0.9 v(sum_p)=0.9 v(sum_n)=0.9 v(oa_p)=0.9 v(oa_n)=0.9 v(xbq.sum_p)=0.9 v(xbq.sum_n)=0.9 v(outp)=0.9 v(outn)=0.9
 .include inc/loop_probe.spice
 .end

@@ -21,5 +21,11 @@ Xfb inp inn sum_p sum_n xp xn 0 r2p1 r2p2 r2p3 r2p4 r2n1 r2n2 r2n3 r2n4 olf_lna_
 Xeq xn xp eq_op eq_on vocm ib_eq vdd 0 olf_eq
 Xbq eq_op eq_on outp outn vocm ib_bq vdd 0 olf_bq
 Xadc outp outn vocm olf_tb_adc
+* The loops are taken about the chain's live operating point (shown live by the rows offset_live
+* and chain_start_live): each OTA's inputs and outputs are set near VOCM as Newton's starting point.
+* Without it, at slow_lowrc and -40 C with the extracted LNA core, gmin and source stepping failed
+* and the .op fell into the LNA's all-low state (outputs 0.60 V, inputs 0.19 V), where |T| never
+* crossed 1 (design notes, section 15).
+.nodeset v(sum_p)=0.9 v(sum_n)=0.9 v(oa_p)=0.9 v(oa_n)=0.9 v(xeq.sum_p)=0.9 v(xeq.sum_n)=0.9 v(eq_op)=0.9 v(eq_on)=0.9 v(xbq.sum_p)=0.9 v(xbq.sum_n)=0.9 v(outp)=0.9 v(outn)=0.9
 .include inc/loop_probe.spice
 .end

@@ -1,39 +1,171 @@
-OleLineFront: second review of the plan
+OleLineFront: the design review's table
 =======================================
 
-Cases found by reading the plan and the specification (nothing was simulated in that review),
-each checked here with the shortest run that shows it. A case that held for the plan is entered
-below with what was run, what it showed, and what now guards it.
+One line for each case the design review of the plan found (F1 to F9), the second review's case
+1, and the second stage's findings (G1 to G4 of its reviewer, R1 to R6 from reading and running
+the first landing). Each line gives the case, its severity (high: a binding row or the chain's
+function would fail; medium: a row, a check or a later part would be wrong or weaker than it
+reads; low: a slip of plan or bookkeeping), the fix or the reason there is none, the test or run
+that covers it, and its status.
 
-Case 1: the chain start-up check passed with the LNA stuck off
----------------------------------------------------------------
+"The CI run" is the `signoff run` of both configurations inside `.ci/run` on a clean clone of
+commit @CI_COMMIT@ (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
+fast_highrc, with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and the
+filters and the bias from their schematics; its figures are in the README's table. "The
+crossings" is `make crossings` at commit a70d518 (doc/crossings.md: 16 crossings, every cell from
+its schematic).
 
-The plan's start-up check (design review F1) timed only the chain's output common mode, and the
-bias row times only the bias currents. An OTA whose first stage is held high from zero (say a fixed
-part of the first-stage load larger than the start sink) keeps its pair off and its outputs low,
-while the stages after it still bias themselves: the output common mode reaches VOCM within
-microseconds, and the benches that start from a DC solution may find the live state anyway.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 30 20 15
 
-Shown by a scratch run on 2026-12-25 (not part of CI): the startup bench at tt with a copy of
-olf_ota_lna given a fixed 20 uA PMOS load on each first-stage output (four times its 5 uA start
-sink). The output-CM-only timing gave 0.75 us, a pass; the chain's gain was -38.6 dB. The case
-held for the plan.
-
-Fixed in the startup bench and three rows of the project's configuration:
-
-- chain_start (t_chain_us, at most 2000 us, every corner): the time from the supply's 90 % until
-  every OTA's input CM, output CM and differential output, and every bias output current, stay
-  within 20 mV, 10 mV and 5 % of the chain's operating point, in the window before the test tone.
-- chain_start_live (op_cm_err_mv, at most 30 mV): that operating point is the live one, every
-  OTA's input and output CM within 30 mV of VOCM. In the scratch run above the .op itself found
-  the stuck state (896 mV off), so t_chain_us alone, timed against that state, read 0.75 us: the
-  live check is what fails it. A transient that sticks while the .op is live fails t_chain_us
-  ("never settles"), and the bench then gives no figure, which fails too.
-- chain_start_gain (tone_gain_db, 11.5 to 12.5 dB): a 100 kHz tone at 2.05 ms in the same run
-  (-38.6 dB in the scratch run).
-
-On the design as built, from `signoff sim signoff/olelinefront.toml startup --corner C`
-(2026-12-25): t_chain_us 1329 / 1495 / 1158 us, op_cm_err_mv 9.2 / 11.8 / 15.7 mV and
-tone_gain_db 12.05 / 12.31 / 11.80 dB at tt / slow_cold / fast_hot; t_start_us is 0 at all three
-(the bias is within 5 % before the supply reaches 90 %). The healthy LNA's charging of the
-coupling capacitors is now inside t_chain_us: the LNA's input CM is the last to settle.
+   * - Case
+     - What was found
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - F1
+     - The chain can't power up through empty coupling capacitors; an all-low state
+     - high
+     - An always-on start sink on each first-stage output of all three OTAs; the bias's own
+       start-up leg
+     - chain_start bench, rows chain_start, chain_start_live, chain_start_gain; startup bench,
+       rows startup and bias_live
+     - closed: @F1@
+   * - F2
+     - The noise budget was added wrong and its worst corner under-scaled
+     - medium
+     - Budget re-split; the noise bench splits the density at 200 kHz into each block's
+       input-referred share (meas/noiseshare.tcl, the shares checked against the total)
+     - noise bench, row noise (extracted LNA core)
+     - closed: @F2@
+   * - F3
+     - The OTA model had no measured output impedance
+     - high
+     - The model is the two-stage Miller macromodel with its output impedance measured at 1 MHz
+     - none yet: the model is not built (signoff/pending: model_bench)
+     - open, next issue
+   * - F4
+     - The equalizer gave 5.1 dB at 1 MHz, not about 6
+     - medium
+     - Plateau x2.556 (Rb = 1.556 Ra), zero at 333 kHz (re-centred for the gain, design notes,
+       section 9); the ac bench prints eq_boost_1mhz_db and eq_lift_100k_db
+     - ac bench
+     - closed: @F4@
+   * - F5
+     - The later gain step would break the LNA's loop and gain window
+     - medium
+     - The LNA OTA holds 55 degrees at beta 1/3; R2's taps are ports of the drawn olf_lna_fb
+     - loop_lna_b3 bench, row pm_lna_dm_beta3; LVS of olf_lna_fb with its taps
+     - closed: @F5@
+   * - F6
+     - Current-bound targets set at tt, while the constant-gm bias's current runs x0.5 to x1.8
+     - high
+     - Class-A ratio, GBW and loop gain sized at slow_cold, margins at fast_hot
+     - hd3 and tran benches, the margin rows, at every corner
+     - closed: @F6@
+   * - F7
+     - The power split contradicted the loads and the shared filter cell
+     - medium
+     - olf_ota_flt sized for the equalizer's heavier load, the same cell in both filters
+     - tran bench (each OTA's supply current), row power
+     - closed for the loads; power @F7@ against the plan's 6.5 mW target (limit 8): recorded in
+       the design notes, section 5
+   * - F8
+     - Phase margin left out each feedback network's input pole
+     - high
+     - Cf across R2 (LNA) and across Rf (equalizer); loops broken in place with the real OTA
+       input capacitance
+     - loop_lna, loop_eq, loop_bq benches, the six locked margin rows
+     - closed: @F8@
+   * - F9
+     - The biquad's tt window and the offset budget
+     - low
+     - Window and budget corrected in the plan; the ac bench's post step finds the biquad's own
+       corner
+     - ac bench, rows bq_corner and offset
+     - closed: @F9@
+   * - Case 1
+     - The chain's start-up check passed with the LNA stuck off (second review of the plan)
+     - high
+     - chain_start times every OTA's input CM, output CM and differential output and every bias
+       current against the live operating point, which op_cm_err_mv shows live; a tone in the
+       same run
+     - chain_start bench, rows chain_start, chain_start_live, chain_start_gain
+     - closed: @CASE1@
+   * - G1
+     - The model row alone can't fail: the chain's gain at 1 MHz is set by its passives
+     - high
+     - Project rows on the model bench: each differential loop's unity-gain frequency and margin,
+       the input noise, model against transistors
+     - none yet: the model is not built
+     - open, next issue (signoff/pending: model_bench, olelinefront:spec:model)
+   * - G2
+     - Circuit faults go dark once the LNA is drawn
+     - medium
+     - Circuit faults planted in cells still simulated from their schematics; the drawn cells take
+       the layout fault
+     - fault bias_startup_leg (olf_bias, signoff/olelinefront.toml, row bias_live); fault
+       quad_swap (layout/olf_ota_lna.tcl, signoff/olf_lna.toml, row pair_centroid)
+     - closed: @G2@; the model's circuit fault comes with the model (signoff/pending:
+       fault_circuit_1)
+   * - G3
+     - LVS can't see the quad's matching or R2's tap order
+     - medium
+     - R2's taps are ports of olf_lna_fb; meas/matching.tcl reads the drawn cells' flat
+       extraction, held to the netlist signoff simulates (known-answer tests in
+       tests/meas/matching.test)
+     - signoff/olf_lna.toml: bench matching, rows pair_centroid, fb_row_one, fb_row_dummies,
+       fb_row_interdigitated; LVS of olf_lna_fb with its 15 ports
+     - closed: @G3@
+   * - G4
+     - The extracted LNA can lose its resistors' noise (the kit's fixed-width model is noiseless)
+     - high
+     - Every drawn resistor unit off the kit's fixed widths (olf_lna_fb W 5.7, olf_ota_lna W 5,
+       1.5 and 0.75); the noise post step fails when fewer than the 18 units of R1 and R2 make
+       noise (-noisy, known-answer cases in tests/meas/noiseshare.test)
+     - noise bench on the extracted core, its figure noisy_units
+     - closed: @G4@
+   * - R1
+     - The biquad's corner left the window at the crossings
+     - high
+     - Units of short segments (58 % head, whose model carries no temperature coefficient),
+       re-centred (design notes, sections 7 and 8)
+     - the crossings; row bq_corner_crossings at every corner, both temperatures and supplies;
+       corners slow_lowrc and fast_highrc
+     - closed: the crossings 1.104 to 1.893 MHz (1.080 to 1.940 before); @R1@
+   * - R2
+     - The gain sat within 0.1 dB of its maximum at the hot crossings with passives high
+     - medium
+     - The equalizer's lift at 100 kHz lowered to 0.30 dB at tt (design notes, section 9)
+     - the crossings; row gain at every corner on the extracted core
+     - closed: the crossings 11.68 to 12.31 dB (11.72 to 12.41 before); @R2@
+   * - R3
+     - The bias cell ran only with a simulator flag (pfet W 0.42 L 20 outside the model's
+       checked range at ss)
+     - medium
+     - The pull-up made of five pfets W 0.42 L 7.5 (design notes, section 4)
+     - tests/decks/olf_bias_ss.sp, a plain deck at ss run by `make test-decks` in CI
+     - closed: @R3@
+   * - R4
+     - The bias's start-up row ran a 2.1 ms transient
+     - low
+     - startup (the bias, a 60 us window, three currents saved) split from chain_start
+     - startup bench; the fault bias_startup_leg reruns only it
+     - closed: @R4@
+   * - R5
+     - The filters' MIM arrays made with m= share one mismatch draw
+     - low
+     - Kept, with its effect stated: the kit scales the draw by 1/sqrt(w l mult), so one draw of
+       an instance with mult = N has the spread of N units' sum, and only the sum reaches the
+       circuit (design notes, section 14)
+     - the reasoning in the design notes; no figure moves
+     - closed by the stated choice
+   * - R6
+     - A failed operating point would pass the offset row
+     - medium
+     - The offset bench prints op_cm_err_mv, the worst OTA CM error at its operating point
+     - row offset_live, every one of 40 samples
+     - closed: @R6@ (it first missed at 33.8 mV and led to halving the LNA OTA's CM degeneration,
+       design notes, section 11)

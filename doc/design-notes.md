@@ -236,3 +236,18 @@ same models and the same start-up file as signoff's.
   change no figure's statistics. Against the resistors' 0.6 to 1.0 % a unit (sw_mm 2.06e-2 um over
   sqrt(w l)), capacitor mismatch bears on CMRR and offset by less than a hundredth; the arrays stay
   as they are. olf_lna_fb's Cf is drawn and netlisted unit by unit.
+
+## 15. The loop bench's operating point with the extracted LNA core
+
+- Seen: in the first CI run with the drawn core (`.ci/run` on a clean clone of commit 2a35f67,
+  2026-12-25), loop_lna at slow_lowrc and -40 C gave no figure: "|T| never crosses 1 between 1000
+  and 2e+09 Hz (-20.5 to -35 dB)"; the rows pm_lna_dm and pm_lna_cm failed there for want of it.
+- Cause: the deck's .op did not converge (dynamic and true gmin stepping and source stepping all
+  failed in ngspice's log) and ngspice went on from the last iterate, the LNA's all-low state:
+  outputs at 0.60 V, summing nodes at 0.19 V, pair off. The same corner on the schematic, and
+  every other bench at that corner on the extraction (offset_live, chain_start_live), found the
+  live state; the circuit leaves the all-low state from zero (chain_start).
+- Fix: the four loop decks set each OTA's inputs and outputs to VOCM as the solver's starting
+  point (.nodeset); source stepping then completes and the loop reads 77.1 degrees (DM) and 58.9
+  (CM) there (`signoff sim signoff/olelinefront.toml loop_lna --corner slow_lowrc`). A loop bench
+  whose .op still falls elsewhere keeps failing as it did here: its |T| finds no crossing.
