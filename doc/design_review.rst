@@ -9,7 +9,7 @@ reads; low: a slip of plan or bookkeeping), the fix or the reason there is none,
 that covers it, and its status.
 
 "The CI run" is the `signoff run` of both configurations inside `.ci/run` on a clean clone of
-commit @CI_COMMIT@ (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
+commit bc21477 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
 fast_highrc, with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and the
 filters and the bias from their schematics; its figures are in the README's table. "The
 crossings" is `make crossings` at commit a70d518 (doc/crossings.md: 16 crossings, every cell from
@@ -32,14 +32,14 @@ its schematic).
        start-up leg
      - chain_start bench, rows chain_start, chain_start_live, chain_start_gain; startup bench,
        rows startup and bias_live
-     - closed: @F1@
+     - closed: startup 0 us and bias_live 7.04 to 14.13 uA at all five corners; chain_start 1062 to 1398 us, chain_start_live 9.3 to 15.8 mV, tone gain 11.69 to 12.30 dB (the CI run); at the crossings chain_start at most 1417 us and chain_start_live at most 24.9 mV, after the filter OTA's CMFB mend (design notes, section 10)
    * - F2
      - The noise budget was added wrong and its worst corner under-scaled
      - medium
      - Budget re-split; the noise bench splits the density at 200 kHz into each block's
        input-referred share (meas/noiseshare.tcl, the shares checked against the total)
      - noise bench, row noise (extracted LNA core)
-     - closed: @F2@
+     - closed: 12.17 nV/rtHz worst (fast_highrc, 85 C) on the extracted core, 9.53 / 11.80 at tt, -40 / 85 C (the CI run); at tt and 85 C the LNA's share is 7.99, the equalizer's 6.35, the biquad's 5.91 (`make tt`, 2026-12-25)
    * - F3
      - The OTA model had no measured output impedance
      - high
@@ -52,25 +52,25 @@ its schematic).
      - Plateau x2.556 (Rb = 1.556 Ra), zero at 333 kHz (re-centred for the gain, design notes,
        section 9); the ac bench prints eq_boost_1mhz_db and eq_lift_100k_db
      - ac bench
-     - closed: @F4@
+     - closed: boost at 1 MHz 6.23 dB at tt, 5.30 to 6.81 over the five corners; lift at 100 kHz 0.30 dB at tt, 0.16 to 0.51 (the CI run)
    * - F5
      - The later gain step would break the LNA's loop and gain window
      - medium
      - The LNA OTA holds 55 degrees at beta 1/3; R2's taps are ports of the drawn olf_lna_fb
      - loop_lna_b3 bench, row pm_lna_dm_beta3; LVS of olf_lna_fb with its taps
-     - closed: @F5@
+     - closed: 62.9 degrees worst (slow_lowrc, -40 C) on the extracted core, the CI run; the taps are 8 of olf_lna_fb's 15 ports, matched by LVS
    * - F6
      - Current-bound targets set at tt, while the constant-gm bias's current runs x0.5 to x1.8
      - high
      - Class-A ratio, GBW and loop gain sized at slow_cold, margins at fast_hot
      - hd3 and tran benches, the margin rows, at every corner
-     - closed: @F6@
+     - closed: HD3 -75.6 dBc worst (slow_cold), the LNA OTA's supply current 1.13 / 1.62 / 2.31 mA at slow_cold / tt / fast_hot; every margin row met (the CI run)
    * - F7
      - The power split contradicted the loads and the shared filter cell
      - medium
      - olf_ota_flt sized for the equalizer's heavier load, the same cell in both filters
      - tran bench (each OTA's supply current), row power
-     - closed for the loads; power @F7@ against the plan's 6.5 mW target (limit 8): recorded in
+     - closed for the loads; power 7.19 mW at tt (the CI run) against the plan's 6.5 mW target (limit 8): recorded in
        the design notes, section 5
    * - F8
      - Phase margin left out each feedback network's input pole
@@ -78,14 +78,14 @@ its schematic).
      - Cf across R2 (LNA) and across Rf (equalizer); loops broken in place with the real OTA
        input capacitance
      - loop_lna, loop_eq, loop_bq benches, the six locked margin rows
-     - closed: @F8@
+     - closed: worst DM margins 77.1 (LNA), 86.2 (equalizer), 76.4 (biquad) degrees, CM 58.3, 74.2, 68.6, all at slow_lowrc (the CI run)
    * - F9
      - The biquad's tt window and the offset budget
      - low
      - Window and budget corrected in the plan; the ac bench's post step finds the biquad's own
        corner
      - ac bench, rows bq_corner and offset
-     - closed: @F9@
+     - closed: corner 1.427 MHz at tt, 1.104 to 1.894 over the five corners; offset sigma 0.19 mV over 40 samples (the CI run)
    * - Case 1
      - The chain's start-up check passed with the LNA stuck off (second review of the plan)
      - high
@@ -93,7 +93,7 @@ its schematic).
        current against the live operating point, which op_cm_err_mv shows live; a tone in the
        same run
      - chain_start bench, rows chain_start, chain_start_live, chain_start_gain
-     - closed: @CASE1@
+     - closed: as F1; the chain_start bench runs the extracted core
    * - G1
      - The model row alone can't fail: the chain's gain at 1 MHz is set by its passives
      - high
@@ -108,7 +108,7 @@ its schematic).
        the layout fault
      - fault bias_startup_leg (olf_bias, signoff/olelinefront.toml, row bias_live); fault
        quad_swap (layout/olf_ota_lna.tcl, signoff/olf_lna.toml, row pair_centroid)
-     - closed: @G2@; the model's circuit fault comes with the model (signoff/pending:
+     - closed: bias_startup_leg caught by bias_live (2.5e-08 uA at slow_cold) and quad_swap by pair_centroid (8.385 um, DRC and LVS still clean), the CI run; the model's circuit fault comes with the model (signoff/pending:
        fault_circuit_1)
    * - G3
      - LVS can't see the quad's matching or R2's tap order
@@ -118,7 +118,7 @@ its schematic).
        tests/meas/matching.test)
      - signoff/olf_lna.toml: bench matching, rows pair_centroid, fb_row_one, fb_row_dummies,
        fb_row_interdigitated; LVS of olf_lna_fb with its 15 ports
-     - closed: @G3@
+     - closed: pair_centroid 0 um over 200 fingers a side, the row D p n p n ... D in one row with both end dummies, the sides one pitch (7 um) apart (the CI run)
    * - G4
      - The extracted LNA can lose its resistors' noise (the kit's fixed-width model is noiseless)
      - high
@@ -126,7 +126,7 @@ its schematic).
        1.5 and 0.75); the noise post step fails when fewer than the 18 units of R1 and R2 make
        noise (-noisy, known-answer cases in tests/meas/noiseshare.test)
      - noise bench on the extracted core, its figure noisy_units
-     - closed: @G4@
+     - closed: 18 noisy units of R1 and R2 at every corner and temperature of the CI run; the extraction names only the generic sky130_fd_pr__res_high_po
    * - R1
      - The biquad's corner left the window at the crossings
      - high
@@ -134,26 +134,26 @@ its schematic).
        re-centred (design notes, sections 7 and 8)
      - the crossings; row bq_corner_crossings at every corner, both temperatures and supplies;
        corners slow_lowrc and fast_highrc
-     - closed: the crossings 1.104 to 1.893 MHz (1.080 to 1.940 before); @R1@
+     - closed: the crossings 1.104 to 1.893 MHz (1.080 to 1.940 before); the CI run's bq_corner_crossings 1.104 to 1.894 MHz over five corners, two temperatures and two supplies
    * - R2
      - The gain sat within 0.1 dB of its maximum at the hot crossings with passives high
      - medium
      - The equalizer's lift at 100 kHz lowered to 0.30 dB at tt (design notes, section 9)
      - the crossings; row gain at every corner on the extracted core
-     - closed: the crossings 11.68 to 12.31 dB (11.72 to 12.41 before); @R2@
+     - closed: the crossings 11.68 to 12.31 dB (11.72 to 12.41 before); the CI run's gain 11.69 to 12.30 dB over five corners on the extracted core
    * - R3
      - The bias cell ran only with a simulator flag (pfet W 0.42 L 20 outside the model's
        checked range at ss)
      - medium
      - The pull-up made of five pfets W 0.42 L 7.5 (design notes, section 4)
      - tests/decks/olf_bias_ss.sp, a plain deck at ss run by `make test-decks` in CI
-     - closed: @R3@
+     - closed: 8.33 uA from each output in the plain deck at ss, 1.71 V, -40 C (`make test-decks` in the CI run); the old cell fails it with ngspice's Fatal line
    * - R4
      - The bias's start-up row ran a 2.1 ms transient
      - low
      - startup (the bias, a 60 us window, three currents saved) split from chain_start
      - startup bench; the fault bias_startup_leg reruns only it
-     - closed: @R4@
+     - closed: the fault bias_startup_leg reruns only the startup bench: 20 s for its five corners in the CI run
    * - R5
      - The filters' MIM arrays made with m= share one mismatch draw
      - low
@@ -167,5 +167,5 @@ its schematic).
      - medium
      - The offset bench prints op_cm_err_mv, the worst OTA CM error at its operating point
      - row offset_live, every one of 40 samples
-     - closed: @R6@ (it first missed at 33.8 mV and led to halving the LNA OTA's CM degeneration,
+     - closed: 24.6 mV worst of 40 samples on the extracted core (the CI run) (it first missed at 33.8 mV and led to halving the LNA OTA's CM degeneration,
        design notes, section 11)

@@ -29,41 +29,64 @@ Miller-cap arrays.
 
 ## Results
 
-The figures below are from the schematic (xschem leaf cells netlisted by the build, SPICE levels
-above them; no layout is extracted yet). They are spec/table.md as `signoff run
-signoff/olelinefront.toml` left it inside `.ci/run` on a clean clone of commit f80a59e
-(2026-12-25; that .ci/run then failed on the Makefile's reading of the verdict line, fixed since;
-the green `.ci/run` of commit 90cfe11 gave the same table and values to the last digit), at the typical, slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff,
-1.89 V, 85 C, passives low) corners; "Worst" is the worst corner or sample, "Least" and
-"Greatest" the spread. The verdict of that run was SIGNOFF OPEN: the model row has no bench yet
-and stands in signoff/pending with every other part not built. At tt: gain 12.05 dB (ac), biquad
-corner 1.425 MHz, noise 9.40 / 11.66 nV/rtHz at -40 / 85 C, offset sigma 0.16 mV, HD3 -81.8 dBc,
-power 7.20 mW.
+The table is the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit
+bc21477 (2026-12-25, with an empty HOME; 13 min 51 s in all on 8 cores), read from each run's
+report (build/signoff/NAME/report.json). "Worst" is the worst corner or sample, "Least" and
+"Greatest" the spread, over the corners tt, slow_cold (ss, 1.71 V, -40 C, passives high),
+fast_hot (ff, 1.89 V, 85 C, passives low) and the project's slow_lowrc (ss, 1.89 V, -40 C,
+passives low) and fast_highrc (ff, 1.71 V, 85 C, passives high), each row's temperatures and
+supplies where it gives them, and 40 fixed-seed mismatch samples at tt where it asks for them.
+"From": "extracted core" is the chain with the drawn LNA core (olf_ota_lna, olf_lna_fb) simulated
+from its Magic extraction and the filters and the bias from their schematics; "drawn cells" is the
+matching check on the drawn geometry. signoff's own words for every chain row are "met on the
+schematic", since two of its four leaf cells are schematics, which its notes name (olf_bias,
+olf_ota_flt "simulated from the SPICE netlist, with no layout extracted"). Both verdicts are SIGNOFF OPEN: in olelinefront.toml only the model row, which has
+no bench yet; in olf_lna.toml only the locked pm_lna_dm, which kind analog can't hold to an
+extraction while the chain around the core is not drawn (signoff/pending, a tool: row; its figure
+on the extracted core is the pm_lna_dm/schematic line). The drawn cells: DRC zero (KLayout and
+Magic), LVS match, olf_ota_lna 29193 um2 and olf_lna_fb 12869 um2. Both planted faults were
+caught: bias_startup_leg by bias_live (2.5e-08 uA at slow_cold) and quad_swap by pair_centroid
+(8.385 um). At tt: gain 11.99 dB (ac and tran), biquad corner 1.427 MHz, noise 9.53 / 11.80
+nV/rtHz at -40 / 85 C, offset sigma 0.19 mV, HD3 -80.9 dBc, power 7.19 mW.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| differential gain from the 100 ohm source's EMF to the ADC input at 100 kHz, with the extracted LNA in the chain | at least 11.5, at most 12.5 | 12.31 | dB | slow_cold | 11.802 | 12.31 | met on the schematic |
-| -3 dB frequency of the biquad's own response, biquad output over biquad input, in the chain | at least 1.1, at most 1.9 | 1.1503 | MHz | slow_cold | 1.1503 | 1.8204 | met on the schematic |
-| input-referred noise density at 200 kHz, referred to the source's EMF, from .noise with the extracted LNA; worst corner | at most 15 | 11.961 | nV/rtHz | slow_cold temp=85 | 9.0847 | 11.961 | met on the schematic |
-| untrimmed input-referred offset: differential output DC over the passband gain, 40-sample mismatch, schematic | at most 3 | 0.15991 | mV | tt, sigma of 40 samples | 0.15991 | 0.15991 | met on the schematic |
-| phase margin of the LNA's differential loop, transistors | at least 55 | 78.412 | deg | fast_hot temp=-40 | 78.412 | 88.227 | met on the schematic |
-| phase margin of the LNA OTA's common-mode loop, transistors | at least 50 | 69.819 | deg | fast_hot temp=85 | 69.819 | 74.968 | met on the schematic |
-| phase margin of the equalizer's differential loop, transistors | at least 55 | 85.621 | deg | fast_hot temp=-40 | 85.621 | 92.118 | met on the schematic |
-| phase margin of the equalizer OTA's common-mode loop, transistors | at least 50 | 65.943 | deg | fast_hot temp=85 | 65.943 | 73.683 | met on the schematic |
-| phase margin of the biquad's differential loop, transistors | at least 55 | 77.306 | deg | fast_hot temp=-40 | 77.306 | 84.923 | met on the schematic |
-| phase margin of the biquad OTA's common-mode loop, transistors | at least 50 | 60.397 | deg | fast_hot temp=85 | 60.397 | 69.357 | met on the schematic |
-| third harmonic at 1 Vpp differential output and 200 kHz, transistors | at most -55 | -76.653 | dBc | slow_cold | -84.54 | -76.653 | met on the schematic |
-| supply power with no signal, averaged over a window of a transient run | at most 8 | 7.1954 | mW | tt | 7.1954 | 7.1954 | met on the schematic |
-| transient gain from the source's EMF to the ADC input of a 100 kHz tone, whole chain, typical corner | at least 11.5, at most 12.5 | 12.047 | dB | tt | 12.047 | 12.047 | met on the schematic |
-| transient gain from the source's EMF to the ADC input of a 100 kHz tone, whole chain, every corner | at least 11.5, at most 12.5 | 12.305 | dB | slow_cold | 11.797 | 12.305 | met on the schematic |
-| start-up of the constant-gm bias: from the supply's reaching 90 % (ramped from zero in 10 us, every node at 0 V, the whole chain attached) until every bias output current is within 5 % of its final value | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| \|chain gain at 1 MHz with the Verilog-A OTA model - with the transistor OTAs\|, model fed that corner's measured gain, poles, noise and input capacitance | at most 0.5 |  | dB |  |  |  | not measured |
-| CMRR at 100 kHz under mismatch, worst of 40 samples | at least 60 | 54.561 | dB | tt sample 38 | 54.561 | 98.131 | missed on the schematic (stretch) |
-| untrimmed input-referred offset sigma, 40-sample mismatch | at most 1.5 | 0.15991 | mV | tt, sigma of 40 samples | 0.15991 | 0.15991 | met on the schematic (stretch) |
-| design review F1 and second review case 1: from zero, supply ramped in 10 us, line ground-referenced, until every OTA's input CM, output CM and differential output and every bias current stay near the chain's live operating point | at most 2000 | 1494.8 | us | slow_cold | 1157.9 | 1494.8 | met on the schematic |
-| second review case 1: the operating point that chain_start settles to is the live one: every OTA's input and output CM within 30 mV of VOCM | at most 30 | 15.727 | mV | fast_hot | 9.1998 | 15.727 | met on the schematic |
-| second review case 1: after the start from zero, the 100 kHz tone's gain in the same run | at least 11.5, at most 12.5 | 12.307 | dB | slow_cold | 11.797 | 12.307 | met on the schematic |
-| design review F5: the LNA's differential loop at beta 1/3 (R2 tapped for the later gain step), transistors | at least 55 | 64.835 | deg | fast_hot temp=-40 | 64.835 | 74.961 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| differential gain from the 100 ohm source's EMF to the ADC input at 100 kHz, with the extracted LNA in the chain | at least 11.5, at most 12.5 | 11.69349 | dB | slow_lowrc | 11.693 | 12.302 | extracted core | met |
+| -3 dB frequency of the biquad's own response, biquad output over biquad input, in the chain | at least 1.1, at most 1.9 | 1.10413 | MHz | fast_highrc | 1.1041 | 1.8935 | extracted core | met |
+| input-referred noise density at 200 kHz, referred to the source's EMF, from .noise with the extracted LNA; worst corner | at most 15 | 12.16791 | nV/rtHz | fast_highrc temp=85 | 9.1442 | 12.168 | extracted core | met |
+| untrimmed input-referred offset: differential output DC over the passband gain, 40-sample mismatch, schematic | at most 3 | 0.1934247 | mV | tt, sigma of 40 samples | 0.1934247 | 0.1934247 | extracted core | met |
+| phase margin of the LNA's differential loop, transistors | at least 55 | 77.0819 | deg | slow_lowrc temp=-40 | 77.082 | 87.125 | extracted core | met |
+| phase margin of the LNA OTA's common-mode loop, transistors | at least 50 | 58.3098 | deg | slow_lowrc temp=85 | 58.31 | 68.072 | extracted core | met |
+| phase margin of the equalizer's differential loop, transistors | at least 55 | 86.1585 | deg | slow_lowrc temp=-40 | 86.159 | 92.942 | extracted core | met |
+| phase margin of the equalizer OTA's common-mode loop, transistors | at least 50 | 74.1639 | deg | slow_lowrc temp=-40 | 74.164 | 80.554 | extracted core | met |
+| phase margin of the biquad's differential loop, transistors | at least 55 | 76.4452 | deg | slow_lowrc temp=-40 | 76.445 | 85.558 | extracted core | met |
+| phase margin of the biquad OTA's common-mode loop, transistors | at least 50 | 68.5623 | deg | slow_lowrc temp=85 | 68.562 | 76.73 | extracted core | met |
+| third harmonic at 1 Vpp differential output and 200 kHz, transistors | at most -55 | -75.5589 | dBc | slow_cold | -84.017 | -75.559 | extracted core | met |
+| supply power with no signal, averaged over a window of a transient run | at most 8 | 7.194294 | mW | tt | 7.194294 | 7.194294 | extracted core | met |
+| transient gain from the source's EMF to the ADC input of a 100 kHz tone, whole chain, typical corner | at least 11.5, at most 12.5 | 11.98038 | dB | tt | 11.98038 | 11.98038 | extracted core | met |
+| transient gain from the source's EMF to the ADC input of a 100 kHz tone, whole chain, every corner | at least 11.5, at most 12.5 | 11.68767 | dB | slow_lowrc | 11.688 | 12.297 | extracted core | met |
+| start-up of the constant-gm bias: from the supply's reaching 90 % (ramped from zero in 10 us, every node at 0 V, the whole chain attached) until every bias output current is within 5 % of its final value | at most 20 | 0 | us | tt | 0 | 0 | extracted core | met |
+| \|chain gain at 1 MHz with the Verilog-A OTA model - with the transistor OTAs\|, model fed that corner's measured gain, poles, noise and input capacitance | at most 0.5 |  | dB |  |  |  | model | not measured: no model bench yet (pending) |
+| the bias's start-up ends in its live state: the least of its three output currents at the startup window's end (a bias that never starts also settles, at picoamps) | at least 5 | 7.04491 | uA | slow_cold | 7.0449 | 14.133 | extracted core | met |
+| design review F1 and second review case 1: from zero, supply ramped in 10 us, line ground-referenced, until every OTA's input CM, output CM and differential output and every bias current stay near the chain's live operating point | at most 2000 | 1397.64 | us | fast_highrc | 1061.8 | 1397.6 | extracted core | met |
+| second review case 1: the operating point that chain_start settles to is the live one: every OTA's input and output CM within 30 mV of VOCM | at most 30 | 15.79829 | mV | fast_hot | 9.2526 | 15.798 | extracted core | met |
+| second review case 1: after the start from zero, the 100 kHz tone's gain in the same run | at least 11.5, at most 12.5 | 11.68809 | dB | slow_lowrc | 11.688 | 12.299 | extracted core | met |
+| design review F5: the LNA's differential loop at beta 1/3 (R2 tapped for the later gain step), transistors | at least 55 | 62.894 | deg | slow_lowrc temp=-40 | 62.894 | 73.578 | extracted core | met |
+| the bq_corner row at the crossings of the specification's ranges: -40 and 85 C, 1.71 and 1.89 V, at every corner | at least 1.1, at most 1.9 | 1.10413 | MHz | fast_highrc temp=85 vdd=1.71 | 1.1041 | 1.8935 | extracted core | met |
+| the gain row's figure in every one of 40 mismatch samples | at least 11.5, at most 12.5 | 11.90342 | dB | tt sample 1 | 11.903 | 12.075 | extracted core | met |
+| the biquad's -3 dB frequency in every one of 40 mismatch samples | at least 1.1, at most 1.9 | 1.42075 | MHz | tt sample 23 | 1.4207 | 1.4376 | extracted core | met |
+| phase margin of the LNA's differential loop in every one of 40 mismatch samples | at least 55 | 81.9558 | deg | tt sample 34 | 81.956 | 83.425 | extracted core | met |
+| phase margin of the LNA OTA's common-mode loop in every one of 40 mismatch samples | at least 50 | 62.6905 | deg | tt sample 14 | 62.691 | 64.936 | extracted core | met |
+| design review R6: the offset bench's operating point is the live one in every sample: every OTA's input and output CM within 30 mV of VOCM | at most 30 | 24.62585 | mV | tt sample 17 | 7.0312 | 24.626 | extracted core | met |
+| phase margin of the LNA's differential loop, drawn LNA core extracted, loaded by the chain as in use | at least 55 | 77.5158 | deg | fast_hot temp=-40 | 77.516 | 86.848 | extracted core | met as pm_lna_dm/schematic; the row open (pending, tool:) |
+| design review G3: the LNA's input pair as a common centroid: the distance between the area centroids of the gates on inp and on inn, drawn cell | at most 0.1 | 0 | um | tt | 0 | 0 | drawn cells | met |
+| design review G3: R1 and R2 of both sides in one row of the one unit, drawn cell | at most 1 | 1 | rows | tt | 1 | 1 | drawn cells | met |
+| design review G3: a dummy unit at both ends of the resistor row, drawn cell | at least 2 | 2 | ends | tt | 2 | 2 | drawn cells | met |
+| design review G3: the two sides' units interdigitated: their area centroids at most one unit pitch apart along the row, drawn cell | at most 1 | 1 | pitches | tt | 1 | 1 | drawn cells | met |
+| CMRR at 100 kHz under mismatch, worst of 40 samples | at least 60 | 47.81787 | dB | tt sample 19 | 47.818 | 83.574 | extracted core | missed (stretch) |
+| untrimmed input-referred offset sigma, 40-sample mismatch | at most 1.5 | 0.1934247 | mV | tt, sigma of 40 samples | 0.1934247 | 0.1934247 | extracted core | met (stretch) |
+
+The crossings (16 of them, every cell from its schematic) are in doc/crossings.md: every row met.
 
 ## Use
 

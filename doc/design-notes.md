@@ -60,7 +60,11 @@ same models and the same start-up file as signoff's.
 - Power 7.2 mW at tt (tran): under the 8 mW limit but over the plan's 6.5 mW target and its 7 mW
   threshold for class-AB output stages. The filter OTAs draw 1.17 mA each and the LNA 1.63 mA. Not
   changed in this issue.
-- CMRR (stretch row): 54.6 dB worst of 40 samples at tt, under 60 dB; see signoff/pending.
+- CMRR (stretch row): 54.6 dB worst of 40 samples at tt, under 60 dB, in the first landing's CI
+  run; 47.8 dB (15 of 40 under 60) in the CI run of commit bc21477 with the extracted LNA core.
+  The same 40 seeds on earlier netlists of this issue gave 49.2 to 50.9 dB (scratch copies,
+  `signoff sim ... cmrr --corner tt`): with a sample sigma of 8 to 10 dB, the worst of 40 moves by
+  several dB whenever a netlist change reorders the mismatch draws. See signoff/pending.
 
 ## 6. The LNA's feedback network drawn (olf_lna_fb)
 
