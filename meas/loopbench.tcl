@@ -14,22 +14,16 @@
 #   pm_dm ugf_mhz gm_db (differential loop), pm_cm ugf_cm_mhz gm_cm_db (common-mode loop).
 # Any failure prints one 'Error: ...' line and exits 1.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 proc fail {text} {
     return -code error -errorcode OLF "Error: $text"
 }
 
-# The file as whole lines, continuation lines ('+') joined to the line before.
+# The file as whole lines, continuation lines ('+') joined to the line before (meas/wrdata.tcl's
+# reader, its failure worded as this script's).
 proc spice_lines {path} {
-    if {[catch {open $path r} stream]} { fail "cannot read $path" }
-    set lines {}
-    foreach line [split [read $stream] "\n"] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $stream
+    if {[catch {::meas::spice_lines $path} lines]} { fail $lines }
     return $lines
 }
 

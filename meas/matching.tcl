@@ -87,17 +87,7 @@ proc ::meas::matching::read_ext {file} {
 # The device lines of .subckt CELL in a SPICE netlist, each as a list of words (continuations joined).
 proc ::meas::matching::subckt_lines {file cell} {
     if {![file isfile $file] || ![file readable $file]} { ::meas::fail "can't read $file" }
-    set ch [open $file r]
-    set text [read $ch]
-    close $ch
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [::meas::spice_lines $file]
     set inside 0
     set found 0
     set out {}

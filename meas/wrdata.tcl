@@ -5,6 +5,8 @@
 #                                  of whitespace-separated numbers; lines starting with # are
 #                                  comments. Returns a dict {file names rows}.
 #   ::meas::column DATA COL        one column as a list; COL is a 1-based index or a column name.
+#   ::meas::spice_lines FILE       a SPICE netlist's lines, continuation lines ('+') joined to the
+#                                  line before.
 #   ::meas::fail MESSAGE           raises a measurement error (the CLI prints "Error: MESSAGE").
 #   ::meas::cli_main PROC ARGV     runs a script's command-line body: prints its `name = number`
 #                                  lines, or one line `Error: <what>` and exits 1.
@@ -29,6 +31,21 @@ proc ::meas::is_number {s} {
 proc ::meas::number {s what} {
     if {![is_number $s]} { fail "$what: '$s' is not a number" }
     return [expr {double($s)}]
+}
+
+# A SPICE netlist's lines, continuation lines ('+') joined to the line before.
+proc ::meas::spice_lines {path} {
+    if {[catch {open $path r} stream]} { fail "cannot read $path" }
+    set lines {}
+    foreach line [split [read $stream] "\n"] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $stream
+    return $lines
 }
 
 proc ::meas::read_wrdata {file} {
