@@ -5,6 +5,9 @@
 #   make layout     the drawn cells' GDS and flat extractions in build/layout/
 #   make crossings  each block's shortest bench at every crossing of the ranges (outside CI): doc/crossings.md
 #   make png        doc/lna_core.png, the drawn LNA core (KLayout in batch)
+#   make model      compiles the Verilog-A OTA model (model/olf_ota.va) with OpenVAF into build/model/
+#   make records    the long records on the model at tt, slow_cold and fast_hot (outside CI): doc/records.md
+#   make datasheet  the datasheet's typical curves (outside CI): doc/curves/*.csv and doc/curve_*.png
 SHELL   := /bin/bash
 CELLS   := olf_ota_lna olf_ota_flt olf_bias olf_lna_fb
 NETS    := $(CELLS:%=build/xschem/%.spice)
@@ -12,14 +15,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 # The benches of the chain at the typical corner (mismatch rows run one plain sample here).
-TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr
+TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr model
 # The ports of each leaf cell, in the architecture's order.
 PORTS_olf_ota_lna := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_ota_flt := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_bias    := vdd vss ib_lna ib_eq ib_bq
 PORTS_olf_lna_fb  := inp inn sum_p sum_n oa_p oa_n vss r2p1 r2p2 r2p3 r2p4 r2n1 r2n2 r2n3 r2n4
 
-.PHONY: all netlists layout tt test test-meas test-decks signoff crossings png clean
+.PHONY: all netlists layout model tt test test-meas test-decks signoff crossings png datasheet records clean
 all: tt
 
 netlists: $(NETS)
@@ -48,7 +51,16 @@ build/layout/%_flat.ext: build/layout/%.gds layout/flat_ext.tcl
 	cd build/layout && OLF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flat_ext.tcl > $*_flat.log 2>&1 < /dev/null || { tail -n 20 $*_flat.log; exit 1; }
 	@grep -q '^device ' $@ || { echo "Error: $@ has no devices"; exit 1; }
 
-tt: netlists layout
+# The OTA model: OpenVAF is continuous-time, so the model uses ddt() only; the bench `model` loads
+# the compiled library with pre_osdi.
+model: build/model/olf_ota.osdi
+
+build/model/olf_ota.osdi: model/olf_ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "Error: openvaf wrote no $@"; exit 1; }
+
+tt: netlists layout model
 	signoff sim signoff/olelinefront.toml $(TT_BENCHES) --corner tt --samples 0
 
 test: test-meas test-decks signoff
@@ -60,7 +72,7 @@ test-meas:
 test-decks: netlists
 	tclsh tests/decks/run.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
@@ -75,6 +87,14 @@ crossings: netlists
 # The drawn core as a picture for the datasheet: a generated file, committed with its generator.
 png: layout
 	$(PYTHON_EXE) layout/core_png.py
+
+# The datasheet's typical curves, outside CI: benches that only write curve data, on the chain with the
+# extracted LNA core, in a scratch configuration under build/datasheet/ (tt, slow_cold, fast_hot; the noise
+# at tt, -40, 27 and 85 C); CSVs in doc/curves/, drawn by gnuplot into doc/curve_*.png. The HD3 plot reads
+# doc/records/hd3_level.csv (`make records`) and fails when it is missing. `tclsh doc/curves/curves.tcl
+# -plots` draws again from the committed CSVs, simulating nothing.
+datasheet: netlists layout
+	tclsh doc/curves/curves.tcl
 
 clean:
 	rm -rf build spec

@@ -11,7 +11,7 @@
 *               operating point, and every bias current within 5 % of it (design review F1,
 *               second review case 1),
 * both from the supply's 90 % (9 us), in the window before the tone. At 2.05 ms a 100 kHz tone
-* (50 mVpp differential EMF) starts; tone_gain_db is its gain over four whole periods after four
+* (100 mVpp differential EMF: 25 mV peak a side, in antiphase) starts; tone_gain_db is its gain over four whole periods after four
 * periods of settling, in the same run.
 .include ../spice/olf_top.spice
 .include inc/line.spice

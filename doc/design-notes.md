@@ -255,3 +255,76 @@ same models and the same start-up file as signoff's.
   point (.nodeset); source stepping then completes and the loop reads 77.1 degrees (DM) and 58.9
   (CM) there (`signoff sim signoff/olelinefront.toml loop_lna --corner slow_lowrc`). A loop bench
   whose .op still falls elsewhere keeps failing as it did here: its |T| finds no crossing.
+
+## 16. The OTA model (model/olf_ota.va) and its bench
+
+What was built: the two-stage Miller macromodel of both OTAs, its parameters solved at every corner
+from the OTA's own figures (model/extract.tcl), and the bench `model` (model/modelbench.tcl), which
+runs the chain's .ac, its three differential loops, its .noise and an HD3 staircase on the
+transistors and on the model. The figures below are from `signoff sim build/sch.toml model
+--corner C --samples 0` (build/sch.toml: the project's configuration without the layout keys and
+faults, so every cell from its schematic; 2026-12-25) unless a line names the extracted run.
+
+- **The unloaded OTA's response is not a two-pole one.** Seen: the first characterisation (outputs
+  loaded only by the DC feedback's 1 GH) gave |H| of the LNA OTA falling to 1.07 at 100 MHz and
+  rising again to 1.5 at 1 GHz: the Miller capacitor's feedforward, with no load to damp it, so the
+  fit found no unity-gain crossing. Fix: 5 pF on each output during the characterisation (the
+  chain always loads its OTAs), which the solve takes out again (clx); the response then falls
+  through unity near 100 MHz.
+- **The two-pole fit alone leaves the split between the stages free.** The open-loop gain and the
+  output impedance of the ideal two-stage circuit depend on six combinations of its seven
+  elements, and the output impedance at 1 MHz adds nothing that the second pole does not already
+  give (Re 1/Zout = 1/r2 + gm2 cc/(c1 + cc) and p2 = gm2 cc/((c1 + cc)(cl + c1 cc/(c1 + cc))) come
+  from the same three values). Fix: the solve fits the model's whole half circuit (gm1, r1, c1,
+  cc, rz, gm2, r2, cl) to the measured H, stage 1's gain A1 and Zout from 10 Hz to twice the
+  unity-gain frequency (Levenberg-Marquardt on the logarithms, a fixed 80 steps), starting from
+  the textbook relations; its known-answer tests recover every element within 1 % from a known
+  set's responses (tests/meas/extract.test).
+- **Excess phase.** Seen: with two poles and the Miller zero the model's phase at 25 to 40 MHz was
+  5 to 9 degrees less than the LNA OTA's (-94.6 against -103.9 degrees at 40 MHz, tt): the poles
+  beyond the second. Fix: one more pole, tau3, at stage 2's input, fitted with the rest; the
+  difference fell to about 3 degrees there, and every loop's margin now agrees within 1.7 degrees
+  and its unity-gain frequency within 3.5 % at the five corners.
+- **Noise counted its flicker part twice.** Seen: model_noise read 0.37 dB at tt. Cause: the
+  model took the density at 200 kHz as its white level and added the flicker corner on top. Fix:
+  white level and corner solved from both densities (S(1k)/S(200k) = (1 + fc/1k)/(1 + fc/200k));
+  model_noise 0.0005 dB.
+- **The output stage's current measured on its own devices.** Seen: with the outputs held at
+  VOCM and the inputs overdriven, the sink current read -3.7 mA at fast_hot: with the outputs held,
+  the CMFB has no loop, and stage 1's common mode ran to a rail and turned the source devices on.
+  Fix: the output stage's sink devices (at their quiescent gate voltage) and source devices (at
+  full drive) simulated on their own, at the corner's models, from the cell's own netlist lines
+  (the schematic's one device, the extraction's fingers).
+- **HD3 at the transistors' -55 dBc level: not met (row model_hd3, 3 dB).** The model carries the
+  input pair's tanh and the class-A output stage (sink current isnk, source current limit, each
+  device's triode near its rail). Attempts (tt, schematic; dhd3_db = |model HD3 + 55| at the
+  level where the transistors' HD3 reaches -55 dBc, 2.82 Vpp):
+  1. tanh limits only (output current saturating at isnk and isrc): 7.09 dB, the model too linear.
+  2. with each output device's triode (tanh(vout/vkn), tanh((vdd - vout)/vkp)), vkp from the
+     source device at full drive: 14.1 dB (vkp 0.40 V, a knee far too soft).
+  3. vkp from the source device's quiescent saturation voltage (0.514 vdsat): 4.75 dB.
+  4. the source device as a square law, so that the two sides' difference stays linear until
+     cut-off: 14.1 dB.
+  5. the source device in EKV's ln^2 law at its measured gm/Id: 12.9 dB.
+  6. 5 with the sink device's output conductance in its current: 15.6 dB.
+  7. 3 with the sink device's output conductance: 6.4 dB.
+  8. the source device's exponential law (gm/Id 12 /V, as a forced-current sweep of the LNA OTA
+     showed over -0.06 to +0.13 V of gate drive): 13.9 dB.
+  9. the output common-mode loop closed through stage 1, as the transistors' CMFB moves the
+     first stage's loads (gcm = gm1/4): the model clipped at 2.6 Vpp (-19 dBc), no level to
+     compare; with gcm = gm1 the transient stopped (timestep too small).
+  Kept: 3, with the output devices measured on their own: 5.02 dB at tt, 2.83 at fast_hot, 3.80
+  at fast_highrc. Analysis: with the LNA OTA alone on the model (filters on transistors) the
+  chain gave -60.7 dBc at 2.8 Vpp, with the filters' OTAs alone on the model -61.4, all on
+  transistors -56.2, all on the model -60.3: both OTAs carry about half of the distortion, and the
+  transistors' hard clip at 3.2 Vpp (-39.5 dBc) is the biquad's OTA, whose source device still
+  carries 98 uA at the output's negative peak (0.12 V) while its gate stops at 0.875 V (a .tran
+  of the transistor chain at 3.2 Vpp). That points at the common-mode loop pulling both
+  first-stage outputs down as the class-A outputs' common mode sags, which attempt 9 reproduced
+  too strongly. The model's HD3 is optimistic by 3 to 5 dB near clipping; below 2 Vpp it is within
+  about 3 dB (tt: -69.1 against -66.6 dBc at 2 Vpp). The row stays in signoff/pending with its
+  CI figures.
+- **The planted fault flt_cc_row** (tests/faults/flt_cc_row.patch: the filter OTA's Cc at 2 of its
+  6 units), shown failing before it was entered: on a patched copy, `signoff sim build/sch.toml
+  model --corner tt` fed the model a GBW of 131 MHz and a second pole at 216 MHz (72 and 874
+  MHz unpatched), and model_pm_bq read 27.6 degrees against its 55 (82.6 unpatched).
