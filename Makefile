@@ -6,7 +6,7 @@
 #   make crossings  each block's shortest bench at every crossing of the ranges (outside CI): doc/crossings.md
 #   make png        doc/lna_core.png, the drawn LNA core (KLayout in batch)
 #   make model      compiles the Verilog-A OTA model (model/olf_ota.va) with OpenVAF into build/model/
-#   make records    the long records on the model at tt, slow_cold and fast_hot (outside CI): doc/records.md
+#   make records    the long records on the OTA model (outside CI): doc/records.md, doc/records/*.csv
 #   make datasheet  the datasheet's typical curves (outside CI): doc/curves/*.csv and doc/curve_*.png
 SHELL   := /bin/bash
 CELLS   := olf_ota_lna olf_ota_flt olf_bias olf_lna_fb
@@ -87,6 +87,14 @@ crossings: netlists
 # The drawn core as a picture for the datasheet: a generated file, committed with its generator.
 png: layout
 	$(PYTHON_EXE) layout/core_png.py
+
+# The long records on the OTA model, outside CI (benches/records_run.tcl, about 40 minutes): HD3 against
+# output level and frequency and a multitone record on the model chain, and the multitone's time on the
+# model chain against the transistor chain, at tt, slow_cold and fast_hot, each a `signoff sim` of a
+# scratch configuration under build/records/; writes doc/records.md and doc/records/*.csv.
+# RECORDS_CELLS=FILE runs on a hand-written model_cells.spice in place of model/modelbench.tcl's.
+records: netlists layout model
+	tclsh benches/records_run.tcl $(if $(RECORDS_CELLS),-cells $(RECORDS_CELLS))
 
 # The datasheet's typical curves, outside CI: benches that only write curve data, on the chain with the
 # extracted LNA core, in a scratch configuration under build/datasheet/ (tt, slow_cold, fast_hot; the noise

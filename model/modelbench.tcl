@@ -389,9 +389,11 @@ proc ::mb::main {argv} {
         set q [dict merge $p [dict create clx $clx]]
         set mf [::model::extract::figures $q]
         say ${key}_a0_db [expr {20 * log10([dict get $figs a0])}]
-        say ${key}_gbw_mhz [expr {[dict get $figs a0] * [dict get $figs fp1] / 1e6}]
+        # open-loop unity-gain frequency with the characterisation's 5 pF, transistors and model
+        say ${key}_fu_mhz [expr {[dict get $figs fu] / 1e6}]
+        say ${key}_model_fu_mhz [expr {[dict get $mf fu] / 1e6}]
+        say ${key}_fp1_khz [expr {[dict get $figs fp1] / 1e3}]
         say ${key}_fp2_mhz [expr {[dict get $figs fp2] / 1e6}]
-        say ${key}_model_gbw_mhz [expr {[dict get $mf a0] * [dict get $mf fp1] / 1e6}]
         say ${key}_zout_1mhz_ohm [::model::extract::cabs [list [dict get $figs zout_re] [dict get $figs zout_im]]]
         say ${key}_cin_pf [expr {[dict get $figs cin] * 1e12}]
         say ${key}_vn_nv [expr {[dict get $figs vn] * 1e9}]

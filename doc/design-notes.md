@@ -328,3 +328,36 @@ faults, so every cell from its schematic; 2026-12-25) unless a line names the ex
   6 units), shown failing before it was entered: on a patched copy, `signoff sim build/sch.toml
   model --corner tt` fed the model a GBW of 131 MHz and a second pole at 216 MHz (72 and 874
   MHz unpatched), and model_pm_bq read 27.6 degrees against its 55 (82.6 unpatched).
+
+## 17. The long records on the OTA model (`make records`)
+
+- Seen: on the first cut of model/records.tcl (model chain, hand-written stand-in cells, tt, scratch
+  run, 2026-12-25), HD3 at 200 kHz and 1 Vpp read -85.1 dBc and HD2 -81.8 dBc after benches/hd3.sp's
+  30 us of settling; read over 300 to 330 us the same run gave -100.8 and -124 dBc. A symmetric fully
+  differential chain makes no HD2: the -82 dBc was the bench's own.
+- Cause: a sine started at phase 0 leaves the line's 100 nF coupling capacitors away from their
+  steady state; the offset decays with their R C (about 55 us, the chain's 3 kHz input corner)
+  through the whole chain, and a decay inside a window of whole periods leaks into every bin,
+  about 2 exp(-Ts/tau) / (h (w tau)^2) of the tone at harmonic h: -82 dBc at 200 kHz after 30 us,
+  -53 dBc at 50 kHz at once.
+- Fix, in model/records.tcl: each tone starts at the phase ph = -arg(1 - Hc), Hc the capacitors'
+  share of the EMF from the .ac that also scales the level, so that the .op leaves the capacitors
+  where the steady state has them; 20 periods (at least 20 us) of settling. HD2 then reads -163 to
+  -223 dBc on the stand-in runs. The multitone's phases are fixed, so a pulse source in series with
+  its EMF starts it at the capacitors' steady-state voltage and steps to zero in 1 ns; the
+  off-grid bins (model/mtpr.tcl's floor_db) then sit 113 to 128 dB under the tones on both chains.
+- The same leak was in CI's hd3 bench. Its run at tt (`signoff sim signoff/olelinefront.toml hd3
+  --corner tt`, extracted core) read HD3 -80.88 dBc and HD2 -82.13 dBc; scratch copies of its deck
+  on the same netlist read -80.00 / -112.0 dBc started at the zero-current phase and -80.02 / -112.6
+  dBc run to 362 us and read from 300 us: the row's figure was 0.9 dB optimistic. Fix: benches/hd3.sp
+  starts its tone at the same phase; on the schematic cells at tt (`signoff sim build/sch.toml hd3
+  --corner tt`) it reads HD3 -80.53 dBc and HD2 -155.6 dBc (-81.47 and -82.02 before).
+  The model bench's HD3 staircase still starts at phase 0: at its -55 dBc levels the leak (about
+  -82 dBc of the first step, 2 Vpp) is 27 dB under the figure it reads.
+- The multitone's step, checked with the floor: at 20 ns steps (tt) the off-grid bins sat only 103
+  dB under the tones and the empty bin read 96.3 dB (model) and 95.2 dB (transistors); at the 2 ns
+  kept, 113.6 and 113.2 dB of floor and 93.9 and 91.1 dB in the empty bin. A ratio within about
+  10 dB of its floor is the record's, not the chain's.
+- The first `make records` with model/modelbench.tcl stopped at fast_hot: the output stage's
+  currents were then read with the OTA's outputs held at VOCM, where the CMFB has no loop (section
+  16); read from the output devices on their own, the bench runs at every corner.
