@@ -23,18 +23,8 @@ set limits  signoff/olelinefront.limits.toml
 set out     build/crossings
 set doc     doc/crossings.md
 
-proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
-proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
-
-# A TOML file as blocks: the top-level lines, then one block for each [table] or [[table]] line.
-proc blocks {text} {
-    set list {}; set cur {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*\[} $line]} { lappend list $cur; set cur {} }
-        lappend cur $line
-    }
-    return [lappend list $cur]
-}
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+namespace import ::scratch::*
 
 # The configuration text for one process: no include, no locked corner; rows copied.
 proc config {process} {

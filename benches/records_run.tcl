@@ -30,18 +30,8 @@ namespace eval ::recrun {
     variable freqs {50000 100000 200000 500000 1000000}
 }
 
-proc ::recrun::slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
-proc ::recrun::spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
-
-# A TOML file as blocks: the top-level lines, then one block for each [table] or [[table]] line.
-proc ::recrun::blocks {text} {
-    set list {}; set cur {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*\[} $line]} { lappend list $cur; set cur {} }
-        lappend cur $line
-    }
-    return [lappend list $cur]
-}
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+namespace eval ::recrun { namespace import ::scratch::* }
 
 # The scratch configuration's text; COMMAND is the records bench's command.
 proc ::recrun::config_text {command} {

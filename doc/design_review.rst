@@ -43,9 +43,13 @@ its schematic).
    * - F3
      - The OTA model had no measured output impedance
      - high
-     - The model is the two-stage Miller macromodel with its output impedance measured at 1 MHz
-     - none yet: the model is not built (signoff/pending: model_bench)
-     - open, next issue
+     - The model (model/olf_ota.va) is the two-stage Miller macromodel; the bench `model` measures
+       each OTA's output impedance (and its response, stage 1's gain and its input capacitance) at
+       its operating point, and the solve fits the model's half circuit to them (model/extract.tcl)
+     - bench model, locked row model and the G1 rows (known-answer tests in
+       tests/meas/extract.test)
+     - closed: err_1mhz_db 0.001 to 0.011 dB at the five corners, against 0.5; the output
+       impedance at 1 MHz is 187 to 225 ohm (LNA OTA) and 220 to 280 ohm (filter OTA) (the CI run)
    * - F4
      - The equalizer gave 5.1 dB at 1 MHz, not about 6
      - medium
@@ -98,18 +102,26 @@ its schematic).
      - The model row alone can't fail: the chain's gain at 1 MHz is set by its passives
      - high
      - Project rows on the model bench: each differential loop's unity-gain frequency and margin,
-       the input noise, model against transistors
-     - none yet: the model is not built
-     - open, next issue (signoff/pending: model_bench, olelinefront:spec:model)
+       the input noise and the HD3 at the transistors' -55 dBc level, model against transistors;
+       and the model's own margins of the filter loops, which the circuit fault moves
+     - bench model, rows model_ugf_lna/eq/bq, model_dpm_lna/eq/bq, model_noise, model_hd3,
+       model_pm_eq, model_pm_bq; fault flt_cc_row
+     - closed for the loops and the noise: unity-gain frequency within 0.45 to 2.97 %, margin
+       within 0.36 to 1.62 degrees, noise at 200 kHz within 0.0007 dB at the five corners (the CI
+       run). HD3 open: 2.6 to 7.6 dB against 3 after nine recorded attempts (design notes, section
+       16; signoff/pending: olelinefront:spec:model_hd3)
    * - G2
      - Circuit faults go dark once the LNA is drawn
      - medium
      - Circuit faults planted in cells still simulated from their schematics; the drawn cells take
        the layout fault
      - fault bias_startup_leg (olf_bias, signoff/olelinefront.toml, row bias_live); fault
-       quad_swap (layout/olf_ota_lna.tcl, signoff/olf_lna.toml, row pair_centroid)
-     - closed: bias_startup_leg caught by bias_live (2.5e-08 uA at slow_cold) and quad_swap by pair_centroid (8.385 um, DRC and LVS still clean), the CI run; the model's circuit fault comes with the model (signoff/pending:
-       fault_circuit_1)
+       flt_cc_row (olf_ota_flt, signoff/olelinefront.toml, row model_pm_bq); fault quad_swap
+       (layout/olf_ota_lna.tcl, signoff/olf_lna.toml, row pair_centroid)
+     - closed: bias_startup_leg caught by bias_live (2.5e-08 uA at slow_cold), quad_swap by
+       pair_centroid (8.385 um, DRC and LVS still clean), and flt_cc_row (olf_ota_flt's Cc at 2 of
+       its 6 units) by model_pm_bq, the biquad's margin on the model fed the faulty OTA: 22.4 to
+       32.4 degrees at the five corners against 55 (the CI run)
    * - G3
      - LVS can't see the quad's matching or R2's tap order
      - medium

@@ -45,26 +45,7 @@ proc ::meas::hd3::analyse {t x f0 t0 periods} {
     set m [expr {max($min_per_period * $periods, 4 * $inside)}]
     if {$m > $max_points} { set m $max_points }
     # resample (linear interpolation, walking pointer)
-    set dt [expr {$tw / $m}]
-    set k 0
-    set tk [lindex $t 0]; set tk1 [lindex $t 1]
-    set xk [lindex $x 0]; set xk1 [lindex $x 1]
-    set ys {}
-    for {set j 0} {$j < $m} {incr j} {
-        set tj [expr {$t0 + $j * $dt}]
-        while {$tk1 < $tj && $k < $n - 2} {
-            incr k
-            set tk $tk1; set xk $xk1
-            set tk1 [lindex $t [expr {$k + 1}]]; set xk1 [lindex $x [expr {$k + 1}]]
-        }
-        if {$tk1 == $tk} {
-            lappend ys $xk1
-        } else {
-            set u [expr {($tj - $tk) / ($tk1 - $tk)}]
-            if {$u < 0} { set u 0.0 } elseif {$u > 1} { set u 1.0 }
-            lappend ys [expr {$xk + $u * ($xk1 - $xk)}]
-        }
-    }
+    set ys [::meas::resample $t $x $t0 $tw $m]
     # single-bin DFT at f0, 2 f0, 3 f0 (bin h*N of an M-point window of N periods)
     set pi [expr {acos(-1.0)}]
     set r [dict create points $m]

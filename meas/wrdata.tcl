@@ -7,6 +7,8 @@
 #   ::meas::column DATA COL        one column as a list; COL is a 1-based index or a column name.
 #   ::meas::spice_lines FILE       a SPICE netlist's lines, continuation lines ('+') joined to the
 #                                  line before.
+#   ::meas::resample T X T0 TW M   X(T) linearly interpolated onto M evenly spaced points of the window
+#                                  [T0, T0 + TW) (T non-decreasing; the window inside it).
 #   ::meas::fail MESSAGE           raises a measurement error (the CLI prints "Error: MESSAGE").
 #   ::meas::cli_main PROC ARGV     runs a script's command-line body: prints its `name = number`
 #                                  lines, or one line `Error: <what>` and exits 1.
@@ -203,4 +205,30 @@ proc ::meas::cli_main {proc argv} {
     foreach l $lines { puts stdout $l }
     flush stdout
     exit 0
+}
+
+# X(T) linearly interpolated onto M evenly spaced points of [T0, T0 + TW), a pointer walking T once.
+proc ::meas::resample {t x t0 tw m} {
+    set n [llength $t]
+    set dt [expr {$tw / $m}]
+    set k 0
+    set tk [lindex $t 0]; set tk1 [lindex $t 1]
+    set xk [lindex $x 0]; set xk1 [lindex $x 1]
+    set ys {}
+    for {set j 0} {$j < $m} {incr j} {
+        set tj [expr {$t0 + $j * $dt}]
+        while {$tk1 < $tj && $k < $n - 2} {
+            incr k
+            set tk $tk1; set xk $xk1
+            set tk1 [lindex $t [expr {$k + 1}]]; set xk1 [lindex $x [expr {$k + 1}]]
+        }
+        if {$tk1 == $tk} {
+            lappend ys $xk1
+        } else {
+            set u [expr {($tj - $tk) / ($tk1 - $tk)}]
+            if {$u < 0} { set u 0.0 } elseif {$u > 1} { set u 1.0 }
+            lappend ys [expr {$xk + $u * ($xk1 - $xk)}]
+        }
+    }
+    return $ys
 }

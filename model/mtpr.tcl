@@ -33,31 +33,8 @@ namespace eval ::meas::mtpr {
     variable max_points 4194304
 }
 
-# Linear interpolation of (t, x) onto M points of a window [t0, t0 + tw).
-proc ::meas::mtpr::resample {t x t0 tw m} {
-    set n [llength $t]
-    set dt [expr {$tw / $m}]
-    set k 0
-    set tk [lindex $t 0]; set tk1 [lindex $t 1]
-    set xk [lindex $x 0]; set xk1 [lindex $x 1]
-    set ys {}
-    for {set j 0} {$j < $m} {incr j} {
-        set tj [expr {$t0 + $j * $dt}]
-        while {$tk1 < $tj && $k < $n - 2} {
-            incr k
-            set tk $tk1; set xk $xk1
-            set tk1 [lindex $t [expr {$k + 1}]]; set xk1 [lindex $x [expr {$k + 1}]]
-        }
-        if {$tk1 == $tk} {
-            lappend ys $xk1
-        } else {
-            set u [expr {($tj - $tk) / ($tk1 - $tk)}]
-            if {$u < 0} { set u 0.0 } elseif {$u > 1} { set u 1.0 }
-            lappend ys [expr {$xk + $u * ($xk1 - $xk)}]
-        }
-    }
-    return $ys
-}
+# Linear interpolation of (t, x) onto M points of a window [t0, t0 + tw): meas/wrdata.tcl's.
+proc ::meas::mtpr::resample {t x t0 tw m} { return [::meas::resample $t $x $t0 $tw $m] }
 
 # Amplitude of bin B of the M samples YS (Goertzel): 2 |X_B| / M.
 proc ::meas::mtpr::bin {ys m b} {

@@ -40,19 +40,10 @@ set corners {tt slow_cold fast_hot}
 set temps   {-40 27 85}
 set today   [clock format [clock seconds] -format %Y-%m-%d]
 
-proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
-proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 proc die {msg} { puts stderr "Error: $msg"; exit 1 }
 
-# A TOML file as blocks: the top-level lines, then one block for each [table] or [[table]] line.
-proc blocks {text} {
-    set list {}; set cur {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*\[} $line]} { lappend list $cur; set cur {} }
-        lappend cur $line
-    }
-    return [lappend list $cur]
-}
+source [file join [file dirname [file normalize [info script]]] .. .. benches scratch.tcl]
+namespace import ::scratch::*
 
 # The scratch configuration: what to keep of each file, by the block's head ("" is the top level).
 proc config_text {} {

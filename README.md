@@ -106,15 +106,32 @@ From the project's root:
   ff, passives low and high, 1.71 and 1.89 V, -40 and 85 C), every cell from its schematic, judged
   by signoff in scratch configurations under build/crossings/; it writes doc/crossings.md (about
   12 minutes).
+- `make model` compiles the Verilog-A OTA model (model/olf_ota.va) with OpenVAF into
+  build/model/olf_ota.osdi; the bench `model` (model/modelbench.tcl) loads it with `pre_osdi`,
+  feeds it at each corner from both OTAs' own figures (model/extract.tcl) and runs the chain with
+  it and with the transistors (about 8 minutes a corner with the extracted core).
+- `make records`, outside CI: the long records on the OTA model (benches/records_run.tcl,
+  model/records.tcl) at tt, slow_cold and fast_hot, each a `signoff sim` of a scratch configuration
+  under build/records/: HD3 against output level (0.25 to 2 Vpp) and frequency (50 kHz to 1 MHz)
+  and a 28-tone missing-tone record on the model chain, and the multitone's run time on the model
+  chain against the transistor chain. It writes doc/records.md and doc/records/*.csv (about 45
+  minutes). `make records RECORDS_CELLS=FILE` runs on a hand-written model_cells.spice in place of
+  model/modelbench.tcl's.
+- `make datasheet`, outside CI: the datasheet's typical curves. Benches that only write curve data
+  run on the chain with the extracted LNA core at tt, slow_cold and fast_hot (the noise at tt, -40,
+  27 and 85 C), in a scratch configuration under build/datasheet/. It writes CSVs in doc/curves/ and
+  draws doc/curve_*.png with gnuplot (Debian's gnuplot-nox); its HD3 plot reads
+  doc/records/hd3_level.csv from `make records` and fails while that file is missing. About 3
+  minutes; `tclsh doc/curves/curves.tcl -plots` redraws from the committed CSVs.
 
 The project needs `signoff`, the sign-off command installed on this machine: it judges every figure
 against the specification's locked limits at the typical, slow and fast corners (and the project's
 two corners where the passives run against the transistors), with fixed-seed mismatch where
 matching matters, and checks the drawn cells' DRC, LVS and extraction. Only its last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that fails is on the pending
-list, signoff/pending, which CI prints. It also needs ngspice, xschem, Magic, Tcl 8.6 and the
-SKY130 kit under $PDK_ROOT (and KLayout's Python module, $PYTHON_EXE, for `make png` only);
-.ci/run installs the Debian packages among them.
+list, signoff/pending, which CI prints. It also needs ngspice, xschem, Magic, OpenVAF, Tcl 8.6
+and the SKY130 kit under $PDK_ROOT (and KLayout's Python module, $PYTHON_EXE, for `make png` only,
+and gnuplot for `make datasheet` only); .ci/run installs the Debian packages among them.
 
 ## Where things are
 
@@ -123,17 +140,24 @@ SKY130 kit under $PDK_ROOT (and KLayout's Python module, $PYTHON_EXE, for `make 
 | xschem/ | the leaf cells, schematics and symbols: olf_ota_lna, olf_lna_fb (the LNA's feedback network, R2's taps as ports), olf_ota_flt, olf_bias |
 | layout/ | the drawn cells, Magic scripts on the kit's device generators: olf_ota_lna.tcl, olf_lna_fb.tcl; flat_ext.tcl (the flat extraction the matching check reads) and core_png.py (the picture) |
 | spice/ | the levels above them: olf_lna, olf_eq, olf_bq, olf_top |
-| benches/ | the ngspice decks, one for each bench of the configuration; benches/inc/ holds the line, the ADC input model, the chain and the loop probes; crossings.tcl runs `make crossings` |
+| benches/ | the ngspice decks, one for each bench of the configuration; benches/inc/ holds the line, the ADC input model, the chain and the loop probes; crossings.tcl runs `make crossings`, records_run.tcl `make records` |
 | meas/ | measurement procedures in Tcl, run as the benches' post steps and command benches |
+| model/ | the Verilog-A OTA model (olf_ota.va), its extraction (extract.tcl), the bench `model` (modelbench.tcl), the long records (records.tcl) and their missing-tone DFT (mtpr.tcl) |
 | signoff/ | the two configurations, the locked limits (unchanged copies) and the pending list |
 | tests/ | the procedures' known-answer tests (tests/meas/) and their cases (tests/cases/), the plain decks (tests/decks/), the planted faults' patches (tests/faults/) |
-| doc/ | design notes, port notes, the crossings' table, the design review's table, the drawn core's picture |
+| doc/ | the datasheet and its curves (doc/curves/, doc/curve_*.png), the records (doc/records/), design notes, port notes, the crossings' table, the design review's table, the drawn core's picture |
 
 ## Documents
 
 - doc/design-notes.md: each design failure met, with its cause and fix, and each attempt at a row.
 - doc/port-notes.md: what changed from the original CODEC's receiver for 1.8 V and for the kit's
   resistor and capacitor spreads.
+- doc/datasheet.md: the user guide: pins, operating conditions, the electrical characteristics from
+  the CI run, the typical curves (doc/curve_*.png, from `make datasheet`, with their data and
+  generator in doc/curves/), application notes, and the limits not met.
+- doc/records.md: the long records on the OTA model (HD3 against level and frequency, missing-tone
+  ratio, the model's speed against the transistors'), generated by `make records`; their data in
+  doc/records/.
 - doc/crossings.md: the crossing runs' table, generated by `make crossings`.
 - doc/design_review.rst: one line for each case of the design reviews (F1 to F9, the second
   review's case 1, G1 to G4, R1 to R6): severity, fix, what covers it, status.

@@ -85,7 +85,8 @@ Source of each figure:
   words for these rows are "met on the schematic", because two of the four leaf cells are
   schematics.
 - **drawn cells**: a check on the drawn geometry.
-- **model**: the Verilog-A OTA model (not in yet).
+- **model**: the Verilog-A OTA model (section 7), fed at each corner by the bench `model` from
+  the OTAs' own figures, in the chain with the same passives, line and ADC load.
 - **make datasheet**: the curve runs of section 6 (no row holds these figures).
 
 The run, unless a row says otherwise: the CI run, `.ci/run` (the project's `make test`: `signoff
@@ -245,6 +246,41 @@ whose input pair is a common-centroid quad under its two Miller-capacitor arrays
 Instantiate olf_top with its seven ports (section 3). The IP includes its own bias; it needs
 only the supply, ground, VOCM and the line through the coupling capacitors. The benches' line,
 ADC model and chain wiring show a whole use.
+
+### The behavioural OTA model
+
+model/olf_ota.va is a Verilog-A model of the chain's OTA (both olf_ota_lna and olf_ota_flt, each
+with its own parameter set), for runs that are too long on transistors: distortion against level
+and frequency, multitone records. It is the two-stage Miller OTA written as its equations, with
+ddt() only (OpenVAF is continuous-time):
+
+- stage 1: the input pair's current gm1 vid/2, saturating as a tanh at the pair's own current
+  (i1max), into node 1 (r1, c1); white and flicker input noise (vn, fc) as currents there;
+- the Miller capacitor cc in series with its nulling resistor rz, from node 1 to the output;
+- one further pole (tau3) at stage 2's input, for the OTA's poles beyond the second;
+- stage 2: class A, a transconductance gm2 into the output (r2 to VOCM, cl to ground); the most
+  it sinks is the sink device's quiescent current (isnk), the most it sources isrc, and each output
+  device loses its current in triode near its rail (vkn, vkp);
+- the input capacitance cin of each input, the output common mode held to vocm (gcm), the bias
+  pin as a conductance from vdd (gbias) and the quiescent supply current (idd).
+
+`make model` compiles it (`openvaf model/olf_ota.va -o build/model/olf_ota.osdi`); a deck loads
+it with `pre_osdi build/model/olf_ota.osdi` in a .control section before the circuit. Its
+parameters are not fixed numbers: the bench `model` measures both OTAs at each corner (on the
+drawn LNA core's extraction and the filter OTA's schematic) and solves them
+(model/extract.tcl); `tclsh model/modelbench.tcl -only cells`, run as a signoff command bench
+(as `make records` does), writes the corner's model_cells.spice, whose subcircuits olf_ota_lna
+and olf_ota_flt replace the transistor cells port for port. What it holds to the transistors,
+at the five corners, is in section 5 (Model); what it does not:
+
+- its HD3 reads 1.9 to 3.8 dB under the transistors' at 2 Vpp differential and 200 kHz, and up to
+  7.6 dB under them where the transistors' reaches -55 dBc (2.3 to 3.2 Vpp): near clipping the
+  transistors' common-mode loop, acting through the first stage of the class-A OTAs, clips them
+  earlier than the model, whose common-mode loop acts at the outputs;
+- its large-signal terms were held to the transistors at 200 kHz only;
+- its noise is the input pair's, referred to the input; the bias cell's noise, which the model's
+  bias pin does not pass on, is not in it;
+- it takes no supply or temperature dependence of its own: feed it the corner it runs at.
 
 ## 8. Application notes
 

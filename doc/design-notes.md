@@ -321,9 +321,10 @@ faults, so every cell from its schematic; 2026-12-25) unless a line names the ex
   carries 98 uA at the output's negative peak (0.12 V) while its gate stops at 0.875 V (a .tran
   of the transistor chain at 3.2 Vpp). That points at the common-mode loop pulling both
   first-stage outputs down as the class-A outputs' common mode sags, which attempt 9 reproduced
-  too strongly. The model's HD3 is optimistic by 3 to 5 dB near clipping; below 2 Vpp it is within
-  about 3 dB (tt: -69.1 against -66.6 dBc at 2 Vpp). The row stays in signoff/pending with its
-  CI figures.
+  too strongly. In the CI run of commit 5e3cfed (extracted LNA core) the row reads 5.02 (tt), 5.51
+  (slow_cold), 2.64 (fast_hot), 7.61 (slow_lowrc) and 3.64 dB (fast_highrc), at levels of 2.26 to
+  3.22 Vpp; at 2 Vpp the model reads 1.9 to 3.8 dB under the transistors. The model's HD3 is
+  optimistic, most where the transistors clip; the row stays in signoff/pending with these figures.
 - **The planted fault flt_cc_row** (tests/faults/flt_cc_row.patch: the filter OTA's Cc at 2 of its
   6 units), shown failing before it was entered: on a patched copy, `signoff sim build/sch.toml
   model --corner tt` fed the model a GBW of 131 MHz and a second pole at 216 MHz (72 and 874
