@@ -9,7 +9,7 @@ reads; low: a slip of plan or bookkeeping), the fix or the reason there is none,
 that covers it, and its status.
 
 "The CI run" is the `signoff run` of both configurations inside `.ci/run` on a clean clone of
-commit bc21477 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
+commit 901e998 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
 fast_highrc, with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and the
 filters and the bias from their schematics; its figures are in the README's table. "The
 crossings" is `make crossings` at commit a70d518 (doc/crossings.md: 16 crossings, every cell from
@@ -68,7 +68,7 @@ its schematic).
      - high
      - Class-A ratio, GBW and loop gain sized at slow_cold, margins at fast_hot
      - hd3 and tran benches, the margin rows, at every corner
-     - closed: HD3 -75.6 dBc worst (slow_cold), the LNA OTA's supply current 1.13 / 1.62 / 2.31 mA at slow_cold / tt / fast_hot; every margin row met (the CI run)
+     - closed: HD3 -74.7 dBc worst (slow_cold), the LNA OTA's supply current 1.13 / 1.62 / 2.31 mA at slow_cold / tt / fast_hot; every margin row met (the CI run)
    * - F7
      - The power split contradicted the loads and the shared filter cell
      - medium

@@ -1,9 +1,8 @@
 # OleLineFront: datasheet
 
-First draft, 2026-12-25. The electrical characteristics come from the CI run of commit bc21477;
-the typical curves from `make datasheet` on the same design (commit 74c1c66, whose circuits,
-layout and benches are those of bc21477). The OTA model's figures are not in yet: its row is a
-marked placeholder, and its HD3 curve waits for its records.
+2026-12-25. The electrical characteristics come from the CI run of commit 901e998 (section 5); the
+typical curves from `make datasheet` at commit 84aafb8, and the HD3 curve from `make records`
+(section 6); every figure says which.
 
 ## 1. What the IP is
 
@@ -23,7 +22,8 @@ In all: 12.0 dB from the line's EMF to the ADC input at 100 kHz, 15 nV/rtHz at m
 (input-referred), 7.2 mW at tt. Every resistor is the kit's res_high_po and every capacitor its
 cap_mim_m3_1; the gains are ratios of one unit resistor in each block. The LNA core (its OTA and
 its feedback network) is drawn, DRC-clean and LVS-matched; the filters and the bias are
-schematics so far.
+schematics so far. A Verilog-A model of the OTA comes with it (section 7), fed at each corner
+from the OTAs' own figures, for the runs that are too long on transistors.
 
 ## 2. Block diagram
 
@@ -90,7 +90,7 @@ Source of each figure:
 - **make datasheet**: the curve runs of section 6 (no row holds these figures).
 
 The run, unless a row says otherwise: the CI run, `.ci/run` (the project's `make test`: `signoff
-run` of both configurations) on a clean clone of commit bc21477, 2026-12-25, read from each run's
+run` of both configurations) on a clean clone of commit 901e998, 2026-12-25, read from each run's
 report. Min and Max are the least and the greatest over the corners tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot (ff, 1.89 V, 85 C, passives low),
 slow_lowrc (ss, 1.89 V, -40 C, passives low) and fast_highrc (ff, 1.71 V, 85 C, passives high),
@@ -109,7 +109,9 @@ comes closest to its limit.
 | Biquad -3 dB frequency | biquad output over biquad input, in the chain | 1.1041 | 1.427 | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc | extracted core |
 | Biquad -3 dB frequency, range crossings | -40 and 85 C, 1.71 and 1.89 V, at every corner | 1.1041 | - | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc, 85 C, 1.71 V | extracted core |
 | Biquad -3 dB frequency under mismatch | 40 samples, tt | 1.4207 | - | 1.4376 | 1.1 to 1.9 | MHz | sample 23 | extracted core |
-| Third harmonic | 1 Vpp differential output, 200 kHz | -84.017 | -80.9 | -75.559 | at most -55 | dBc | slow_cold | extracted core |
+| Third harmonic | 1 Vpp differential output, 200 kHz | -84.753 | -80.0 | -74.668 | at most -55 | dBc | slow_cold | extracted core |
+| Third harmonic, worst over 50 kHz to 1 MHz | 1 Vpp differential output; tt, slow_cold, fast_hot | -83.8 | -77.9 | -69.6 | (no row) | dBc | slow_cold, 1 MHz | model (`make records`) |
+| Missing-tone power ratio | 28 tones, 138 kHz to 1.104 MHz, one left empty at 621 kHz, 0.98 Vpp out, crest factor 2.35; tt, slow_cold, fast_hot | 75.5 | 93.9 | 102.8 | (no row) | dB | slow_cold | model (`make records`); transistors 76.0 / 91.1 / 99.3 dB in the same runs |
 | Equalizer boost | equalizer output over its input, 1 MHz; tt, slow_cold, fast_hot | 5.49 | 6.23 | 6.72 | (no row) | dB | - | make datasheet |
 | Chain gain at 1 MHz | tt, slow_cold, fast_hot | 16.31 | 16.81 | 16.81 | (no row) | dB | - | make datasheet |
 | Input high-pass, -3 dB from the 100 kHz gain | 100 nF coupling; tt, slow_cold, fast_hot | 2.94 | 3.10 | 3.37 | (no row) | kHz | - | make datasheet |
@@ -163,8 +165,12 @@ A bias start-up of 0 us means that every output was within 5 % before the supply
 
 | Parameter | Conditions | Value | Limit | Unit | Source |
 |---|---|---|---|---|---|
-| **Placeholder:** chain gain at 1 MHz, Verilog-A OTA model against transistor OTAs | model fed that corner's measured gain, poles, noise and input capacitance | **not measured yet**: no model bench | at most 0.5 | dB | model |
-| **Placeholder:** the model's loops and noise against the transistors | each differential loop's unity-gain frequency and margin, input noise at 200 kHz | **not measured yet** | 10 %, 5 deg, 0.5 dB | - | model |
+| Chain gain at 1 MHz, model against transistors | \|difference\|, every corner | 0.001 to 0.011 | at most 0.5 | dB | model |
+| Differential loops' unity-gain frequency, model against transistors | LNA / equalizer / biquad, every corner | 2.97 / 0.55 / 1.58 worst | at most 10 | % | model |
+| Differential loops' phase margin, \|model - transistors\| | LNA / equalizer / biquad, every corner | 1.56 / 0.92 / 1.62 worst | at most 5 | deg | model |
+| Input noise at 200 kHz, \|model - transistors\| | every corner | 0.0007 worst | at most 0.5 | dB | model |
+| HD3 at 200 kHz where the transistors' reaches -55 dBc (2.26 to 3.22 Vpp), model against -55 | every corner | 2.64 to 7.61 (met at fast_hot only) | at most 3 | dB | model: **missed**, section 9 |
+| Equalizer / biquad differential margin on the model | every corner | 86.9 / 77.7 worst (slow_lowrc) | at least 55 | deg | model |
 | Area, LNA OTA (olf_ota_lna) | drawn, 161.0 x 181.2 um | 29193 | - | um2 | drawn cells |
 | Area, LNA feedback network (olf_lna_fb) | drawn, 155.0 x 82.9 um | 12869 | - | um2 | drawn cells |
 
@@ -179,8 +185,8 @@ commit a70d518; OleLineFront: the crossings).
 
 ## 6. Typical curves
 
-Each curve comes from `make datasheet` on 2026-12-25 at commit 74c1c66 (with the curve decks and
-their driver not yet committed): benches that only write curve data, in a scratch configuration
+Figures 1 to 5 come from `make datasheet` on 2026-12-25 at commit 84aafb8: benches that only
+write curve data, in a scratch configuration
 that keeps the project's cells and the drawn LNA core's layout keys, so that every curve is the
 chain with the extracted LNA core and the filters and the bias from their schematics, as in CI.
 Each run is `signoff sim build/datasheet/curves.toml BENCH --corner C --samples 0` (one core a
@@ -230,10 +236,15 @@ mode and the supply. Bench curve_startup at tt, slow_cold and fast_hot (`make da
 the output common mode reaches 0.909 / 0.911 / 0.915 V by 10 us. The coupling capacitors take
 longer: the whole operating point settles in 1.06 to 1.40 ms (chain_start, section 5).*
 
-*Figure 6, not drawn yet: HD3 against the differential output level (0.25 to 2 Vpp) at 200 kHz,
-one line a corner, from the OTA model's records (`make records`). `make datasheet` draws it as
-curve_hd3.png once those records exist, and fails on that step until then. The transistor figure
-at 1 Vpp is in section 5: -80.9 dBc at tt, -75.6 dBc at worst (slow_cold).*
+![HD3 against output level](curve_hd3.png)
+
+*Figure 6. HD3 against the differential output level at the ADC input, 200 kHz, on the OTA model
+fed at tt, slow_cold and fast_hot (`make records` at commit 5e3cfed with the records' code then
+uncommitted, 2026-12-25; drawn by `make datasheet`). The model's HD3 is optimistic: at 2 Vpp it
+reads 1.9 to 3.8 dB under the transistors' (the bench `model`, CI run), more near clipping
+(section 9). The transistors' figure at 1 Vpp is in section 5: -80.0 dBc at tt, -74.7 dBc at
+worst (slow_cold). doc/records.md has the level-frequency tables, the missing-tone record and the
+model's speed against the transistors' (47 to 63 times faster on the multitone transient).*
 
 ![Drawn LNA core](lna_core.png)
 
@@ -364,7 +375,7 @@ From the project's pending list, each still run and printed:
 |---|---|---|---|
 | cmrr (stretch) | at least 60 dB at 100 kHz, worst of 40 samples | 47.8 dB (tt, sample 19; 15 of 40 under 60) | missed; a stretch row, printed, gates nothing. 50.9 to 54.6 dB on earlier netlists: a sample's sigma of 8 to 10 dB |
 | pm_lna_dm in the drawn core's configuration (kind analog) | at least 55 deg, the LNA's differential loop on the extracted core, loaded by the chain | 77.5 deg worst (fast_hot, -40 C) on the extracted core | open on a tool limit: signoff's kind analog holds a row to the extraction only when every cell its bench lists is drawn, and the filters and the bias are not; the same figure is met in the chain's configuration at all five corners |
-| model | at most 0.5 dB, model against transistors at 1 MHz | none | not built yet: the Verilog-A model, its extraction and its bench; with it the model's own rows, the circuit fault that must move a model figure, and the HD3 and multitone records (Figure 6) |
+| model_hd3 (project row, design review G1) | the model's HD3 at 200 kHz within 3 dB of -55 dBc, at the level where the transistors' reaches -55 dBc | 2.64 to 7.61 dB (met at fast_hot only; the model optimistic) | missed after nine recorded attempts (OleLineFront: design notes, section 16): near clipping the transistors' common-mode loop, acting through the first stage of the class-A OTAs, clips them earlier than the model. Use the model's HD3 near full scale as a lower bound |
 
 Also short of the plan, though under its limit: power, 7.19 mW at tt against the plan's 6.5 mW
 target (limit 8 mW).
