@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 # The benches of the chain at the typical corner (mismatch rows run one plain sample here).
-TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr model
+TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr model model_hd3
 # The ports of each leaf cell, in the architecture's order.
 PORTS_olf_ota_lna := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_ota_flt := inp inn outp outn vocm ibias vdd vss

@@ -104,7 +104,7 @@ its schematic).
      - Project rows on the model bench: each differential loop's unity-gain frequency and margin,
        the input noise and the HD3 at the transistors' -55 dBc level, model against transistors;
        and the model's own margins of the filter loops, which the circuit fault moves
-     - bench model, rows model_ugf_lna/eq/bq, model_dpm_lna/eq/bq, model_noise, model_hd3,
+     - benches model and model_hd3, rows model_ugf_lna/eq/bq, model_dpm_lna/eq/bq, model_noise, model_hd3,
        model_pm_eq, model_pm_bq; fault flt_cc_row
      - closed for the loops and the noise: unity-gain frequency within 0.45 to 2.97 %, margin
        within 0.36 to 1.62 degrees, noise at 200 kHz within 0.0007 dB at the five corners (the CI

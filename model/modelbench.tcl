@@ -1,6 +1,7 @@
-# The bench `model`: the Verilog-A OTA model fed at this corner and held to the transistors.
+# The benches `model` and `model_hd3`: the Verilog-A OTA model fed at this corner and held to the
+# transistors.
 #
-#   tclsh model/modelbench.tcl ?-only cells?     (from the project root, as a signoff command bench)
+#   tclsh model/modelbench.tcl ?-only cells|hd3?   (from the project root, as a signoff command bench)
 #
 # At the corner signoff gives it, in $SIGNOFF_DIR, with the cells of $SIGNOFF_NETLIST (the drawn LNA
 # core's extraction and the other leaves' schematics) and the models of $SIGNOFF_HEADER:
@@ -22,12 +23,13 @@
 #    With `-only cells` it stops here (make records uses it).
 # 3. Runs each comparison twice, on the transistor cells and on the model, with the same resistors,
 #    capacitors, line and ADC load: the chain's .ac (benches/ac.sp), each differential loop
-#    (benches/loop_lna.sp, loop_eq.sp, loop_bq.sp, read by meas/loop.tcl), the chain's .noise
-#    (benches/noise.sp) and the chain's HD3 at 200 kHz against output level (a staircase of
-#    levels in one transient; meas/hd3.tcl on each step).
-# Prints `name = value` lines: err_1mhz_db (|gain at 1 MHz, model - transistors|), the fed
-# parameters (lna_*, flt_*), and for each loop its unity-gain frequency and margin on both and their
-# differences, the noise at 200 kHz on both, and the HD3 comparison. Nothing is cached: every
+#    (benches/loop_lna.sp, loop_eq.sp, loop_bq.sp, read by meas/loop.tcl) and the chain's .noise
+#    (benches/noise.sp); or, with `-only hd3` (the bench model_hd3), only the chain's HD3 at 200 kHz
+#    against output level (a staircase of levels in one transient; meas/hd3.tcl on each step), the
+#    long part, kept apart so that the planted fault's reruns of the bench model stay short.
+# Prints `name = value` lines: the fed parameters (lna_*, flt_*), then err_1mhz_db (|gain at 1 MHz,
+# model - transistors|), for each loop its unity-gain frequency and margin on both and their
+# differences, and the noise at 200 kHz on both; or the HD3 comparison. Nothing is cached: every
 # figure is simulated in this run. Any failure prints one 'Error: ...' line and exits 1.
 package require Tcl 8.6
 
@@ -355,10 +357,10 @@ proc ::mb::main {argv} {
     variable osdi
     variable clx
     set only ""
-    if {[llength $argv] == 2 && [lindex $argv 0] eq "-only" && [lindex $argv 1] eq "cells"} {
-        set only cells
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-only" && [lindex $argv 1] in {cells hd3}} {
+        set only [lindex $argv 1]
     } elseif {[llength $argv]} {
-        fail "usage: tclsh model/modelbench.tcl ?-only cells?"
+        fail "usage: tclsh model/modelbench.tcl ?-only cells|hd3?"
     }
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} { fail "$name is not set: this runs as a signoff command bench" }
@@ -405,6 +407,10 @@ proc ::mb::main {argv} {
     write_file model_cells.spice $mlines
     if {$only eq "cells"} return
     # 3. the transistors against the model
+    if {$only eq "hd3"} {
+        hd3_compare
+        return
+    }
     set acdeck [file join $::root benches ac.sp]
     set gt [logged [deck t_ac $acdeck cells.spice 0] gain_1mhz_db]
     set gm [logged [deck m_ac $acdeck model_cells.spice 1] gain_1mhz_db]
@@ -435,6 +441,11 @@ proc ::mb::main {argv} {
     say vn_200k_nv $nt
     say vn_200k_model_nv $nm
     say dvn_200k_db [expr {abs(20 * log10($nm / $nt))}]
+}
+
+# The chain's HD3 at 200 kHz on the transistors and on the model, against level: the model's at the
+# level where the transistors' reaches -55 dBc.
+proc ::mb::hd3_compare {} {
     set st [staircase t_hd3 cells.spice 0]
     set sm [staircase m_hd3 model_cells.spice 1]
     foreach s $st m $sm {

@@ -42,7 +42,7 @@ corner or sample, "Least" and "Greatest" the spread, over the corners tt, slow_c
 temperatures and supplies where it gives them, and 40 fixed-seed mismatch samples at tt where it
 asks for them. "From": "extracted core" is the chain with the drawn LNA core (olf_ota_lna,
 olf_lna_fb) simulated from its Magic extraction and the filters and the bias from their
-schematics; "model" is the bench `model`, the Verilog-A OTA model fed at that corner from the
+schematics; "model" is the benches `model` and `model_hd3`, the Verilog-A OTA model fed at that corner from the
 same cells' figures and run against them; "drawn cells" is the matching check on the drawn
 geometry. signoff's own words for every chain row are "met on the schematic", since two of its
 four leaf cells are schematics, which its notes name (olf_bias, olf_ota_flt "simulated from the
@@ -132,9 +132,10 @@ From the project's root:
   by signoff in scratch configurations under build/crossings/; it writes doc/crossings.md (about
   12 minutes).
 - `make model` compiles the Verilog-A OTA model (model/olf_ota.va) with OpenVAF into
-  build/model/olf_ota.osdi; the bench `model` (model/modelbench.tcl) loads it with `pre_osdi`,
-  feeds it at each corner from both OTAs' own figures (model/extract.tcl) and runs the chain with
-  it and with the transistors (about 8 minutes a corner with the extracted core).
+  build/model/olf_ota.osdi; the benches `model` and `model_hd3` (model/modelbench.tcl) load it
+  with `pre_osdi`, feed it at each corner from both OTAs' own figures (model/extract.tcl) and run
+  the chain with it and with the transistors: `model` its .ac, loops and noise, `model_hd3` its
+  HD3 against level (together about 8 minutes a corner with the extracted core).
 - `make records`, outside CI: the long records on the OTA model (benches/records_run.tcl,
   model/records.tcl) at tt, slow_cold and fast_hot, each a `signoff sim` of a scratch configuration
   under build/records/: HD3 against output level (0.25 to 2 Vpp) and frequency (50 kHz to 1 MHz)
@@ -167,7 +168,7 @@ and gnuplot for `make datasheet` only); .ci/run installs the Debian packages amo
 | spice/ | the levels above them: olf_lna, olf_eq, olf_bq, olf_top |
 | benches/ | the ngspice decks, one for each bench of the configuration; benches/inc/ holds the line, the ADC input model, the chain and the loop probes; crossings.tcl runs `make crossings`, records_run.tcl `make records` |
 | meas/ | measurement procedures in Tcl, run as the benches' post steps and command benches |
-| model/ | the Verilog-A OTA model (olf_ota.va), its extraction (extract.tcl), the bench `model` (modelbench.tcl), the long records (records.tcl) and their missing-tone DFT (mtpr.tcl) |
+| model/ | the Verilog-A OTA model (olf_ota.va), its extraction (extract.tcl), the benches `model` and `model_hd3` (modelbench.tcl), the long records (records.tcl) and their missing-tone DFT (mtpr.tcl) |
 | signoff/ | the two configurations, the locked limits (unchanged copies) and the pending list |
 | tests/ | the procedures' known-answer tests (tests/meas/) and their cases (tests/cases/), the plain decks (tests/decks/), the planted faults' patches (tests/faults/) |
 | doc/ | the datasheet and its curves (doc/curves/, doc/curve_*.png), the records (doc/records/), design notes, port notes, the crossings' table, the design review's table, the drawn core's picture |

@@ -241,7 +241,7 @@ longer: the whole operating point settles in 1.06 to 1.40 ms (chain_start, secti
 *Figure 6. HD3 against the differential output level at the ADC input, 200 kHz, on the OTA model
 fed at tt, slow_cold and fast_hot (`make records` at commit 5e3cfed with the records' code then
 uncommitted, 2026-12-25; drawn by `make datasheet`). The model's HD3 is optimistic: at 2 Vpp it
-reads 1.9 to 3.8 dB under the transistors' (the bench `model`, CI run), more near clipping
+reads 1.9 to 3.8 dB under the transistors' (the bench model_hd3, CI run), more near clipping
 (section 9). The transistors' figure at 1 Vpp is in section 5: -80.0 dBc at tt, -74.7 dBc at
 worst (slow_cold). doc/records.md has the level-frequency tables, the missing-tone record and the
 model's speed against the transistors' (47 to 63 times faster on the multitone transient).*
@@ -277,7 +277,7 @@ ddt() only (OpenVAF is continuous-time):
 
 `make model` compiles it (`openvaf model/olf_ota.va -o build/model/olf_ota.osdi`); a deck loads
 it with `pre_osdi build/model/olf_ota.osdi` in a .control section before the circuit. Its
-parameters are not fixed numbers: the bench `model` measures both OTAs at each corner (on the
+parameters are not fixed numbers: the benches `model` and `model_hd3` measure both OTAs at each corner (on the
 drawn LNA core's extraction and the filter OTA's schematic) and solves them
 (model/extract.tcl); `tclsh model/modelbench.tcl -only cells`, run as a signoff command bench
 (as `make records` does), writes the corner's model_cells.spice, whose subcircuits olf_ota_lna

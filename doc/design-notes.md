@@ -259,10 +259,11 @@ same models and the same start-up file as signoff's.
 ## 16. The OTA model (model/olf_ota.va) and its bench
 
 What was built: the two-stage Miller macromodel of both OTAs, its parameters solved at every corner
-from the OTA's own figures (model/extract.tcl), and the bench `model` (model/modelbench.tcl), which
-runs the chain's .ac, its three differential loops, its .noise and an HD3 staircase on the
-transistors and on the model. The figures below are from `signoff sim build/sch.toml model
---corner C --samples 0` (build/sch.toml: the project's configuration without the layout keys and
+from the OTA's own figures (model/extract.tcl), and the benches `model` and `model_hd3`
+(model/modelbench.tcl), which run the chain's .ac, its three differential loops and its .noise
+(`model`), or an HD3 staircase (`model_hd3`), on the transistors and on the model. The figures
+below are from `signoff sim build/sch.toml model --corner C --samples 0` (the HD3 from the single
+bench `model` of that time, which ran both; build/sch.toml: the project's configuration without the layout keys and
 faults, so every cell from its schematic; 2026-12-25) unless a line names the extracted run.
 
 - **The unloaded OTA's response is not a two-pole one.** Seen: the first characterisation (outputs
@@ -285,6 +286,11 @@ faults, so every cell from its schematic; 2026-12-25) unless a line names the ex
   beyond the second. Fix: one more pole, tau3, at stage 2's input, fitted with the rest; the
   difference fell to about 3 degrees there, and every loop's margin now agrees within 1.7 degrees
   and its unity-gain frequency within 3.5 % at the five corners.
+- **What the fit leaves.** The OTA's own unity-gain frequency with the characterisation's 5 pF
+  reads 7 to 13 % lower on the model (the CI run of 901e998: LNA OTA 92.5 against 104.3 MHz at tt,
+  filter OTA 76.8 against 80.1): above about 60 MHz the transistors' response flattens (the Miller
+  capacitor's feedforward and the poles beyond tau3), where the model's keeps falling. The chain's
+  loops cross at 9 to 46 MHz, where the two agree (rows model_ugf_*, model_dpm_*).
 - **Noise counted its flicker part twice.** Seen: model_noise read 0.37 dB at tt. Cause: the
   model took the density at 200 kHz as its white level and added the flicker corner on top. Fix:
   white level and corner solved from both densities (S(1k)/S(200k) = (1 + fc/1k)/(1 + fc/200k));
