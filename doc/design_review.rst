@@ -9,7 +9,7 @@ reads; low: a slip of plan or bookkeeping), the fix or the reason there is none,
 that covers it, and its status.
 
 "The CI run" is the `signoff run` of both configurations inside `.ci/run` on a clean clone of
-commit 901e998 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
+commit a7ce876 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
 fast_highrc, with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and the
 filters and the bias from their schematics; its figures are in the README's table. "The
 crossings" is `make crossings` at commit a70d518 (doc/crossings.md: 16 crossings, every cell from
@@ -165,7 +165,10 @@ its schematic).
      - low
      - startup (the bias, a 60 us window, three currents saved) split from chain_start
      - startup bench; the fault bias_startup_leg reruns only it
-     - closed: the fault bias_startup_leg reruns only the startup bench: 20 s for its five corners in the CI run
+     - closed: the fault bias_startup_leg reruns only the startup bench (20 s for its five corners
+       in the CI run of bc21477); the later fault flt_cc_row reruns only the bench model, with the
+       long HD3 staircase kept apart in the bench model_hd3: both faults took 297 s in the CI run
+       (925 s in that of 901e998, when the staircase was part of the bench model)
    * - R5
      - The filters' MIM arrays made with m= share one mismatch draw
      - low

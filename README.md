@@ -34,8 +34,8 @@ records of doc/records.md (`make records`). The user guide is doc/datasheet.md.
 ## Results
 
 The table is the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit
-901e998 (2026-12-25, with an empty HOME; 51 min 39 s in all on 8 cores, sharing them with `make
-records`), read from each run's report (build/signoff/NAME/report.json). "Worst" is the worst
+a7ce876 (2026-12-25, with an empty HOME; 31 min 51 s in all on 8 cores), read from each run's
+report (build/signoff/NAME/report.json). "Worst" is the worst
 corner or sample, "Least" and "Greatest" the spread, over the corners tt, slow_cold (ss, 1.71 V,
 -40 C, passives high), fast_hot (ff, 1.89 V, 85 C, passives low) and the project's slow_lowrc (ss,
 1.89 V, -40 C, passives low) and fast_highrc (ff, 1.71 V, 85 C, passives high), each row's

@@ -1,6 +1,6 @@
 # OleLineFront: datasheet
 
-2026-12-25. The electrical characteristics come from the CI run of commit 901e998 (section 5); the
+2026-12-25. The electrical characteristics come from the CI run of commit a7ce876 (section 5); the
 typical curves from `make datasheet` at commit 84aafb8, and the HD3 curve from `make records`
 (section 6); every figure says which.
 
@@ -90,7 +90,7 @@ Source of each figure:
 - **make datasheet**: the curve runs of section 6 (no row holds these figures).
 
 The run, unless a row says otherwise: the CI run, `.ci/run` (the project's `make test`: `signoff
-run` of both configurations) on a clean clone of commit 901e998, 2026-12-25, read from each run's
+run` of both configurations) on a clean clone of commit a7ce876, 2026-12-25, read from each run's
 report. Min and Max are the least and the greatest over the corners tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot (ff, 1.89 V, 85 C, passives low),
 slow_lowrc (ss, 1.89 V, -40 C, passives low) and fast_highrc (ff, 1.71 V, 85 C, passives high),
