@@ -14,7 +14,8 @@
 # (default tt slow_cold fast_hot), one at a time, keeps each run's log and CSVs under
 # build/records/C/, and writes doc/records/hd3_level.csv, doc/records/mtpr.csv,
 # doc/records/speed.csv and doc/records.md from them, misses included. It judges nothing itself.
-# -collect writes the doc files again from the last runs' CSVs under build/records/ without running.
+# -collect writes the doc files again from the last runs' CSVs under build/records/ without running,
+# stamped with the date and commit that the run kept in build/records/provenance.txt.
 # Exits 1 when a corner's run failed or could not be read (after writing what it has).
 package require Tcl 8.6
 
@@ -32,6 +33,9 @@ namespace eval ::recrun {
 
 source [file join [file dirname [file normalize [info script]]] scratch.tcl]
 namespace eval ::recrun { namespace import ::scratch::* }
+
+# The rows of a CSV (first column: the corner) that belong to corner C.
+proc ::recrun::of_corner {rows c} { lmap x $rows {expr {[lindex $x 0] eq $c ? $x : [continue]}} }
 
 # The scratch configuration's text; COMMAND is the records bench's command.
 proc ::recrun::config_text {command} {
@@ -119,13 +123,20 @@ proc ::recrun::main {argv} {
         set source "the stand-in [string map [list [pwd]/ {}] $cells], written by hand: its parameters are not any corner's measured figures"
     }
     file mkdir $out
-    if {!$collect} {
+    if {$collect} {
+        # the run's own date and commit, as the run kept them, not this moment's
+        if {[catch {split [slurp $out/provenance.txt] "\n"} kept] || [llength $kept] < 3} {
+            error "-collect: no $out/provenance.txt (run make records first)"
+        }
+        lassign $kept date commit dirty
+    } else {
+        set date [clock format [clock seconds] -format %Y-%m-%d]
+        set commit [string trim [exec git rev-parse --short HEAD]]
+        set dirty [expr {[string length [exec git status --porcelain -- spice xschem benches meas model signoff]] ? " with uncommitted changes" : ""}]
         spit $config [config_text $command]
         spit $out/source.txt $source
+        spit $out/provenance.txt "$date\n$commit\n$dirty"
     }
-    set date [clock format [clock seconds] -format %Y-%m-%d]
-    set commit [string trim [exec git rev-parse --short HEAD]]
-    set dirty [expr {[string length [exec git status --porcelain -- spice xschem benches meas model signoff]] ? " with uncommitted changes" : ""}]
 
     set status 0
     set ran {}
@@ -235,7 +246,7 @@ proc ::recrun::main {argv} {
     append md "upper bound on what lies under the HD3 figures.\n"
     foreach r $ran {
         set c [lindex $r 0]
-        set rows [lmap x $hd {expr {[lindex $x 0] eq $c ? $x : [continue]}}]
+        set rows [of_corner $hd $c]
         append md "\n### $c\n\n"
         if {![llength $rows]} { append md "Not measured: the run failed (above).\n"; continue }
         append md "`[lindex $r 1]`, $date.\n\n| Vpp | [join [lmap f $freqs {hz $f}] { | }] |\n"
@@ -264,7 +275,7 @@ proc ::recrun::main {argv} {
     append md "| Corner | Chain | MTPR (dB) | Floor (dB) | Output (Vpp) | Crest factor | Tone vpp | Tone spread (dB) |\n|---|---|---|---|---|---|---|---|\n"
     foreach r $ran {
         set c [lindex $r 0]
-        set rows [lmap x $mt {expr {[lindex $x 0] eq $c ? $x : [continue]}}]
+        set rows [of_corner $mt $c]
         if {![llength $rows]} { append md "| $c | | not measured: the run failed (above) | | | | | |\n"; continue }
         foreach x $rows {
             lassign $x - chain - - - tvpp vpp vrms crest mtpr floor spread
@@ -279,7 +290,7 @@ proc ::recrun::main {argv} {
     append md "| Corner | Simulated (us) | Model (s) | Transistors (s) | Ratio |\n|---|---|---|---|---|\n"
     foreach r $ran {
         set c [lindex $r 0]
-        set rows [lmap x $sp {expr {[lindex $x 0] eq $c ? $x : [continue]}}]
+        set rows [of_corner $sp $c]
         if {![llength $rows]} { append md "| $c | not measured: the run failed (above) | | | |\n"; continue }
         lassign [lindex $rows 0] - - sim tm tt ratio
         append md "| $c | [num $sim 1] | [num $tm 1] | [num $tt 1] | [num $ratio 1] |\n"

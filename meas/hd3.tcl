@@ -28,24 +28,8 @@ proc ::meas::hd3::analyse {t x f0 t0 periods} {
     if {![string is integer -strict $periods] || $periods < 1} {
         ::meas::fail "-periods must be a positive whole number (got $periods)"
     }
-    set n [llength $t]
-    if {$n < 2} { ::meas::fail "$n row(s): the DFT needs at least 2 time points" }
-    ::meas::check_abscissa $t "time" 0
-    set tw [expr {double($periods) / $f0}]
-    set t1 [expr {$t0 + $tw}]
-    set ta [lindex $t 0]; set tb [lindex $t end]
-    set eps [expr {1e-9 * $tw}]
-    if {$t0 < $ta - $eps || $t1 > $tb + $eps} {
-        ::meas::fail [format "window %g to %g s (%d periods of %g Hz from %g s) runs past the data (%g to %g s)" \
-                          $t0 $t1 $periods $f0 $t0 $ta $tb]
-    }
-    # points: at least min_per_period a period and 4 per data row inside the window
-    set inside 0
-    foreach ti $t { if {$ti >= $t0 && $ti <= $t1} { incr inside } }
-    set m [expr {max($min_per_period * $periods, 4 * $inside)}]
-    if {$m > $max_points} { set m $max_points }
-    # resample (linear interpolation, walking pointer)
-    set ys [::meas::resample $t $x $t0 $tw $m]
+    set ys [::meas::window $t $x $f0 $t0 $periods $min_per_period $max_points]
+    set m [llength $ys]
     # single-bin DFT at f0, 2 f0, 3 f0 (bin h*N of an M-point window of N periods)
     set pi [expr {acos(-1.0)}]
     set r [dict create points $m]

@@ -9,6 +9,10 @@
 #                                  line before.
 #   ::meas::resample T X T0 TW M   X(T) linearly interpolated onto M evenly spaced points of the window
 #                                  [T0, T0 + TW) (T non-decreasing; the window inside it).
+#   ::meas::window T X F T0 N MIN MAX   the samples of N whole periods of F from T0 for a DFT: checks
+#                                  the data (at least 2 rows, time non-decreasing) and that the
+#                                  window lies inside it, then resamples onto at least MIN points a
+#                                  period and 4 per data row inside the window, at most MAX.
 #   ::meas::fail MESSAGE           raises a measurement error (the CLI prints "Error: MESSAGE").
 #   ::meas::cli_main PROC ARGV     runs a script's command-line body: prints its `name = number`
 #                                  lines, or one line `Error: <what>` and exits 1.
@@ -231,4 +235,23 @@ proc ::meas::resample {t x t0 tw m} {
         }
     }
     return $ys
+}
+
+# The samples of N whole periods of F (Hz) from T0 for a single-bin DFT (meas/hd3.tcl, model/mtpr.tcl).
+proc ::meas::window {t x f t0 periods min_per_period max_points} {
+    set n [llength $t]
+    if {$n < 2} { fail "$n row(s): the DFT needs at least 2 time points" }
+    check_abscissa $t "time" 0
+    set tw [expr {double($periods) / $f}]
+    set t1 [expr {$t0 + $tw}]
+    set ta [lindex $t 0]; set tb [lindex $t end]
+    set eps [expr {1e-9 * $tw}]
+    if {$t0 < $ta - $eps || $t1 > $tb + $eps} {
+        fail [format "window %g to %g s (%d periods of %g Hz from %g s) runs past the data (%g to %g s)" \
+                  $t0 $t1 $periods $f $t0 $ta $tb]
+    }
+    set inside 0
+    foreach ti $t { if {$ti >= $t0 && $ti <= $t1} { incr inside } }
+    set m [expr {min(max($min_per_period * $periods, 4 * $inside), $max_points)}]
+    return [resample $t $x $t0 $tw $m]
 }

@@ -33,8 +33,6 @@ namespace eval ::meas::mtpr {
     variable max_points 4194304
 }
 
-# Linear interpolation of (t, x) onto M points of a window [t0, t0 + tw): meas/wrdata.tcl's.
-proc ::meas::mtpr::resample {t x t0 tw m} { return [::meas::resample $t $x $t0 $tw $m] }
 
 # Amplitude of bin B of the M samples YS (Goertzel): 2 |X_B| / M.
 proc ::meas::mtpr::bin {ys m b} {
@@ -63,22 +61,8 @@ proc ::meas::mtpr::analyse {t x grid t0 periods kmin kmax hole} {
     if {$periods < 2} { ::meas::fail "-periods must be at least 2, so that off-grid bins measure the floor (got $periods)" }
     if {$kmin < 1 || $kmax <= $kmin} { ::meas::fail "the tones run from -kmin $kmin to -kmax $kmax: need 1 <= kmin < kmax" }
     if {$hole <= $kmin || $hole >= $kmax} { ::meas::fail "the empty tone $hole is not inside $kmin..$kmax" }
-    set n [llength $t]
-    if {$n < 2} { ::meas::fail "$n row(s): the DFT needs at least 2 time points" }
-    ::meas::check_abscissa $t "time" 0
-    set tw [expr {double($periods) / $grid}]
-    set t1 [expr {$t0 + $tw}]
-    set ta [lindex $t 0]; set tb [lindex $t end]
-    set eps [expr {1e-9 * $tw}]
-    if {$t0 < $ta - $eps || $t1 > $tb + $eps} {
-        ::meas::fail [format "window %g to %g s (%d periods of %g Hz from %g s) runs past the data (%g to %g s)" \
-                          $t0 $t1 $periods $grid $t0 $ta $tb]
-    }
-    set inside 0
-    foreach ti $t { if {$ti >= $t0 && $ti <= $t1} { incr inside } }
-    set m [expr {max($min_per_period * $periods, 4 * $inside)}]
-    if {$m > $max_points} { set m $max_points }
-    set ys [resample $t $x $t0 $tw $m]
+    set ys [::meas::window $t $x $grid $t0 $periods $min_per_period $max_points]
+    set m [llength $ys]
 
     set tones [dict create]
     set sum 0.0
