@@ -34,8 +34,29 @@
 #   grid, until A0, A1, p1, p2, the zero, Re(1/Zout) and B's cc agree. It fails when a figure is
 #   missing or not a number, or when the figures admit no circuit (a negative capacitance).
 # ::model::extract::response P F -> dict h a1 b zout, each a list of {re im} at the frequencies F.
-# ::model::extract::figures P -> the figures of parameter set P, measured as the bench measures the
-#   transistors (for the known-answer tests and the bench's own check of the fed model).
+# ::model::extract::triode V I VQ -> dict iq lam vk
+#   an output device's current I against its voltage V from its rail (|vds|: a .dc sweep of its drain
+#   at its quiescent gate, V rising), VQ its quiescent |vds| (the output at VOCM): iq = I(VQ);
+#   lam = its output conductance over iq, the slope of a line fitted to I over VQ - 0.1 to VQ + 0.1 V;
+#   vk the knee of the model's tanh(v/vk) (1 + lam (v - VQ)), fitted to I/iq in least squares over
+#   0 < v <= VQ/2 (golden sections on log vk from 1 mV to 1 V, a fixed 60 steps). It fails on a
+#   garbled or short sweep, one that does not reach VQ +- 0.1 V, or a device that does not carry
+#   more current as v grows there.
+# ::model::extract::knee_exp IQ VK -> kv
+#   the exponent of a device's knee against its current, vk = vk0 (iq/iq0)^kv: the slope of a line
+#   fitted in least squares to log vk against log iq over the pairs given (the triode fits of one
+#   device at several gate voltages, in any order). It fails on fewer than 2 pairs, a pair that is
+#   not two positive numbers, currents that do not spread (all within 1 %), or a slope outside 0..1.
+# ::model::extract::cm_loop P F T FK -> dict gcm tauc rms
+#   the output common-mode correction (the model's gcm through a pole 1/(2 pi tauc)) that gives the
+#   model the OTA's measured CM loop gain around FK: T the transistors' loop gain (the CMFB broken
+#   at its sense pair's gate, T = -v(cms)/v(cms_inj)), a list of {re im} at the frequencies F. The
+#   model's loop broken at its CM error is gcm Zout(f)/(1 + s tauc), Zout its half circuit's output
+#   impedance (parameter set P, with the characterisation's load clx); log |T| is fitted in least
+#   squares over FK/10 to 10 FK: for each tauc the best gcm in closed form, tauc by golden
+#   sections on its logarithm (pole from FK/1000 to 1000 FK, a fixed 60 steps); rms is the fit's
+#   rms error in dB. It fails when F does not cover FK/10 to 10 FK, T is garbled, or the best pole
+#   runs to the end of its search.
 package require Tcl 8.6
 
 namespace eval ::model::extract {
@@ -48,6 +69,11 @@ namespace eval ::model::extract {
 
 proc ::model::extract::fail {text} {
     return -code error -errorcode MODEL "Error: $text"
+}
+
+# A finite number (not NaN, not infinite).
+proc ::model::extract::isnum {x} {
+    expr {[string is double -strict $x] && $x == $x && abs($x) < Inf}
 }
 
 # complex numbers as {re im}
@@ -401,4 +427,146 @@ proc ::model::extract::solve {figs {responses {}} {clx 0.0}} {
     dict unset p clx
     foreach k $pass { dict set p $k [set $k] }
     return $p
+}
+
+# An output device's triode and output conductance from its current against |vds| (see the head).
+proc ::model::extract::triode {v i vq} {
+    if {[llength $v] != [llength $i] || [llength $v] < 8} {
+        fail "triode: needs as many currents as voltages, at least 8 (got [llength $v] and [llength $i])"
+    }
+    foreach x $v y $i {
+        if {![isnum $x] || ![isnum $y]} { fail "triode: a point that is not a number: $x $y" }
+    }
+    if {![isnum $vq] || $vq <= 0} { fail "triode: the quiescent voltage must be a positive number (got $vq)" }
+    for {set k 1} {$k < [llength $v]} {incr k} {
+        if {[lindex $v $k] <= [lindex $v [expr {$k - 1}]]} { fail "triode: voltages not rising at point $k" }
+    }
+    if {[lindex $v 0] > 0.0 || [lindex $v end] < $vq + 0.1} {
+        fail [format "triode: the sweep (%g to %g V) must run from 0 past the quiescent %g V + 0.1 V" [lindex $v 0] [lindex $v end] $vq]
+    }
+    # the line through the points within 0.1 V of VQ: its value at VQ and its slope
+    set n 0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $v y $i {
+        if {abs($x - $vq) > 0.1 + 1e-9} continue
+        set x [expr {$x - $vq}]
+        incr n; set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    if {$n < 3} { fail "triode: only $n points within 0.1 V of the quiescent $vq V" }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    set slope [expr {($n * $sxy - $sx * $sy) / $det}]
+    set iq [expr {($sy - $slope * $sx) / $n}]
+    if {$iq <= 0} { fail [format "triode: the device carries no current at its quiescent %g V (%g A)" $vq $iq] }
+    if {$slope < 0} { fail [format "triode: the device's current falls as its voltage grows (%g S at %g V)" $slope $vq] }
+    set lam [expr {$slope / $iq}]
+    # the knee: least squares of tanh(v/vk) (1 + lam (v - vq)) against I/iq over 0 < v <= vq/2
+    set pts {}
+    foreach x $v y $i {
+        if {$x > 0 && $x <= $vq / 2.0 + 1e-9} { lappend pts $x [expr {$y / $iq}] }
+    }
+    if {[llength $pts] < 10} { fail "triode: fewer than 5 points between 0 and half the quiescent voltage" }
+    set cost {{pts lam vq lk} {
+        set vk [expr {exp($lk)}]; set e 0.0
+        foreach {x r} $pts { set e [expr {$e + pow(tanh($x / $vk) * (1.0 + $lam * ($x - $vq)) - $r, 2)}] }
+        return $e
+    }}
+    set a [expr {log(1e-3)}]; set b [expr {log(1.0)}]
+    set g [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $g * ($b - $a)}]; set d [expr {$a + $g * ($b - $a)}]
+    set fc [apply $cost $pts $lam $vq $c]; set fd [apply $cost $pts $lam $vq $d]
+    for {set it 0} {$it < 60} {incr it} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $g * ($b - $a)}]; set fc [apply $cost $pts $lam $vq $c]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $g * ($b - $a)}]; set fd [apply $cost $pts $lam $vq $d]
+        }
+    }
+    set vk [expr {exp(($a + $b) / 2.0)}]
+    if {$vk < 1.01e-3 || $vk > 0.99} { fail [format "triode: the knee runs to the end of its search (%g V)" $vk] }
+    return [dict create iq $iq lam $lam vk $vk]
+}
+
+# The CM correction's transconductance and pole from the OTA's measured CM loop gain (see the head).
+proc ::model::extract::cm_loop {p freqs t fk} {
+    variable pi
+    if {[llength $freqs] != [llength $t] || [llength $freqs] < 2} {
+        fail "cm_loop: needs as many loop gains as frequencies, at least 2 (got [llength $freqs] and [llength $t])"
+    }
+    foreach f $freqs z $t {
+        if {![isnum $f] || [llength $z] != 2 || ![isnum [lindex $z 0]] || ![isnum [lindex $z 1]]} {
+            fail "cm_loop: a point that is not a number: $f {$z}"
+        }
+        if {$f <= 0 || [cabs $z] == 0} { fail "cm_loop: a zero frequency or loop gain at $f Hz" }
+    }
+    for {set k 1} {$k < [llength $freqs]} {incr k} {
+        if {[lindex $freqs $k] <= [lindex $freqs [expr {$k - 1}]]} { fail "cm_loop: frequencies not rising at row $k" }
+    }
+    if {![isnum $fk] || !($fk > 0) || [lindex $freqs 0] > $fk / 10.0 * 1.0001 || [lindex $freqs end] < $fk * 10.0 / 1.0001} {
+        fail [format "cm_loop: the loop gain (%g to %g Hz) must cover %g to %g Hz" [lindex $freqs 0] [lindex $freqs end] [expr {$fk / 10.0}] [expr {$fk * 10.0}]]
+    }
+    # log |T| and log |Zout| on the band
+    set band {}
+    set fs {}
+    foreach f $freqs z $t {
+        if {$f < $fk / 10.0 / 1.0001 || $f > $fk * 10.0 * 1.0001} continue
+        lappend fs $f
+        lappend band [expr {log([cabs $z])}]
+    }
+    if {[llength $fs] < 5} { fail "cm_loop: only [llength $fs] points between [expr {$fk / 10.0}] and [expr {$fk * 10.0}] Hz" }
+    set lz {}
+    foreach z [dict get [response $p $fs] zout] { lappend lz [expr {log([cabs $z])}] }
+    # for a pole fc: log gcm = mean(log|T| - log|Zout| + log|1 + j f/fc|); the squared error left
+    set best {{fs band lz lfc} {
+        set fc [expr {exp($lfc)}]; set n [llength $fs]
+        set r {}
+        foreach f $fs a $band b $lz { lappend r [expr {$a - $b + 0.5 * log(1.0 + ($f / $fc) * ($f / $fc))}] }
+        set m 0.0; foreach x $r { set m [expr {$m + $x / $n}] }
+        set e 0.0; foreach x $r { set e [expr {$e + ($x - $m) * ($x - $m)}] }
+        return [list $e $m]
+    }}
+    set a [expr {log($fk / 1000.0)}]; set b [expr {log($fk * 1000.0)}]
+    set g [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $g * ($b - $a)}]; set d [expr {$a + $g * ($b - $a)}]
+    set fc_ [lindex [apply $best $fs $band $lz $c] 0]; set fd [lindex [apply $best $fs $band $lz $d] 0]
+    for {set it 0} {$it < 60} {incr it} {
+        if {$fc_ < $fd} {
+            set b $d; set d $c; set fd $fc_
+            set c [expr {$b - $g * ($b - $a)}]; set fc_ [lindex [apply $best $fs $band $lz $c] 0]
+        } else {
+            set a $c; set c $d; set fc_ $fd
+            set d [expr {$a + $g * ($b - $a)}]; set fd [lindex [apply $best $fs $band $lz $d] 0]
+        }
+    }
+    set lfc [expr {($a + $b) / 2.0}]
+    if {$lfc < log($fk / 1000.0) + 0.01 || $lfc > log($fk * 1000.0) - 0.01} {
+        fail [format "cm_loop: the CM pole runs to the end of its search (%g Hz)" [expr {exp($lfc)}]]
+    }
+    lassign [apply $best $fs $band $lz $lfc] e m
+    set fc [expr {exp($lfc)}]
+    return [dict create gcm [expr {exp($m)}] tauc [expr {1.0 / (2 * $pi * $fc)}] \
+                rms [expr {20.0 / log(10.0) * sqrt($e / [llength $fs])}]]
+}
+
+# The exponent of a device's knee against its current (see the head).
+proc ::model::extract::knee_exp {iqs vks} {
+    if {[llength $iqs] != [llength $vks] || [llength $iqs] < 2} {
+        fail "knee_exp: needs as many knees as currents, at least 2 (got [llength $iqs] and [llength $vks])"
+    }
+    set n 0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach i $iqs v $vks {
+        if {![isnum $i] || ![isnum $v] || $i <= 0 || $v <= 0} {
+            fail "knee_exp: a current and knee that are not two positive numbers: $i $v"
+        }
+        set x [expr {log($i)}]; set y [expr {log($v)}]
+        incr n; set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set lo [tcl::mathfunc::min {*}$iqs]; set hi [tcl::mathfunc::max {*}$iqs]
+    if {$hi < 1.01 * $lo} { fail "knee_exp: the currents do not spread (all within 1 %)" }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    set k [expr {($n * $sxy - $sx * $sy) / $det}]
+    if {$k < 0 || $k > 1} { fail [format "knee_exp: the knee's exponent %g lies outside 0 to 1" $k] }
+    return $k
 }

@@ -7,16 +7,21 @@
 # core's extraction and the other leaves' schematics) and the models of $SIGNOFF_HEADER:
 # 1. Characterises each OTA (olf_ota_lna, olf_ota_flt) at its operating point in the chain: biased
 #    by the transistor olf_bias, inputs and outputs at VOCM, on the chain's supply, its loop closed
-#    only at DC (1 GH from each output to the opposite input, 1 F from there to ground). It measures
-#    the open-loop response H (10 Hz to 1 GHz, 10 points a decade), stage 1's gain to its outputs
-#    (the nets x1p/x1n or d1p/d1n, labelled in the drawn cell), the output impedance (a current
-#    into the outputs, inputs at AC ground), the input capacitance at 1 MHz (input current),
-#    the input-referred noise at 200 kHz and 1 kHz (.noise; the flicker corner from their ratio),
-#    the quiescent supply and bias-pin currents (.op), the input pair's gm/Id and the output
-#    source device's saturation voltage (.op of one device each), and the output stage's current
-#    limits from its own devices at this corner's models: every sink device of outp at its
-#    quiescent gate voltage with its drain at VOCM and 0.15 V from ground, every source device at
-#    full gate drive.
+#    only at DC (1 GH from each output to the opposite input, 1 F from there to ground). An .op
+#    alone first: the quiescent supply and bias-pin currents, the input pair's gm/Id, the output
+#    devices' gate voltages and the outputs' rest level, and every node's voltage, which starts
+#    every later .op of this run (.nodeset): without it the chain's .op with the extracted core
+#    fails gmin stepping and takes 14 s of source stepping each time. Then, from that point: the
+#    open-loop response H (10 Hz to 1 GHz, 10 points a decade), stage 1's gain to its outputs (the
+#    nets x1p/x1n or d1p/d1n, labelled in the drawn cell), the output impedance (a current into the
+#    outputs, inputs at AC ground), the input capacitance at 1 MHz (input current), the CM loop's
+#    gain (the CMFB broken at its sense pair's gate as meas/loopbench.tcl breaks it), and the
+#    input-referred noise at 200 kHz and 1 kHz (.noise; the flicker corner from their ratio). Last,
+#    the output stage's own devices at this corner's models: every sink device of outp at its
+#    quiescent gate and every source device at its quiescent gate and at four other gate voltages,
+#    each with its drain swept from ground to vdd (each device's knee and output conductance; the
+#    source device's knee against its current), and every source device at full gate drive (the
+#    output's source limit).
 # 2. Solves the model's parameters from those figures (model/extract.tcl) and writes
 #    model_cells.spice: a .model card for each OTA and subcircuits olf_ota_lna and olf_ota_flt with
 #    the cells' ports around the Verilog-A model, and the transistor cells olf_bias and olf_lna_fb.
@@ -26,7 +31,9 @@
 #    (benches/loop_lna.sp, loop_eq.sp, loop_bq.sp, read by meas/loop.tcl) and the chain's .noise
 #    (benches/noise.sp); or, with `-only hd3` (the bench model_hd3), only the chain's HD3 at 200 kHz
 #    against output level (a staircase of levels in one transient; meas/hd3.tcl on each step), the
-#    long part, kept apart so that the planted fault's reruns of the bench model stay short.
+#    long part, kept apart so that the planted fault's reruns of the bench model stay short. On the
+#    transistors each deck starts its .op from the characterisation's node voltages, every OTA and
+#    the bias wherever the deck places them.
 # Prints `name = value` lines: the fed parameters (lna_*, flt_*), then err_1mhz_db (|gain at 1 MHz,
 # model - transistors|), for each loop its unity-gain frequency and margin on both and their
 # differences, and the noise at 200 kHz on both; or the HD3 comparison. Nothing is cached: every
@@ -52,6 +59,11 @@ namespace eval ::mb {
     variable osdi [file join $::root build model olf_ota.osdi]
     # the characterisation's load on each output (F), taken out again by the solve
     variable clx 5e-12
+    # where the model's CM loop gain is held to the OTA's: twice the HD3 tone, the frequency of the
+    # even-order current error of the class-A outputs that the CMFB corrects
+    variable fcm 400e3
+    # the source device's gate moved from its quiescent voltage (V) for its knee against its current
+    variable knee_dvg {-0.08 -0.04 0.04 0.08}
 }
 
 proc ::mb::fail {text} { return -code error -errorcode OLF "Error: $text" }
@@ -124,9 +136,95 @@ proc ::mb::channel_devices {sub type a b} {
     return $out
 }
 
-# The characterisation decks of one OTA. Returns the figures dict.
+# The node voltages of an operating point that ngspice printed with `print all > FILE`: a dict
+# {node volts}, device-internal and branch entries (names with '#', m. or @) left out. Fails when
+# the file is missing or holds no node.
+proc ::mb::op_nodes {path} {
+    set d [dict create]
+    foreach line [split [slurp $path] "\n"] {
+        if {[regexp {^\s*([^\s=#@]+)\s*=\s*(\S+)\s*$} $line -> name v] && ![string match m.* $name]
+            && [::meas::is_number $v]} {
+            dict set d [string tolower $name] [expr {double($v)}]
+        }
+    }
+    if {![dict size $d]} { fail "$path holds no node voltage" }
+    return $d
+}
+
+# LINES with every .include of a SPICE file replaced by that file's lines (recursively, at most
+# 8 deep; paths absolute or relative to FOLDER).
+proc ::mb::expand {lines folder {depth 0}} {
+    if {$depth > 8} { fail "SPICE includes nested more than 8 deep under $folder" }
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.inc\w*\s+['"]?([^'"\s]+)['"]?\s*$} $line -> name]} {
+            if {[file pathtype $name] ne "absolute"} { set name [file join $folder $name] }
+            set out [concat $out [expand [::meas::spice_lines $name] [file dirname $name] [expr {$depth + 1}]]]
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# The hierarchical paths (x1.x2...) of every instance of subcircuit CELL in a netlist's lines.
+proc ::mb::instances {lines cell} {
+    # each subcircuit's instances {name subckt}, and the top level's under ""
+    set subs [dict create "" {}]
+    set cur ""
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $w 0] eq ".subckt"} { set cur [lindex $w 1]; dict set subs $cur {}; continue }
+        if {[string match .ends* [lindex $w 0]]} { set cur ""; continue }
+        if {[string match x* [lindex $w 0]]} {
+            # the subcircuit is the last word that is not a parameter
+            set name {}
+            foreach x [lreverse [lrange $w 1 end]] { if {![string match *=* $x]} { set name $x; break } }
+            dict lappend subs $cur [list [lindex $w 0] $name]
+        }
+    }
+    set cell [string tolower $cell]
+    set found {}
+    set todo [list [list "" ""]]
+    for {set n 0} {$n < 10000 && [llength $todo]} {incr n} {
+        set todo [lassign $todo item]
+        lassign $item path sub
+        if {![dict exists $subs $sub]} continue
+        foreach inst [dict get $subs $sub] {
+            lassign $inst iname isub
+            set p [expr {$path eq "" ? $iname : "$path.$iname"}]
+            if {$isub eq $cell} { lappend found $p } else { lappend todo [list $p $isub] }
+        }
+    }
+    return $found
+}
+
+# .nodeset lines for a transistor deck's lines: every instance of a characterised cell starts from
+# the node voltages that its characterisation's operating point gave (::mb::opv, {cell {node v}}),
+# so that the deck's .op converges in a few steps instead of through gmin and source stepping.
+namespace eval ::mb { variable opv {} }
+proc ::mb::nodesets {lines} {
+    variable opv
+    set out {}
+    dict for {cell nodes} $opv {
+        foreach path [instances $lines $cell] {
+            set row ".nodeset"
+            dict for {node v} $nodes {
+                append row [format " v(%s.%s)=%.6g" $path $node $v]
+                if {[string length $row] > 900} { lappend out $row; set row ".nodeset" }
+            }
+            if {$row ne ".nodeset"} { lappend out $row }
+        }
+    }
+    return $out
+}
+
+# The characterisation decks of one OTA. Returns {figures responses}: the figures dict and the
+# responses that the solve fits.
 proc ::mb::characterise {key cells} {
     variable otas
+    variable opv
+    variable fcm
     set o [dict get $otas $key]
     set cell [dict get $o cell]
     set x1p [dict get $o n1p]; set x1n [dict get $o n1n]
@@ -135,10 +233,13 @@ proc ::mb::characterise {key cells} {
     set sinks [channel_devices $sub nfet outp vss]
     set sources [channel_devices $sub pfet outp vdd]
     set pdev [lindex $sources 0 0]
-    set ndev [lindex $sinks 0 0]
     set ngate [lindex $sinks 0 1]
+    set pgate [lindex $sources 0 1]
+    # the cell with its CM loop opened at its sense pair's gate (meas/loopbench.tcl's probe): idle
+    # (0 V) but for the CM loop's run
+    write_file cells_$key.spice [probe_cms $cells $cell]
     set head [list "* $cell at this corner, loop closed only at DC (model/modelbench.tcl)" \
-                  ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] cells.spice]\"" \
+                  ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] cells_$key.spice]\"" \
                   "Vdd vdd 0 {vdd}" "Vocm vocm 0 0.9" \
                   "* the transistor bias; its other outputs loaded by 47 k to the supply, near an OTA's bias pin" \
                   "Xbias vdd 0 ib_lna ib_eq ib_bq olf_bias"]
@@ -147,62 +248,121 @@ proc ::mb::characterise {key cells} {
     }
     lappend head "* the OTA on a supply source of its own (its quiescent current), its bias pin through 0 V" \
         "Vddo vddo 0 {vdd}" "Vib [dict get $o bias] ibx 0"
-    # small signal: DC-only feedback, a differential input, a differential current into the outputs
-    set ss [concat $head [list \
+    # DC-only feedback, a differential input, a differential current into the outputs
+    set circuit [concat $head [list \
         "Xota inp inn outp outn vocm ibx vddo 0 $cell" \
         "Lfp outn fp 1e9" "Lfn outp fn 1e9" "Cfp fp 0 1" "Cfn fn 0 1" \
         "Vip inp fp dc 0 ac 0.5" "Vin inn fn dc 0 ac 0.5 180" \
         "* a known load on each output, taken out again by the solve: the unloaded OTA's response" \
         "* near 1 GHz is its Miller capacitor's feedforward, which the chain's load always damps" \
         "CXp outp 0 $::mb::clx" "CXn outn 0 $::mb::clx" \
-        "Iop 0 outp dc 0 ac 0" "Ion outn 0 dc 0 ac 0" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "op" \
+        "Iop 0 outp dc 0 ac 0" "Ion outn 0 dc 0 ac 0"]]
+    # 1. the operating point alone (its node voltages start every later deck's .op)
+    write_file ${key}_op.sp [concat $circuit [list ".control" "op" \
         "let idd = -i(Vddo)" "let ibp = -i(Vib)" "let vibp = v(ibx)" \
         "let gmid = @m.xota.$dev.msky130_fd_pr__nfet_01v8\[gm\]/abs(@m.xota.$dev.msky130_fd_pr__nfet_01v8\[id\])" \
         "let vdsatp = @m.xota.$pdev.msky130_fd_pr__pfet_01v8\[vdsat\]" "let vgsink = v(xota.$ngate)" \
-        "print idd ibp vibp gmid vdsatp vgsink v(outp) v(outn) v(inp) v(inn)" \
+        "let vgsrc = v(xota.$pgate)" "let vop = v(outp)" \
+        "print idd ibp vibp gmid vdsatp vgsink vgsrc vop v(outp) v(outn) v(inp) v(inn)" \
+        "print all > ${key}_op.txt" ".endc" ".end"]]
+    set log [ngspice ${key}_op.sp ${key}_op.log]
+    set nodes [op_nodes ${key}_op.txt]
+    # the OTA's and the bias's own nodes, for the chain's decks
+    foreach {inst c} [list xota $cell xbias olf_bias] {
+        if {[dict exists $opv $c]} continue
+        set mine [dict create]
+        # (the CM probe's own net, cms_inj, is not in the chain's cells)
+        dict for {n v} $nodes {
+            if {[string match $inst.* $n] && $n ne "$inst.cms_inj"} { dict set mine [string range $n [string length $inst.] end] $v }
+        }
+        dict set opv $c $mine
+    }
+    set ns {}
+    dict for {n v} $nodes { lappend ns [format ".nodeset v(%s)=%.9g" $n $v] }
+    # 2. small signal from that operating point: H and stage 1's gain, the output impedance, the
+    # CM loop's gain (T = -v(cms)/v(cms_inj)), the input noise at 200 kHz and 1 kHz
+    set ss [concat $circuit $ns [list \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
         "ac dec 10 10 1g" \
         "let vid = v(inp)-v(inn)" "let h = (v(outp)-v(outn))/vid" "let a1 = (v(xota.$x1p)-v(xota.$x1n))/vid" \
         "let yin = i(Vip)/v(inp)" \
         "let h_re = real(h)" "let h_im = imag(h)" "let a1_re = real(a1)" "let a1_im = imag(a1)" \
-        "let yin_im = imag(yin)" "wrdata ol.txt h_re h_im a1_re a1_im yin_im" \
+        "let yin_im = imag(yin)" "wrdata ${key}_ol.txt h_re h_im a1_re a1_im yin_im" \
         "alter @Vip\[acmag\] = 0" "alter @Vin\[acmag\] = 0" "alter @Iop\[acmag\] = 1" "alter @Ion\[acmag\] = 1" \
         "ac dec 10 10 1g" \
-        "let zo = (v(outp)-v(outn))/2" "let zo_re = real(zo)" "let zo_im = imag(zo)" "wrdata zo.txt zo_re zo_im" \
-        "alter @Vip\[acmag\] = 0.5" "alter @Vin\[acmag\] = 0.5" "alter @Iop\[acmag\] = 0" "alter @Ion\[acmag\] = 0" \
+        "let zo = (v(outp)-v(outn))/2" "let zo_re = real(zo)" "let zo_im = imag(zo)" "wrdata ${key}_zo.txt zo_re zo_im" \
+        "alter @Iop\[acmag\] = 0" "alter @Ion\[acmag\] = 0" "alter @v.xota.vcmprobe\[acmag\] = 1" \
+        "ac dec 10 10 1g" \
+        "let tcm = -v(xota.cms)/v(xota.cms_inj)" "let tcm_re = real(tcm)" "let tcm_im = imag(tcm)" \
+        "wrdata ${key}_cm.txt tcm_re tcm_im" \
+        "alter @v.xota.vcmprobe\[acmag\] = 0" "alter @Vip\[acmag\] = 0.5" "alter @Vin\[acmag\] = 0.5" \
         "noise v(outp,outn) Vip lin 1 200k 200k" "let vn200 = inoise_spectrum" "print vn200" \
         "noise v(outp,outn) Vip lin 1 1k 1k" "let vn1k = inoise_spectrum" "print vn1k" \
         ".endc" ".end"]]
     write_file ${key}_ss.sp $ss
-    set log [ngspice ${key}_ss.sp ${key}_ss.log]
+    set sslog [ngspice ${key}_ss.sp ${key}_ss.log]
     # large signal: the output stage's devices on their own, at this corner's models: every sink
-    # device of outp (its gate at its quiescent voltage) and every source device (its gate at
-    # ground, full drive), drains at VOCM; then the sink devices' drains 0.15 V from ground
+    # device of outp at its quiescent gate, its drain swept from ground to vdd; every source device
+    # at full drive (its gate at ground), its drain at VOCM; and every source device at its quiescent
+    # gate, its drain swept from ground to vdd
     set vg [logged $log vgsink]
+    set vgp [logged $log vgsrc]
+    set vdd $::env(SIGNOFF_VDD)
     set odeck [list "* the output stage of $cell, device by device (model/modelbench.tcl)" \
                  ".include \"$::env(SIGNOFF_HEADER)\"" "Vdd vdd 0 {vdd}" "Vgn gn 0 [format %.6g $vg]" \
-                 "Vdn dn 0 0.9" "Vdp dp 0 0.9"]
+                 "Vgp gp 0 [format %.6g $vgp]" "Vdn dn 0 0.9" "Vdp dp 0 0.9" "Vdq dq 0 0.9"]
     foreach d $sinks { lappend odeck "[lindex $d 0]_n dn gn 0 0 [join [lindex $d 2]]" }
     foreach d $sources { lappend odeck "[lindex $d 0]_p dp 0 vdd vdd [join [lindex $d 2]]" }
-    lappend odeck ".control" "op" "let isnk = -i(Vdn)" "let ipmax = i(Vdp)" "print isnk ipmax" \
-        "alter Vdn dc = 0.15" "op" "let isnk_r = -i(Vdn)" "print isnk_r" ".endc" ".end"
+    foreach d $sources { lappend odeck "[lindex $d 0]_q dq gp vdd vdd [join [lindex $d 2]]" }
+    lappend odeck ".control" "set wr_singlescale" "set wr_vecnames" \
+        "op" "let isnk = -i(Vdn)" "let ipmax = i(Vdp)" "print isnk ipmax" \
+        "dc Vdn 0 $vdd 0.01" "let vds = v(dn)" "let isnk_q = -i(Vdn)" "wrdata ${key}_snk.txt vds isnk_q" \
+        "dc Vdq 0 $vdd 0.01" "let vsd = $vdd - v(dq)" "let isrc_q = i(Vdq)" "wrdata ${key}_src.txt vsd isrc_q"
+    # the source devices' knee at other drives: the gate moved by dvg from its quiescent voltage
+    foreach dvg $::mb::knee_dvg {
+        lappend odeck "alter Vgp dc = [format %.6g [expr {$vgp + $dvg}]]" "dc Vdq 0 $vdd 0.01" \
+            "let vsd = $vdd - v(dq)" "let isrc_q = i(Vdq)" "wrdata ${key}_src_[format %+g $dvg].txt vsd isrc_q"
+    }
+    lappend odeck ".endc" ".end"
     write_file ${key}_dev.sp $odeck
     set lslog [ngspice ${key}_dev.sp ${key}_dev.log]
 
-    set ol [::meas::read_wrdata ol.txt]
-    set zo [::meas::read_wrdata zo.txt]
+    set ol [::meas::read_wrdata ${key}_ol.txt]
+    set zo [::meas::read_wrdata ${key}_zo.txt]
+    set cm [::meas::read_wrdata ${key}_cm.txt]
+    set src [::meas::read_wrdata ${key}_src.txt]
     set f [::meas::column $ol 1]
-    set h {}; set a1 {}
+    set h {}; set a1 {}; set tcm {}
     foreach r [::meas::column $ol h_re] i [::meas::column $ol h_im] { lappend h [list $r $i] }
     foreach r [::meas::column $ol a1_re] i [::meas::column $ol a1_im] { lappend a1 [list $r $i] }
+    foreach r [::meas::column $cm tcm_re] i [::meas::column $cm tcm_im] { lappend tcm [list $r $i] }
     set fit [::model::extract::fit_h $f $h]
     set i1m [lsearch -real -exact $f 1e6]
     if {$i1m < 0} { set i1m [nearest $f 1e6] }
     set w1 [expr {2 * $::model::extract::pi * [lindex $f $i1m]}]
-    set vn [logged $log vn200]
-    set vn1k [logged $log vn1k]
+    set vn [logged $sslog vn200]
+    set vn1k [logged $sslog vn1k]
     set gmid [logged $log gmid]
     set noise [white_flicker $vn $vn1k]
+    # each output device's current against its |vds| (rising) at its quiescent gate, about its
+    # quiescent |vds| (the output at rest)
+    set snk [::meas::read_wrdata ${key}_snk.txt]
+    set vop [logged $log vop]
+    set trn [::model::extract::triode [::meas::column $snk vds] [::meas::column $snk isnk_q] $vop]
+    set vsd {}; set isq {}
+    foreach x [lreverse [::meas::column $src vsd]] y [lreverse [::meas::column $src isrc_q]] { lappend vsd $x; lappend isq $y }
+    set tri [::model::extract::triode $vsd $isq [expr {$vdd - $vop}]]
+    # the knee against the current, from the source devices at the other drives (those within a
+    # factor 4 of the quiescent current)
+    set iqs [list [dict get $tri iq]]; set vks [list [dict get $tri vk]]
+    foreach dvg $::mb::knee_dvg {
+        set d [::meas::read_wrdata ${key}_src_[format %+g $dvg].txt]
+        set r [::model::extract::triode [lreverse [::meas::column $d vsd]] [lreverse [::meas::column $d isrc_q]] [expr {$vdd - $vop}]]
+        if {[dict get $r iq] > [dict get $tri iq] / 4.0 && [dict get $r iq] < 4.0 * [dict get $tri iq]} {
+            lappend iqs [dict get $r iq]; lappend vks [dict get $r vk]
+        }
+    }
+    set kv [::model::extract::knee_exp $iqs $vks]
     set figs [dict merge $fit [dict create \
         a1 [lindex $a1 0 0] r2 [lindex [::meas::column $zo zo_re] 0] \
         zout_re [lindex [::meas::column $zo zo_re] $i1m] zout_im [lindex [::meas::column $zo zo_im] $i1m] \
@@ -210,7 +370,9 @@ proc ::mb::characterise {key cells} {
         cin [expr {abs([lindex [::meas::column $ol yin_im] $i1m]) / $w1}] \
         vn [lindex $noise 0] fc [lindex $noise 1] \
         gmid $gmid isnk [logged $lslog isnk] isrc [expr {[logged $lslog ipmax] - [logged $lslog isnk]}] \
-        isnk_r [logged $lslog isnk_r] vdsat_p [logged $log vdsatp] \
+        vdsat_p [logged $log vdsatp] vcmo [expr {([logged $log v(outp)] + [logged $log v(outn)]) / 2.0 - 0.9}] \
+        lamn [dict get $trn lam] vkn [dict get $trn vk] lamp [dict get $tri lam] vkp [dict get $tri vk] kv $kv \
+        cm_f $f cm_t $tcm \
         idd [logged $log idd] gbias [expr {[logged $log ibp] / ($::env(SIGNOFF_VDD) - [logged $log vibp])}]]]
     # the responses the solve fits, from 10 Hz to twice the unity-gain frequency
     set resp [dict create f {} h {} a1 {} zout {}]
@@ -234,13 +396,6 @@ proc ::mb::white_flicker {v200 v1k} {
     return [list [expr {$v200 / sqrt(1.0 + $fc / 200e3)}] $fc]
 }
 
-# The knee voltage v of tanh(0.15/v) = RATIO, the current kept 0.15 V from a rail.
-proc ::mb::vk {ratio} {
-    if {!($ratio > 0)} { fail [format "an output device keeps no current 0.15 V from its rail (ratio %g)" $ratio] }
-    set r [expr {min($ratio, 0.999)}]
-    return [expr {0.15 / (0.5 * log((1 + $r) / (1 - $r)))}]
-}
-
 proc ::mb::nearest {xs x} {
     set best 0
     for {set i 1} {$i < [llength $xs]} {incr i} {
@@ -254,11 +409,9 @@ proc ::mb::model_lines {key p} {
     variable otas
     set cell [dict get $otas $key cell]
     set card ".model ${cell}_va olf_ota"
-    foreach k {gm1 r1 c1 i1max cc rz tau3 gm2 r2 cl isnk isrc vkn vkp cin gbias idd vn fc} {
+    foreach k {gm1 r1 c1 i1max cc rz tau3 gm2 r2 cl isnk isrc vkn lamn vkp lamp kv vcmo gcm tauc cin gbias idd vn fc} {
         append card [format " %s=%.6g" $k [dict get $p $k]]
     }
-    # the output common-mode loop as strong as the output stage
-    append card [format " gcm=%.6g" [dict get $p gm2]]
     return [list "* $cell: the Verilog-A OTA model, fed this corner's figures (model/modelbench.tcl)" $card \
                 ".subckt $cell inp inn outp outn vocm ibias vdd vss cmprobe=0" \
                 "N1 inp inn outp outn vocm ibias vdd vss ${cell}_va" \
@@ -266,56 +419,74 @@ proc ::mb::model_lines {key p} {
                 "Vcmprobe cms_inj cms dc 0 ac {cmprobe}" "Rcms cms vss 1" ".ends $cell"]
 }
 
-# Deck DECK (a bench of benches/) on the cells file CELLS, with the model's library when MODEL.
+# Deck DECK (a bench of benches/) on the cells file CELLS, with the model's library when MODEL;
+# on the transistors, each OTA and the bias start their .op from their characterisation's.
 proc ::mb::deck {name deck cells model} {
     variable osdi
     set lines [list "* [file tail $deck] on [file tail $cells] (model/modelbench.tcl)"]
     if {$model} { lappend lines ".control" "pre_osdi $osdi" ".endc" }
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] $cells]\""
-    write_file $name.sp [concat $lines [deck_body $deck]]
+    set body [deck_body $deck]
+    if {!$model} { set lines [concat $lines [nodesets [expand [concat [::meas::spice_lines $cells] $body] [pwd]]]] }
+    write_file $name.sp [concat $lines $body]
     return [ngspice $name.sp $name.log]
 }
 
 # The chain's HD3 at 200 kHz against output level: one transient whose EMF amplitude steps up at
-# whole periods through LEVELS (differential output, Vpp): the first level runs 10 periods, each
-# later one 6, and each is measured over its last 4 periods (meas/hd3.tcl's DFT). The EMF's scale
-# comes from the chain's own gain at 200 kHz (an .ac of the same chain first, as benches/hd3.sp).
-# Returns {{vpp hd3_dbc} ...}, one a level.
-namespace eval ::mb { variable levels {2.0 2.4 2.8 3.2 3.6} }
+# whole periods through LEVELS (differential output, Vpp), each level PERIODS periods long and
+# measured over its last period (meas/hd3.tcl's DFT). An .ac of the same chain first gives the
+# EMF's scale (the chain's own gain at 200 kHz) and, as benches/hd3.sp, the tone's starting phase
+# ph = -arg(1 - Hc), Hc the line's coupling capacitors' share of the EMF: the .op then holds the
+# EMF's first value across the capacitors where the steady state has them, so no offset decaying
+# with their 55 us enters the windows (each later step leaves one of 1.4 % of the step's EMF, which
+# gives less than -90 dBc in a window). The output's steps settle in well under a period: at tt on
+# the extracted core, levels of 4 periods at 10 ns and of 2 periods at 50 ns gave the same HD3
+# within 0.05 dB at every level. Returns {{vpp hd3_dbc} ...}, one a level.
+namespace eval ::mb {
+    variable levels {2.0 2.4 2.8 3.2 3.6}
+    variable periods 2
+    variable tstep 50n
+}
 proc ::mb::staircase {name cells model} {
     variable osdi
     variable levels
+    variable periods
+    variable tstep
     set f0 200e3; set per 5e-6
     set head [list "* the chain's HD3 at 200 kHz against level (model/modelbench.tcl)"]
     if {$model} { lappend head ".control" "pre_osdi $osdi" ".endc" }
-    lappend head ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] $cells]\"" \
-        ".include \"[file join $::root benches inc chain.spice]\""
-    write_file ${name}_g.sp [concat $head [list "Vsp emfp 0 dc 0 ac 0.5" "Vsn emfn 0 dc 0 ac 0.5 180" \
-        ".control" "ac lin 1 200k 200k" "let g200 = abs((v(outp)-v(outn))/(v(emfp)-v(emfn)))" "print g200" \
-        ".endc" ".end"]]
-    set g200 [logged [ngspice ${name}_g.sp ${name}_g.log] g200]
-    # the amplitude's steps: level i from its start s_i to its end e_i
+    lappend head ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] $cells]\""
+    set chain [list ".include \"[file join $::root benches inc chain.spice]\""]
+    if {!$model} { set head [concat $head [nodesets [expand [concat [::meas::spice_lines $cells] $chain] [pwd]]]] }
+    # the amplitude's steps: level i ends at e_i
     set amp [lindex $levels 0]
-    set ends {}
-    set e [expr {10 * $per}]
-    lappend ends $e
+    set e [expr {$periods * $per}]
+    set ends [list $e]
     foreach prev [lrange $levels 0 end-1] l [lrange $levels 1 end] {
         append amp [format " + %g*u(time-%g)" [expr {$l - $prev}] $e]
-        set e [expr {$e + 6 * $per}]
+        set e [expr {$e + $periods * $per}]
         lappend ends $e
     }
-    # EMF peak a side for a differential output of L Vpp: L/4/g200
-    set g [format %.6g [expr {0.25 / $g200}]]
-    write_file ${name}.sp [concat $head [list \
-        "Bsp emfp 0 V = $g*($amp)*sin(2*pi*$f0*time)" "Bsn emfn 0 V = -$g*($amp)*sin(2*pi*$f0*time)" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "tran 10n [format %g $e] 0 10n" \
+    # each EMF is an AC source (for the .ac) in series with the staircase (for the .tran); EMF peak
+    # a side for a differential output of L Vpp: L/4/g200
+    write_file ${name}.sp [concat $head $chain [list \
+        ".param gs=0 ph=0" \
+        "Vsp emfp sp dc 0 ac 0.5" "Vsn emfn sn dc 0 ac 0.5 180" \
+        "Bsp sp 0 V = {gs}*($amp)*sin(2*pi*$f0*time+({ph}))" "Bsn sn 0 V = -{gs}*($amp)*sin(2*pi*$f0*time+({ph}))" \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        "ac lin 1 200k 200k" "let g200 = abs((v(outp)-v(outn))/(v(emfp)-v(emfn)))" \
+        "let hc = (v(xline.cp)-v(inp)-v(xline.cn)+v(inn))/(v(emfp)-v(emfn))" \
+        "let gsv = 0.25/g200" "let phv = -cph(1-hc)" "print g200 gsv phv" \
+        "alterparam gs = \$&gsv" "alterparam ph = \$&phv" "reset" \
+        "save v(outp) v(outn)" "tran $tstep [format %g $e] 0 $tstep" \
         "let vout = v(outp)-v(outn)" "wrdata ${name}.txt vout" ".endc" ".end"]]
-    ngspice ${name}.sp ${name}.log
+    set log [ngspice ${name}.sp ${name}.log]
+    logged $log g200
     set d [::meas::read_wrdata ${name}.txt]
     set t [::meas::column $d 1]; set x [::meas::column $d vout]
     set out {}
     foreach e $ends {
-        set r [::meas::hd3::analyse $t $x $f0 [expr {$e - 4 * $per}] 4]
+        set r [::meas::hd3::analyse $t $x $f0 [expr {$e - $per}] 1]
         lappend out [list [dict get $r vpp] [dict get $r hd3_dbc]]
     }
     return $out
@@ -356,6 +527,7 @@ proc ::mb::main {argv} {
     variable otas
     variable osdi
     variable clx
+    variable fcm
     set only ""
     if {[llength $argv] == 2 && [lindex $argv 0] eq "-only" && [lindex $argv 1] in {cells hd3}} {
         set only [lindex $argv 1]
@@ -379,12 +551,21 @@ proc ::mb::main {argv} {
         set p [::model::extract::solve $figs $resp $clx]
         # the pair's current swing: one side's current, gm1 over the pair's measured gm/Id
         dict set p i1max [expr {[dict get $p gm1] / [dict get $figs gmid]}]
-        # the output devices' triode: the sink device's current 0.15 V from ground against its
-        # current in saturation, tanh(0.15/vkn) = isnk_r/isnk; the source device, whose gate the
-        # loop moves, from its quiescent saturation voltage: tanh fitted to the square law's
-        # 1 - (1 - vds/vdsat)^2 at vds = vdsat/2 gives vkp = 0.514 vdsat
-        dict set p vkn [vk [expr {[dict get $figs isnk_r] / [dict get $figs isnk]}]]
-        dict set p vkp [expr {0.514 * abs([dict get $figs vdsat_p])}]
+        # the output devices' triode and output conductance, each from its own current against
+        # |vds| at its quiescent gate: the knee vk of tanh(v/vk) (1 + lam (v - vq)) and lam, its
+        # output conductance over its current; the outputs' rest level less VOCM (vcmo)
+        foreach k {vkn lamn vkp lamp kv vcmo} { dict set p $k [dict get $figs $k] }
+        # the devices' share of the output conductance, (lamn + lamp) isnk, must leave some for the rest
+        set share [expr {([dict get $p lamn] + [dict get $p lamp]) * [dict get $p isnk] * [dict get $p r2]}]
+        if {!($share < 1.0)} {
+            fail [format "%s: the output devices' own conductance (%.3g S) exceeds the OTA's output conductance (1/r2, %.3g S)" \
+                      $key [expr {$share / [dict get $p r2]}] [expr {1.0 / [dict get $p r2]}]]
+        }
+        # the output common-mode correction and its pole: the OTA's measured CM loop gain around fcm
+        set q [dict merge $p [dict create clx $clx]]
+        set cmfit [::model::extract::cm_loop $q [dict get $figs cm_f] [dict get $figs cm_t] $fcm]
+        dict set p gcm [dict get $cmfit gcm]
+        dict set p tauc [dict get $cmfit tauc]
         dict set fed $key [list $figs $p]
         set mlines [concat $mlines [model_lines $key $p]]
         # the fed parameters, and what the transistors gave
@@ -401,7 +582,9 @@ proc ::mb::main {argv} {
         say ${key}_vn_nv [expr {[dict get $figs vn] * 1e9}]
         say ${key}_fc_khz [expr {[dict get $figs fc] / 1e3}]
         say ${key}_isnk_ua [expr {[dict get $figs isnk] * 1e6}]
-        foreach k {gm1 r1 c1 cc rz tau3 gm2 r2 cl vkn vkp misfit} { say ${key}_$k [dict get $p $k] }
+        say ${key}_dev_share $share
+        say ${key}_cm_fit_db [dict get $cmfit rms]
+        foreach k {gm1 r1 c1 cc rz tau3 gm2 r2 cl vkn lamn vkp lamp kv vcmo gcm tauc misfit} { say ${key}_$k [dict get $p $k] }
     }
     foreach c {olf_bias olf_lna_fb} { set mlines [concat $mlines [subckt $netlist $c]] }
     write_file model_cells.spice $mlines

@@ -119,6 +119,124 @@ test extract-solve-sign "a non-inverting first stage (a1 > 0) fails" -body {
     list [catch {::model::extract::solve $figs} msg] [string match "*a1 must be negative*" $msg]
 } -result {1 1}
 
+# model/extract.tcl's output-device triode: a current against |vds| written from the model's own
+# law iq tanh(v/vk) (1 + lam (v - vq)), 10 mV steps from 0 to 1.8 V
+proc device_curve {iq vk lam vq} {
+    set v {}; set i {}
+    for {set k 0} {$k <= 180} {incr k} {
+        set x [expr {$k * 0.01}]
+        lappend v $x; lappend i [expr {$iq * tanh($x / $vk) * (1.0 + $lam * ($x - $vq))}]
+    }
+    return [list $v $i]
+}
+
+test extract-triode "knee, output conductance and current come back within 1 % from the model's own law" -body {
+    set out {}
+    foreach {iq vk lam vq} {5.6e-4 0.082 0.28 0.9  3.8e-4 0.16 0.10 0.89} {
+        lassign [device_curve $iq $vk $lam $vq] v i
+        set r [::model::extract::triode $v $i $vq]
+        lappend out [near_rel iq [dict get $r iq] $iq 0.01] [near_rel vk [dict get $r vk] $vk 0.01] \
+            [near_rel lam [dict get $r lam] $lam 0.01]
+    }
+    all_near {*}$out
+} -result {}
+
+test extract-triode-double "a knee twice as wide comes back twice as wide" -body {
+    lassign [device_curve 5e-4 0.06 0.2 0.9] v i
+    lassign [device_curve 5e-4 0.12 0.2 0.9] v2 i2
+    near_rel ratio [expr {[dict get [::model::extract::triode $v2 $i2 0.9] vk] / [dict get [::model::extract::triode $v $i 0.9] vk]}] 2.0 0.01
+} -result {}
+
+test extract-triode-falling "a sweep that runs down (not rising) fails" -body {
+    lassign [device_curve 5e-4 0.08 0.25 0.9] v i
+    list [catch {::model::extract::triode [lreverse $v] [lreverse $i] 0.9} msg] [string match "*not rising*" $msg]
+} -result {1 1}
+
+test extract-triode-short "a sweep that stops before the quiescent voltage + 0.1 V fails" -body {
+    lassign [device_curve 5e-4 0.08 0.25 0.9] v i
+    list [catch {::model::extract::triode [lrange $v 0 90] [lrange $i 0 90] 0.9} msg] [string match "*must run from 0 past*" $msg]
+} -result {1 1}
+
+test extract-triode-garbled "a current that is not a number fails" -body {
+    lassign [device_curve 5e-4 0.08 0.25 0.9] v i
+    lset i 40 1.2e-4x
+    list [catch {::model::extract::triode $v $i 0.9} msg] [string match "*not a number*" $msg]
+} -result {1 1}
+
+test extract-triode-sign "a current that falls as |vds| grows (a sign slip) fails" -body {
+    lassign [device_curve 5e-4 0.08 0.25 0.9] v i
+    set neg {}; foreach x $i { lappend neg [expr {-$x}] }
+    list [catch {::model::extract::triode $v $neg 0.9} msg] [string match "*no current*" $msg]
+} -result {1 1}
+
+# the knee's exponent against the current
+test extract-knee-exp "vk = vk0 (iq/iq0)^0.35 gives 0.35, in either order of the pairs" -body {
+    set iqs {8.8e-4 3.8e-4 1.3e-4 6.0e-4}
+    set vks {}; foreach i $iqs { lappend vks [expr {0.083 * pow($i / 3.8e-4, 0.35)}] }
+    all_near [near kv [::model::extract::knee_exp $iqs $vks] 0.35 1e-9] \
+        [near kv_reversed [::model::extract::knee_exp [lreverse $iqs] [lreverse $vks]] 0.35 1e-9]
+} -result {}
+
+test extract-knee-exp-double "an exponent twice as large comes back twice as large" -body {
+    set iqs {8.8e-4 3.8e-4 1.3e-4}
+    set vks {}; foreach i $iqs { lappend vks [expr {0.083 * pow($i / 3.8e-4, 0.4)}] }
+    near kv [::model::extract::knee_exp $iqs $vks] 0.4 1e-9
+} -result {}
+
+test extract-knee-exp-one "a single pair fails" -body {
+    list [catch {::model::extract::knee_exp {3.8e-4} {0.083}} msg] [string match "*at least 2*" $msg]
+} -result {1 1}
+
+test extract-knee-exp-flat "currents that do not spread fail" -body {
+    list [catch {::model::extract::knee_exp {3.8e-4 3.81e-4} {0.083 0.084}} msg] [string match "*do not spread*" $msg]
+} -result {1 1}
+
+test extract-knee-exp-garbled "a knee that is not a positive number fails" -body {
+    list [catch {::model::extract::knee_exp {3.8e-4 8e-4} {0.083 -0.1}} msg] [string match "*positive numbers*" $msg]
+} -result {1 1}
+
+# the output common-mode correction from a CM loop gain written from the model's own loop,
+# gcm Zout(f)/(1 + j f/fc), on the 10-a-decade grid
+proc cm_gain {p gcm fc} {
+    set t {}
+    foreach f $::grid z [dict get [::model::extract::response $p $::grid] zout] {
+        lappend t [::model::extract::cdiv [::model::extract::cmul [list $gcm 0] $z] [list 1 [expr {$f / $fc}]]]
+    }
+    return $t
+}
+
+test extract-cm-loop "gcm and the pole come back within 1 % from the model's own CM loop" -body {
+    set out {}
+    foreach {gcm fc} {0.09 4.0e5  0.03 1.5e6} {
+        set r [::model::extract::cm_loop $::known $::grid [cm_gain $::known $gcm $fc] 400e3]
+        lappend out [near_rel gcm [dict get $r gcm] $gcm 0.01] \
+            [near_rel fc [expr {1.0 / (2 * $::pi * [dict get $r tauc])}] $fc 0.01] [near rms_db [dict get $r rms] 0.0 0.01]
+    }
+    all_near {*}$out
+} -result {}
+
+test extract-cm-loop-double "a loop gain twice as large gives twice the gcm" -body {
+    set a [::model::extract::cm_loop $::known $::grid [cm_gain $::known 0.05 4e5] 400e3]
+    set b [::model::extract::cm_loop $::known $::grid [cm_gain $::known 0.10 4e5] 400e3]
+    near_rel ratio [expr {[dict get $b gcm] / [dict get $a gcm]}] 2.0 0.01
+} -result {}
+
+test extract-cm-loop-band "a loop gain that stops short of ten times FK fails" -body {
+    set t [cm_gain $::known 0.09 4e5]
+    list [catch {::model::extract::cm_loop $::known [lrange $::grid 0 50] [lrange $t 0 50] 400e3} msg] [string match "*must cover*" $msg]
+} -result {1 1}
+
+test extract-cm-loop-garbled "a loop gain that is not a number fails" -body {
+    set t [cm_gain $::known 0.09 4e5]
+    lset t 50 {nan 0}
+    list [catch {::model::extract::cm_loop $::known $::grid $t 400e3} msg] [string match "*not a number*" $msg]
+} -result {1 1}
+
+test extract-cm-loop-short "fewer loop gains than frequencies fails" -body {
+    set t [cm_gain $::known 0.09 4e5]
+    list [catch {::model::extract::cm_loop $::known $::grid [lrange $t 0 end-1] 400e3} msg] [string match "*as many loop gains*" $msg]
+} -result {1 1}
+
 # model/modelbench.tcl's level search over an HD3 staircase {{vpp hd3_dbc} ...}
 set ::stairs {{2.0 -66.0} {2.4 -61.0} {2.8 -56.0} {3.2 -40.0} {3.6 -26.0}}
 
@@ -149,6 +267,36 @@ test modelbench-hd3-at "HD3 at a level between two steps, and either neighbour's
 test modelbench-hd3-outside "a level outside the staircase fails" -body {
     list [catch {::mb::hd3_at $::stairs 4.0} msg] [string match "*outside the staircase*" $msg]
 } -result {1 1}
+
+# model/modelbench.tcl's instance paths and operating-point nodes, which start its transistor decks
+test modelbench-instances "every instance of a cell, nested, with parameters after the cell's name" -body {
+    set lines {
+        "Xtop a b olf_top"
+        "Xota q r olf_ota_lna cmprobe={cmi}"
+        ".subckt olf_top a b"
+        "Xlna a b olf_lna"
+        "Xeq a b olf_eq"
+        ".ends olf_top"
+        ".subckt olf_lna a b"
+        "XOTA a b c OLF_OTA_LNA"
+        ".ends"
+        ".subckt olf_eq a b"
+        "Xota a b c olf_ota_flt"
+        ".ends"
+    }
+    list [lsort [::mb::instances $lines olf_ota_lna]] [::mb::instances $lines olf_ota_flt] [::mb::instances $lines olf_bias]
+} -result {{xota xtop.xlna.xota} xtop.xeq.xota {}}
+
+test modelbench-op-nodes "node voltages from print all, devices and branches left out" -body {
+    set f [makeFile "outp = 9.05e-01\nxota.x1p = 7.99e-01\nvdd#branch = -3.9e-03\nm.xota.xm1.msky130_fd_pr__nfet_01v8#body = 1e-12\nxota.x2.rb = 0.9\n" op_nodes.txt]
+    ::mb::op_nodes $f
+} -result {outp 0.905 xota.x1p 0.799 xota.x2.rb 0.9}
+
+test modelbench-op-nodes-none "a file with no node voltage fails, and so does a missing one" -body {
+    set f [makeFile "vdd#branch = -3.9e-03\n" op_empty.txt]
+    list [catch {::mb::op_nodes $f} msg] [string match "*holds no node voltage*" $msg] \
+        [catch {::mb::op_nodes [file join $::tmpdir no_such_op.txt]} msg2] [string match "*cannot read*" $msg2]
+} -result {1 1 1 1}
 
 # model/modelbench.tcl's split of the input noise into white and flicker
 proc density {w fc f} { expr {$w * sqrt(1.0 + $fc / $f)} }
