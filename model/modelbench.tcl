@@ -569,7 +569,6 @@ proc ::mb::main {argv} {
         dict set fed $key [list $figs $p]
         set mlines [concat $mlines [model_lines $key $p]]
         # the fed parameters, and what the transistors gave
-        set q [dict merge $p [dict create clx $clx]]
         set mf [::model::extract::figures $q]
         say ${key}_a0_db [expr {20 * log10([dict get $figs a0])}]
         # open-loop unity-gain frequency with the characterisation's 5 pF, transistors and model
