@@ -1,7 +1,8 @@
 # benches/crossings.tcl: each block's shortest bench at the specification's crossings, outside CI.
 #
-#   tclsh benches/crossings.tcl ?BENCH ...?          (from the project's root; `make crossings`)
+#   tclsh benches/crossings.tcl ?-configs? ?BENCH ...?   (from the project's root; `make crossings`)
 #
+# -configs writes the configurations below and runs nothing (for scratch runs at a crossing).
 # Writes build/crossings/crossings_ss.toml and crossings_ff.toml: the project's configuration
 # (signoff/olelinefront.toml: its [library], [spice], [[bench]] and own [[spec]] rows) and the rows
 # of the locked limits file copied in, with the crossings as corners in place of the project's.
@@ -17,7 +18,9 @@
 # It judges nothing itself. Exits 1 when a run could not be read.
 package require Tcl 8.6
 
-set benches [expr {[llength $argv] ? $argv : {ac loop_lna loop_eq loop_bq hd3 noise startup chain_start}}]
+set configs_only [expr {[lindex $argv 0] eq "-configs"}]
+if {$configs_only} { set argv [lrange $argv 1 end] }
+set benches [expr {[llength $argv] ? $argv : {ac loop_lna loop_lna_open loop_eq loop_bq hd3 cm_tone noise startup chain_start headroom}}]
 set project signoff/olelinefront.toml
 set limits  signoff/olelinefront.limits.toml
 set out     build/crossings
@@ -50,6 +53,7 @@ proc config {process} {
             append text [join $block "\n"] "\n"
         }
     }
+    append text $::headroom
     foreach rc {low high} {
         foreach vdd {1.71 1.89} {
             foreach temp {-40 85} {
@@ -64,15 +68,33 @@ proc corner {process rc vdd temp} {
     return "${process}_${rc}_[string map {. v} $vdd]_[string map {- m} $temp]c"
 }
 
+# The crossings' own bench and rows (see above)
+set headroom {
+[[bench]]
+name = "headroom"
+deck = "benches/headroom.sp"
+}
+foreach {row figure what} {
+    headroom_bias bias_sat_mv "the bias's output legs (cascode and mirror of each output)"
+    headroom_cms_lna cms_lna_mv "the LNA OTA's CM sense pair"
+    headroom_cms_eq cms_eq_mv "the equalizer OTA's CM sense pair"
+    headroom_cms_bq cms_bq_mv "the biquad OTA's CM sense pair"
+} {
+    append headroom "\n\[\[spec\]\]\nname = \"$row\"\nfigure = \"headroom.$figure\"\nmin = 50\nunit = \"mV\"\n"
+    append headroom "about = \"third design review: the least vds - vdsat of $what, schematic\"\n"
+}
+
 file mkdir $out
 set corners {}
-foreach process {ss ff} {
+foreach process {ss ff sf fs} {
     lassign [config $process] text left
     spit $out/crossings_$process.toml $text
     foreach rc {low high} { foreach vdd {1.71 1.89} { foreach temp {-40 85} {
         lappend corners [list $process [corner $process $rc $vdd $temp] "$process, $rc, $vdd V, $temp C"]
     } } }
 }
+
+if {$configs_only} { puts "wrote [glob $out/crossings_*.toml]"; exit 0 }
 
 # Run: one bench at a time, one corner at a time. Keep what signoff printed: its row lines and the figures.
 set status 0

@@ -13,7 +13,7 @@ C {iopin.sym} -400 -600 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 -560 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -520 0 0 {name=p8 lab=vss}
 T {olf_ota_flt: two-stage Miller fully differential OTA for the equalizer and the biquad. Sizes and currents at tt in the chain (ibias 10 uA), from an .op of the whole chain, 2026-12-25; see each device's note.} -400 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB0 L=2 W=6.0 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB0 L=2 W=24.0 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -21,8 +21,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {ibias diode, W=6 L=2 (2 fingers): takes the bias's 10 uA, Vsg 1.31 V at tt} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPB1 L=2 W=12.0 nf=4 mult=1
+T {ibias diode, W=24 L=2 (8 fingers): takes the bias's 10 uA at Vsg 1.15 V at tt. Four times the first cut's W=6: at ss, passives low, 1.71 V, 85 C its Vsg of 1.34 V left the bias's output cascode 109 mV out of saturation; now +108 mV (bench headroom, design notes, section 19)} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPB1 L=2 W=48.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
-T {2 x MPB0: 20 uA into MNB0} 560 40 0 0 0.2 0.2 {}
+T {2 x MPB0 (W=48, 16 fingers): 20 uA into MNB0} 560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNB0 L=1 W=25.0 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
 T {tail, 80 units: 0.30 mA; Vds 0.28 V at tt, Vdsat 0.08 V, room under the pair at slow_cold} 2560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3p L=1.5 W=72.0 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3p L=1.5 W=144.0 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 20 370 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=vcmfb}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=d1p}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vdd}
-T {first-stage load on the CMFB, W=72 L=1.5: 156 uA, 4 x MC3, channel-length modulation matched to MC3; L=1.5 (not 2) keeps its Vsg low enough that the CM pair MC1 stays saturated at ss, 1.71 V, 85 C (design notes, section 10)} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=M3n L=1.5 W=72.0 nf=24 mult=1
+T {first-stage load on the CMFB, W=144 L=1.5 (48 fingers): 156 uA, 4 x MC3, channel-length modulation matched to MC3; L=1.5 (not 2) and twice the first cut's W keep its Vsg low enough that the CM pair MC1 keeps 50 mV of vds - vdsat at ss and sf, 1.71 V, 85 C (design notes, sections 10 and 19)} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=M3n L=1.5 W=144.0 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 980 1600 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1020 1630 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1020 1600 0 1 {name=l95 lab=vss}
 T {CM pair tail, reference half, as MTC1} 1060 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MC3 L=1.5 W=18.0 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MC3 L=1.5 W=36.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 1520 1570 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 1480 1600 0 0 {name=l97 lab=vcmfb}
 C {lab_pin.sym} 1520 1630 0 1 {name=l98 lab=vcmfb}
 C {lab_pin.sym} 1520 1600 0 1 {name=l99 lab=vdd}
-T {CMFB diode W=18 L=1.5, 39 uA: mirrors x4 into M3p and M3n; its Vsg sets the CM pair MC1 drain, so L=1.5 for headroom at 1.71 V} 1560 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MC4 L=1.5 W=18.0 nf=6 mult=1
+T {CMFB diode W=36 L=1.5 (12 fingers), 39 uA: mirrors x4 into M3p and M3n; its Vsg sets the CM pair MC1 drain, so L=1.5 and W=36 (from 18) for headroom at 1.71 V: MC1's margin 44 mV to 170 mV at ss, passives low, 1.71 V, 85 C} 1560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MC4 L=1.5 W=36.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
