@@ -49,7 +49,7 @@ let cmerr[4] = abs(bq_icm-0.9)
 let cmerr[5] = abs(bq_ocm-0.9)
 let op_cm_err_mv = 1000*vecmax(cmerr)
 print op_cm_err_mv
-tran 0.2u 2.14m 0 0.2u uic
+tran 0.2u 2.14m 0 1u uic
 let e_lna_icm = (v(xtop.xlna.sum_p)+v(xtop.xlna.sum_n))/2 - op1.lna_icm
 let e_lna_ocm = (v(xtop.lna_op)+v(xtop.lna_on))/2 - op1.lna_ocm
 let e_lna_od = v(xtop.lna_op)-v(xtop.lna_on) - op1.lna_od

@@ -1,7 +1,9 @@
 * OleLineFront bench hd3: third harmonic at 1 Vpp differential output, 200 kHz
 * The EMF is scaled from the chain's own 200 kHz gain (an ac point first) to give 0.5 V peak
 * differential at the ADC input; the post step takes a single-bin DFT over six whole periods
-* after five periods of settling (hd3.txt: time and the differential output).
+* after three periods of settling (hd3.txt: time and the differential output), at a 40 ns step
+* (at tt: -80.026 dBc against -80.027 after six periods at 10 ns, a quarter of the time; design
+* notes, section 18).
 * The tone starts at the phase ph = -arg(1 - Hc), Hc the line's coupling capacitors' share of the
 * EMF from the same ac point: the .op holds the EMF's first value across the capacitors, which is
 * then where the steady state has them, so no decaying offset (their R C is about 55 us) leaks into
@@ -22,7 +24,7 @@ let phd = -180/pi*cph(1-hc)
 alterparam amp = $&a
 alterparam ph = $&phd
 reset
-tran 10n 62u 0 10n
+tran 40n 47u 0 40n
 let vout = v(outp)-v(outn)
 wrdata hd3.txt vout
 .endc

@@ -49,5 +49,10 @@ Xadc outp outn vocm olf_tb_adc
 * and the .op fell into the LNA's all-low state (outputs 0.60 V, inputs 0.19 V), where |T| never
 * crossed 1 (design notes, section 15).
 .nodeset v(sum_p)=0.9 v(sum_n)=0.9 v(oa_p)=0.9 v(oa_n)=0.9 v(xeq.sum_p)=0.9 v(xeq.sum_n)=0.9 v(eq_op)=0.9 v(eq_on)=0.9 v(xbq.sum_p)=0.9 v(xbq.sum_n)=0.9 v(outp)=0.9 v(outn)=0.9
+* and each OTA's inner nodes and the bias near their live values (benches/inc/chain.spice says why)
+.include inc/start/lna_xota.spice
+.include inc/start/flt_xeq.spice
+.include inc/start/flt_xbq.spice
+.include inc/start/bias.spice
 .include inc/loop_probe.spice
 .end

@@ -22,7 +22,7 @@ Xadc outp outn vocm olf_tb_adc
 set wr_singlescale
 set wr_vecnames
 save @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
-tran 0.05u 60u 0 0.05u uic
+tran 0.1u 60u 0 0.1u uic
 let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
 let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
 let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]

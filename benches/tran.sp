@@ -22,8 +22,15 @@ Xlna inp inn lna_op lna_on vocm ib_lna vd_lna 0 olf_lna
 Xeq lna_op lna_on eq_op eq_on vocm ib_eq vd_eq 0 olf_eq
 Xbq eq_op eq_on outp outn vocm ib_bq vd_bq 0 olf_bq
 Xadc outp outn vocm olf_tb_adc
+* Newton's starting point near the live operating point (benches/inc/chain.spice says why)
+.nodeset v(xlna.sum_p)=0.9 v(xlna.sum_n)=0.9 v(lna_op)=0.9 v(lna_on)=0.9 v(xeq.sum_p)=0.9 v(xeq.sum_n)=0.9
++ v(eq_op)=0.9 v(eq_on)=0.9 v(xbq.sum_p)=0.9 v(xbq.sum_n)=0.9 v(outp)=0.9 v(outn)=0.9
+.include inc/start/lna_xlna.spice
+.include inc/start/flt_xeq.spice
+.include inc/start/flt_xbq.spice
+.include inc/start/bias.spice
 .control
-tran 5n 100u 0 20n
+tran 50n 100u 0 100n
 meas tran ibias avg i(Vd_bias) from=5u to=20u
 meas tran ilna avg i(Vd_lna) from=5u to=20u
 meas tran ieq avg i(Vd_eq) from=5u to=20u
