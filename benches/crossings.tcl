@@ -3,18 +3,23 @@
 #   tclsh benches/crossings.tcl ?-configs? ?BENCH ...?   (from the project's root; `make crossings`)
 #
 # -configs writes the configurations below and runs nothing (for scratch runs at a crossing).
-# Writes build/crossings/crossings_ss.toml and crossings_ff.toml: the project's configuration
+# Writes build/crossings/crossings_P.toml for P = ss, ff, sf, fs: the project's configuration
 # (signoff/olelinefront.toml: its [library], [spice], [[bench]] and own [[spec]] rows) and the rows
 # of the locked limits file copied in, with the crossings as corners in place of the project's.
 # The copies leave out the drawn cells' layout keys and the planted faults: the crossings run every
-# cell from its schematic (about 10 minutes; the extracted LNA core takes some twenty times as long
-# a run, and is held at the configuration's own five corners in CI instead). The crossings are
-# process ss or ff, passives (res and cap together) low or high, vdd 1.71 or 1.89 V, -40 or 85 C,
-# eight corners a file. The corner sets the temperature and supply, so a row's `at = {...}` is dropped;
-# rows held to named corners (`corners = [...]`) are left out, since no crossing is one of them.
-# Then it runs each bench (default: ac loop_lna loop_eq loop_bq hd3 noise startup chain_start) one at a time,
-# `signoff sim CONFIG BENCH --corner C` for every corner, and writes doc/crossings.md from what
-# signoff prints: every row's figure and signoff's own word for it (met, missed, not measured).
+# cell from its schematic (the extracted LNA core is held at the configuration's own five corners in
+# CI instead). The crossings are process ss, ff, sf or fs, passives (res and cap together) low or
+# high, vdd 1.71 or 1.89 V, -40 or 85 C: eight corners a file, 32 in all. The corner sets the
+# temperature and supply, so a row's `at = {...}` is dropped; rows held to named corners
+# (`corners = [...]`) are left out, since no crossing is one of them.
+# The crossings' configurations also hold the bench headroom (benches/headroom.sp) and its rows: the
+# saturation margin of the bias's output legs and of each OTA's CM sense pair, at least 50 mV (the
+# third design review). That deck probes devices by their schematic names, so it is a bench of the
+# crossings alone, where every cell is simulated from its schematic.
+# Then it runs the benches (default: ac loop_lna loop_lna_open loop_eq loop_bq hd3 cm_tone noise startup
+# chain_start headroom) at each crossing in turn, `signoff sim CONFIG BENCH... --corner C`, and writes
+# doc/crossings.md from what signoff prints: every row's figure and signoff's own word for it (met,
+# missed, not measured).
 # It judges nothing itself. Exits 1 when a run could not be read.
 package require Tcl 8.6
 
@@ -96,35 +101,55 @@ foreach process {ss ff sf fs} {
 
 if {$configs_only} { puts "wrote [glob $out/crossings_*.toml]"; exit 0 }
 
-# Run: one bench at a time, one corner at a time. Keep what signoff printed: its row lines and the figures.
+# Run: one corner at a time, every bench at once (`signoff sim CONFIG BENCH... --corner C`, signoff
+# spreading the benches over the cores). Keep what signoff printed: its row lines, each put with the
+# bench that its figure names, and the benches' figures.
+set figure_of {}
+foreach c {ss} {
+    foreach block [blocks [slurp $out/crossings_$c.toml]] {
+        if {[string trim [lindex $block 0]] ne {[[spec]]}} continue
+        if {[regexp {name\s*=\s*"([^"]+)"} [join $block] -> name] && [regexp {figure\s*=\s*"([^".]+)\.} [join $block] -> bench]} {
+            dict set figure_of $name $bench
+        }
+    }
+}
+# Four crossings at a time, two cores each; each run in its own folder, its log kept.
+set jobs 4
+set cmds {}
+foreach c $corners {
+    lassign $c process name label
+    set config $out/crossings_$process.toml
+    lappend cmds "signoff sim $config $benches --corner $name --samples 0 -j 2 --out $out/run_$name > $out/$name.log 2>&1"
+}
+spit $out/commands.txt "[join $cmds \n]\n"
+puts "== [llength $cmds] runs of `signoff sim CONFIG [join $benches] --corner C`, $jobs at a time (commands in $out/commands.txt)"
+# a run whose rows did not all come is reported below from its log; xargs's own status is not used
+catch {exec xargs -P $jobs -d "\n" -I CMD sh -c CMD < $out/commands.txt 2>@1}
 set status 0
 set rows {}
 set printed {}
-foreach bench $benches {
-    foreach c $corners {
-        lassign $c process name label
-        set config $out/crossings_$process.toml
-        puts "== signoff sim $config $bench --corner $name --samples 0"
-        set code [catch {exec signoff sim $config $bench --corner $name --samples 0 2>@1} log]
-        spit $out/$bench.$name.log $log
-        set found 0
-        foreach line [split $log "\n"] {
-            if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row word rest]} {
-                # "VALUE UNIT (LIMIT) at CORNER", or signoff's reason where it measured nothing
-                if {![regexp {^(\S+) ?(\S*) \((.*)\) at } $rest -> value unit limit]} {
-                    lassign [list $rest "" ""] value unit limit
-                }
-                lappend rows [list $bench $label $row $limit [string map {| /} $value] $unit $word]
-                set found 1
-            } elseif {[regexp "^$bench $name\[^:\]*: (.*)$" $line -> figures]} {
-                lappend printed [list $bench $label $figures]
+foreach c $corners {
+    lassign $c process name label
+    set log [slurp $out/$name.log]
+    set found {}
+    foreach line [split $log "\n"] {
+        if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row word rest]} {
+            # "VALUE UNIT (LIMIT) at CORNER", or signoff's reason where it measured nothing
+            if {![regexp {^(\S+) ?(\S*) \((.*)\) at } $rest -> value unit limit]} {
+                lassign [list $rest "" ""] value unit limit
             }
+            set bench [expr {[dict exists $figure_of $row] ? [dict get $figure_of $row] : "?"}]
+            lappend rows [list $bench $label $row $limit [string map {| /} $value] $unit $word]
+            lappend found $bench
+        } elseif {[regexp "^(\\S+) $name\[^:\]*: (.*)$" $line -> bench figures] && $bench in $benches} {
+            lappend printed [list $bench $label $figures]
         }
-        if {!$found} {
+    }
+    foreach bench $benches {
+        if {$bench ni $found} {
             set status 1
-            set why [lindex [lsearch -all -inline -regexp [split $log "\n"] {(?i)error|fail}] 0]
-            lappend rows [list $bench $label "(the run)" "" "" "" "signoff gave no table: [string trim $why]"]
-            puts $log
+            set why [lindex [lsearch -all -inline -regexp [split $log "\n"] "(?i)$bench.*(error|fail)"] 0]
+            lappend rows [list $bench $label "(the run)" "" "" "" "signoff gave no row: [string trim $why]"]
         }
     }
 }
@@ -134,7 +159,7 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string length [exec git status --porcelain -- spice xschem benches meas signoff/olelinefront.toml signoff/olelinefront.limits.toml]] ? " with uncommitted changes to the sources" : ""}]
 set md "# OleLineFront: the crossings\n\n"
 append md "Generated by benches/crossings.tcl (`make crossings`); do not edit. Run on [clock format [clock seconds] -format %Y-%m-%d]"
-append md " at commit $commit$dirty, schematic netlists.\nEach run is `signoff sim build/crossings/crossings_P.toml BENCH --corner C --samples 0`;"
+append md " at commit $commit$dirty, schematic netlists.\nEach run is `signoff sim build/crossings/crossings_P.toml BENCH... --corner C --samples 0` (every bench at once);"
 append md " the configurations hold the project's benches and rows and the locked rows, limits unchanged,\nwith the crossings as corners"
 append md " (process, passives res and cap together, vdd, temperature). The last column is signoff's own word for the row,\nas `signoff sim` printed it.\n"
 append md "Rows held to named corners are left out: [join $left {, }].\n\n"

@@ -25,5 +25,10 @@ Xadc outp outn vocm olf_tb_adc
 * The loops are taken about the chain's live operating point, as in loop_lna (design notes,
 * section 15): each OTA's inputs and outputs near VOCM as Newton's starting point.
 .nodeset v(sum_p)=0.9 v(sum_n)=0.9 v(oa_p)=0.9 v(oa_n)=0.9 v(xeq.sum_p)=0.9 v(xeq.sum_n)=0.9 v(eq_op)=0.9 v(eq_on)=0.9 v(xbq.sum_p)=0.9 v(xbq.sum_n)=0.9 v(outp)=0.9 v(outn)=0.9
+* and each OTA's inner nodes and the bias near their live values (benches/inc/chain.spice says why)
+.include inc/start/lna_xota.spice
+.include inc/start/flt_xeq.spice
+.include inc/start/flt_xbq.spice
+.include inc/start/bias.spice
 .include inc/loop_probe.spice
 .end

@@ -15,7 +15,7 @@ C {iopin.sym} -600 -120 0 0 {name=p8 lab=vss}
 T {olf_ota_lna: two-stage Miller fully differential OTA of the OleLineFront LNA. Ports inp inn outp outn vocm ibias vdd vss; v(outp)-v(outn) = +A (v(inp)-v(inn)).} -600 -480 0 0 0.2 0.2 {}
 T {Sizes and operating points in the notes are at tt in the chain (ibias 10 uA), from an .op of the whole chain, 2026-12-25.} -600 -520 0 0 0.2 0.2 {}
 T {Drawn: layout/olf_ota_lna.tcl. So the estimated wire loads (Cw_*) are gone (they would fail LVS and double the extracted capacitance), finger counts are the drawn ones, and every res_high_po unit has a width off the kit's fixed ones (0.35 0.69 1.41 2.85 5.73), which Magic would name by a noiseless fixed-width model (design review G4).} -600 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0 L=1 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -23,8 +23,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {ibias diode, W=4 L=1: takes the bias's 10 uA (Vsg 1.26 V at tt)} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP1 L=1 W=4 nf=1 mult=1
+T {ibias diode, W=12 L=1 (3 fingers): takes the bias's 10 uA. Three times the first cut's W=4, whose Vsg of 1.33 V at ss, passives low, 1.71 V, 85 C left the bias's LNA output leg 40 mV out of saturation; now +118 mV there (bench headroom; design notes, section 19)} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP1 L=1 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
-T {1:1 copy of MP0: 10 uA into MN0} 440 45 0 0 0.2 0.2 {}
+T {1:1 copy of MP0 (W=12, 3 fingers): 10 uA into MN0} 440 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN0 L=1 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -22,7 +22,7 @@ Xadc outp outn vocm olf_tb_adc
 .nodeset v(xtop.xlna.sum_p)=0.9 v(xtop.xlna.sum_n)=0.9 v(xtop.lna_op)=0.9 v(xtop.lna_on)=0.9
 + v(xtop.xeq.sum_p)=0.9 v(xtop.xeq.sum_n)=0.9 v(xtop.eq_op)=0.9 v(xtop.eq_on)=0.9
 + v(xtop.xbq.sum_p)=0.9 v(xtop.xbq.sum_n)=0.9 v(outp)=0.9 v(outn)=0.9
-+ v(xtop.xlna.xota.x1p)={vdd-1.12} v(xtop.xlna.xota.x1n)={vdd-1.12} v(xtop.xlna.xota.vcmfb)={vdd-1.32}
++ v(xtop.xlna.xota.x1p)={vdd-1.0} v(xtop.xlna.xota.x1n)={vdd-1.0} v(xtop.xlna.xota.vcmfb)={vdd-1.32}
 + v(xtop.xlna.xota.cmr)={vdd-1.32} v(xtop.xlna.xota.cms)=0.9 v(xtop.xlna.xota.sc1)=0.2
 + v(xtop.xlna.xota.sc2)=0.2 v(xtop.xlna.xota.tail)=0.3 v(xtop.xlna.xota.nb)=0.69
 + v(xtop.xeq.xota.d1p)={vdd-1.15} v(xtop.xeq.xota.d1n)={vdd-1.15} v(xtop.xeq.xota.vcmfb)={vdd-1.32}
@@ -33,4 +33,4 @@ Xadc outp outn vocm olf_tb_adc
 + v(xtop.xbq.xota.sc2)=0.2 v(xtop.xbq.xota.tail)=0.27 v(xtop.xbq.xota.vbn)=0.69
 + v(xtop.xbias.pbias)={vdd-1.32} v(xtop.xbias.nbias)=0.72 v(xtop.xbias.vcas)=0.99
 + v(xtop.xbias.n1)=0.23 v(xtop.xbias.no_lna)=0.23 v(xtop.xbias.no_eq)=0.23 v(xtop.xbias.no_bq)=0.23
-+ v(xtop.xbias.x)=0.02 v(xtop.ib_lna)={vdd-1.37} v(xtop.ib_eq)={vdd-1.26} v(xtop.ib_bq)={vdd-1.26}
++ v(xtop.xbias.x)=0.02 v(xtop.ib_lna)={vdd-1.2} v(xtop.ib_eq)={vdd-1.26} v(xtop.ib_bq)={vdd-1.26}

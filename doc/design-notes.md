@@ -368,3 +368,57 @@ faults, so every cell from its schematic; 2026-12-25) unless a line names the ex
 - The first `make records` with model/modelbench.tcl stopped at fast_hot: the output stage's
   currents were then read with the OTA's outputs held at VOCM, where the CMFB has no loop (section
   16); read from the output devices on their own, the bench runs at every corner.
+
+## 18. CI's time (design review H8)
+
+- Seen: CI on a clean clone of 81c7e0d took 36.7 min on 8 cores and 202 CPU-minutes, which would
+  run past 100 of CI's 120 minutes on a 2-core machine.
+- Cause, found by timing single benches (`/usr/bin/time signoff sim signoff/olelinefront.toml
+  BENCH --corner C`, extracted LNA core, 2026-12-25): the operating point. With only the OTAs'
+  sums and outputs set by .nodeset, Newton failed on the chain with the extracted core, and ngspice
+  fell back on dynamic and true gmin stepping and then source stepping: 35 to 56 s of analysis time
+  an operating point at tt and fast_hot, 26 to 170 s at slow_cold and slow_lowrc. Each loop bench
+  solves three of them (its two AC runs for the differential loop and one for the CM loop), each
+  chain bench at least one. A loop bench took 176 CPU-s a corner (two temperatures); the AC points
+  themselves cost little (halving them saved 3 %).
+- Fix: Newton starts near the live operating point (benches/inc/chain.spice for the chain decks,
+  benches/inc/start/ for the loop decks and tran): the nodes under a PMOS diode or load as vdd less a
+  guessed Vsg, the NMOS gates, tails and CM pair sources as values. The first guess (typical values)
+  converged at tt and fast_hot but not at slow_cold or slow_lowrc, whose PMOS Vsg are 0.07 to 0.13 V
+  larger; scratch runs of the chain's .op found Newton's basin about 0.1 V wide there, so the Vsg
+  guesses sit 0.06 V above typical and the NMOS gates 0.04 V above: the .op converges directly, in
+  0.3 to 0.6 s, at all five corners (scratch copies of the probe deck, 2026-12-25). The loop
+  bench loop_eq: 176 to 27 CPU-s a corner, the same margins to the last digit (86.2689 deg at
+  fast_hot). The starting point changes nothing that is judged: the rows offset_live and
+  chain_start_live still hold each bench's operating point to the live one.
+- The transients at coarser steps, each checked against its old figure:
+  - tran: step limit 20 to 100 ns; power 7.2023 mW and gain 11.981 dB at tt, as before; 133 to
+    about 30 CPU-s of ngspice.
+  - hd3: step 10 to 40 ns and three periods of settling instead of six, from the steady-state
+    phase: -80.0255 dBc at tt (-80.027 before) and -74.669 at slow_cold (-74.668); 143 to 45 CPU-s.
+  - chain_start: step limit 0.2 to 1 us; t_chain_us 1232.6 at tt as before, op_cm_err 8.6955 mV as
+    before, tone gain 11.992 dB (11.981 at 0.2 us); 203 to 91 CPU-s. At 2 us the equalizer's
+    differential output kept a 13 mV integration offset and never settled: not taken.
+    A breakpoint train that held the step at 0.2 us during the tone alone took 185 CPU-s: not taken.
+  - startup: step 0.05 to 0.1 us; t_start_us 0 and bias_live 10.003 uA at tt, 7.046 at slow_cold.
+- The model benches (section 16): model 345 to 76 CPU-s and model_hd3 526 to 74 CPU-s at tt, their
+  transistor decks started from the characterisation's operating point and the HD3 staircase at
+  2 periods a level and 50 ns (the same HD3 within 0.05 dB as 4 periods at 10 ns, tt).
+
+## 19. Headroom at the crossings (third design review)
+
+- Seen: the bias's output cascodes out of saturation at ss, passives low, 1.71 V, 85 C (vds - vdsat
+  -109 mV for the filters' outputs, -40 mV for the LNA's), and the filter OTAs' CM sense pair at its
+  edge (44 mV); the sf crossing at 1.71 V, 85 C was close behind (bench headroom of `make
+  crossings`, `signoff sim build/crossings/crossings_ss.toml headroom --corner ss_low_1v71_85c`,
+  2026-12-25).
+- Cause: the OTAs' PMOS bias diodes sat at 1.34 V of Vsg there (the filter OTA's MPB0, W 6 L 2 at
+  14 uA), so the bias output's node was 0.374 V, under the 0.37 V that its cascode and mirror need
+  in saturation (vdsat 0.18 and 0.19 V); the filter OTA's CMFB diode MC3 sat at 1.32 V, leaving the
+  CM pair's drain at 0.386 V over its 0.21 V source.
+- Fix: the filter OTA's MPB0/MPB1 four times as wide (W 24 and 48, the ratio kept) and its CMFB
+  mirror twice (MC3/MC4 W 36, M3p/M3n W 144, the ratio kept): the filter outputs' cascodes +108 mV
+  and the CM pair +170 mV at that crossing. The equalizer's CM loop moved from 74.2 to 67.6 deg
+  at its worst corner (loop_eq, slow_lowrc) and the biquad's to 61.7 (loop_bq, slow_lowrc); the
+  biquad's corner 1.1042 MHz at fast_highrc (1.1041 before); noise 12.183 nV/rtHz at its worst
+  corner (12.168 before).
