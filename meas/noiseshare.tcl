@@ -16,10 +16,12 @@
 #   -noisy PATH=N   at least N resistor units under PATH must make noise (design review G4). A unit
 #                   is the instance of a resistor generator onoise_r.UNIT.ELEMENT (the kit's
 #                   res_high_po has the elements rhead and rbody); it makes noise when the sum of its
-#                   generators' densities is above zero. A unit that the extraction names by a
-#                   noiseless model has no generator at all, and one with no signal path (a dummy
-#                   shorted to vss) none at the output: either leaves the count short, and the run
-#                   fails. Prints noisy_units, the count found.
+#                   generators' powers is at least 1e-6 of the noisiest unit's under PATH (60 dB
+#                   down: the network's units differ by some 25 dB, while a dummy whose two ends sit
+#                   on two pieces of an RC-extracted vss net shows about 1e-13 nV). A unit that the
+#                   extraction names by a noiseless model has no generator at all, and one with no
+#                   signal path (a dummy shorted to vss) none or next to none at the output: either
+#                   leaves the count short, and the run fails. Prints noisy_units, the count found.
 
 proc fail {text} {
     return -code error -errorcode OLF "Error: $text"
@@ -140,7 +142,8 @@ proc shares {path groups} {
     return $result
 }
 
-# {count silent}: the resistor units under PATH_PART that make noise, and those whose generators are all zero.
+# {count silent}: the resistor units under PATH_PART that make noise, and those whose generators are all
+# zero or 60 dB under the noisiest unit's.
 proc noisy_units {path path_part} {
     lassign [read_raw $path] names values
     set units {}
@@ -148,10 +151,12 @@ proc noisy_units {path path_part} {
         if {![regexp {^onoise_r\.(.+)\.[^.]+$} $name -> unit] || ![in_path $unit $path_part]} { continue }
         dict set units $unit [expr {[dict exists $units $unit] ? [dict get $units $unit] + $density * $density : $density * $density}]
     }
+    set most 0.0
+    dict for {unit power} $units { if {$power > $most} { set most $power } }
     set count 0
     set silent {}
     dict for {unit power} $units {
-        if {$power > 0} { incr count } else { lappend silent $unit }
+        if {$power > 0 && $power >= 1e-6 * $most} { incr count } else { lappend silent $unit }
     }
     return [list $count $silent]
 }

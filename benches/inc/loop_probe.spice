@@ -17,6 +17,16 @@ Iin 0 xn dc 0 ac {-ii/2}
 .control
 set wr_singlescale
 set wr_vecnames
+* The loop is linearised about the live operating point or not at all: the all-low state (outputs
+* near 0.6 V, tail off) also gives a |T| that crosses 1, at a kHz and with a false margin. The OTA's
+* output CM must sit within 50 mV of VOCM (the chain's live point holds 16 mV at worst), else the
+* run fails on this Error line (meas/loopbench.tcl reads the log).
+op
+let op_ocm_err_mv = 1000*abs((v(oa_p)+v(oa_n))/2 - v(vocm))
+print op_ocm_err_mv
+if op_ocm_err_mv > 50
+  echo "Error: the loop's operating point is not the live one: the OTA's output CM sits $&op_ocm_err_mv mV from VOCM"
+end
 ac dec 40 1k 2g
 let tv = -(v(oa_p)-v(oa_n))/(v(xp)-v(xn))
 alterparam vi=0

@@ -75,6 +75,10 @@ test noiseshare-noisy-silent "a unit whose generators are zero is named and fail
     run_cli [file join $raw noise_silent_unit.raw] -group lna=xtop.xlna. -noisy xtop.xlna.xfb.=2
 } -match glob -result {1 {*noisy_units = 1*Error: only 1 *of the 2 expected; silent: xtop.xlna.xfb.xr2*}}
 
+test noiseshare-noisy-faint "a unit 60 dB under the noisiest one is named and fails the count" -body {
+    run_cli [file join $raw noise_faint_unit.raw] -group lna=xtop.xlna. -noisy xtop.xlna.xfb.=2
+} -match glob -result {1 {*noisy_units = 1*Error: only 1 *of the 2 expected; silent: xtop.xlna.xfb.xr2*}}
+
 test noiseshare-noisy-path "units elsewhere do not count: the equalizer's path has none" -body {
     run_cli [file join $raw noise_known.raw] -group lna=xtop.xlna. -noisy xtop.xeq.xfb.=1
 } -match glob -result {1 {*noisy_units = 0*Error: only 0 resistor units under xtop.xeq.xfb.*}}

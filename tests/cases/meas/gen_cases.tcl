@@ -320,6 +320,10 @@ proc ::cases::write_noise {dir} {
                   onoise_r.xtop.xlna.xfb.xr2.rhead voltage-density]
     set values [linsert $noise_values [expr {$at / 2}] 0.000000000000000e+00 0.000000000000000e+00]
     write_raw $dir noise_silent_unit.raw "typed in by hand: a second resistor unit of the LNA's network makes no noise" $values $vars
+    # The same unit faint instead of silent: 2e-22 V/rtHz in each generator, as an RC-extracted dummy's
+    # two ends on two pieces of vss show; 60 dB under xr1's 4 nV is 4e-12.
+    set values [linsert $noise_values [expr {$at / 2}] 2.000000000000000e-22 2.000000000000000e-22]
+    write_raw $dir noise_faint_unit.raw "typed in by hand: a second resistor unit of the LNA's network makes next to no noise" $values $vars
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
