@@ -4,55 +4,86 @@
 # Writes build/layout/olf_lna_fb.gds; the top cell is olf_lna_fb. The schematic is
 # xschem/olf_lna_fb.sch (ports inp inn sum_p sum_n oa_p oa_n vss, then R2's taps r2p1..r2p4 r2n1..r2n4).
 #
-# Floor plan (x to the right, y up; um):
-#   - one row of 20 res_high_po units, W=5.7 L=7.55 (off the kit's fixed widths, so that Magic
-#     extracts the generic model: design review G4), at a pitch of 7 um, centred on y = 0:
-#         D  P5 N5  P6 N6  P3 N3  P1 N1  R1P R1N  P2 N2  P4 N4  P7 N7  P8 N8  D
-#     (Pk = R2Pk, Nk = R2Nk). Side p and side n alternate unit by unit, and every unit of side n is
-#     its side-p twin moved one pitch to the right: R1's and R2's two sides have centroids one pitch
-#     apart, in the same direction, so a linear gradient leaves the two sides' ratio R2/R1 equal.
-#     R2's series units sit round R1 and its parallel quarter at the ends, so R1, R2 and the first
-#     two series units (to tap r2p2) share a centroid on each side. Dummies at both ends, both
+# The cell is point-symmetric: side n is side p turned by 180 degrees about the row's centre, so
+# every wire of side n is its side-p twin mirrored (the same length, width, vias and neighbours),
+# and the two sides' wiring resistance and coupling are equal (design review H5: the shifted side
+# n of the first drawing put 0.66 % between the sides through its 0.5 um tracks).
+#   - one row of NU res_high_po units, W = 5.7 L = 7.55 (off the kit's fixed widths, so that Magic
+#     extracts the generic model: design review G4), at a pitch of PX, centred on the origin:
+#         D  P5 N8  P6 N7  P3 N4  P1 N2  R1P R1N  P2 N1  P4 N3  P7 N6  P8 N5  D
+#     (Pk = R2Pk, Nk = R2Nk). Unit i of side p has its twin at NU-1-i, turned (its heads swapped).
+#     Sides alternate unit by unit, so the two sides' centroids lie one pitch apart and R1, R2 and
+#     each pair of R2's series units share one centroid a side. Dummies at both ends, both
 #     terminals on vss.
-#   - each unit's two heads reach, by a metal1 stub, a metal2 track of their net in the channel above
-#     or below the row; every track runs the whole row and past the ring at both ends, side p's nets
-#     labelled at the left end and side n's at the right, so that the gain step's switches can reach
-#     every tap and the summing nodes at either end (design review F5).
-#   - a p+ tap ring on vss round the row and its channels: vss is the only net that taps the substrate.
-#   - Cf as two rows of five MIM units (20 x 20 um) above the ring, side p below side n, each row's
-#     top plates (capm, first in LVS) joined on metal4 to the summing node and its bottom plates on
-#     metal3 to the OTA's output; side p's joins drop at the left end, side n's at the right.
+#   - each head reaches, by a metal1 stub, a metal2 track of its net in the channel above or below
+#     the row: the top channel holds side p's top nets and the twins of its bottom nets, the bottom
+#     channel the rest, each track as far from the row as its twin. Tracks TW wide run the whole row
+#     and out to the cell's left and right edges, so that the gain step's switches can reach every
+#     tap and summing node at either end (design review F5); side p's pins are their left ends,
+#     side n's their right ends.
+#   - a p+ tap ring on vss round the row and its channels, its metal1 continuous round the corners
+#     (vss is the only net that taps the substrate); vss leaves it on metal1 to both edges.
+#   - Cf as CF_N MIM units a side: side p's row above the ring, side n's (turned) below it; each
+#     row's top plates (capm, first in LVS) joined on metal4 to its summing node and its bottom
+#     plates on metal3 to the OTA's output, by risers outside the ring at its side's end.
 
+# ---- sizes and counts (the units' W and L, the row, Cf's count: change here, nothing else)
 set W 5.7           ;# unit width: off 5.73, the kit's fixed width whose model ngspice runs noiseless
-set L 7.55          ;# unit length: 503.0 ohm at tt, 27 C (5.73 x 7.6 gave 503.2)
+set L 7.55          ;# unit length: 503.0 ohm at tt, 27 C
 set PX 7.0          ;# unit pitch: 1.3 um between bodies (rpm spacing 0.84 kept)
-set NU 20           ;# units in the row, dummies included
-set XC [expr {($NU - 1) * $PX / 2.0}]   ;# the row's centre line
+set CF_N 5          ;# Cf: MIM units a side (20 x 20 um each, 0.81 pF)
+set CF_W 20.0       ;# Cf's unit, um a side
+set CP [expr {$CF_W + 3.2}]   ;# Cf's unit pitch
+set TW 2.0          ;# track width (design review H5: at least 2 um)
+set TP 2.6          ;# track pitch
+# side p's units by position in the row (0 and NU-1 are the dummies); side n's twin of the unit at
+# position i stands at NU-1-i. Each entry: position, name, net at the top head, net at the bottom.
+set side_p {
+    1  R2P5 oa_n  r2p4
+    3  R2P6 oa_n  r2p4
+    5  R2P3 r2p3  r2p2
+    7  R2P1 r2p1  sum_p
+    9  R1P  inp   sum_p
+    11 R2P2 r2p1  r2p2
+    13 R2P4 r2p3  r2p4
+    15 R2P7 oa_n  r2p4
+    17 R2P8 oa_n  r2p4
+}
+set NU 20
+# each side-p net and its side-n twin
+array set twin {inp inn sum_p sum_n oa_n oa_p r2p1 r2n1 r2p2 r2n2 r2p3 r2n3 r2p4 r2n4}
+# the top channel's tracks from the row outwards (the bottom channel holds their twins in the same
+# order): side p's top nets and the twins of its bottom nets
+set top_tracks {inp sum_n oa_n r2n2 r2p1 r2n4 r2p3}
 
-# ---- small local procs: a rectangle, a via stack, a label
+# ---- small local procs: a rectangle, a via, a label
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
-# A square via of side s centred on (x, y), with the two metals round it.
-proc via {type below above x y {s 0.5} {pad 0.8}} {
-    set h [expr {$pad / 2.0}]
-    rect $below [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $above [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    set h [expr {$s / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# a via area (Magic cuts it into the kit's array of cuts) with both metals round it
+proc via {type below above x1 y1 x2 y2 {pad 0.1}} {
+    rect $below [expr {$x1 - $pad}] [expr {$y1 - $pad}] [expr {$x2 + $pad}] [expr {$y2 + $pad}]
+    rect $above [expr {$x1 - $pad}] [expr {$y1 - $pad}] [expr {$x2 + $pad}] [expr {$y2 + $pad}]
+    rect $type $x1 $y1 $x2 $y2
 }
 proc port_label {name layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
 }
-# Draws a kit device at the origin (where the generators draw), then moves it to (x, y).
-# The origin is kept clear: every device is placed before any wire is drawn.
-proc place {draw params x y halfw halfh} {
+# Draws a kit device at the origin (where the generators draw), then moves it to (x, y), turned
+# by 180 degrees when turn is 1. Every device is placed before any wire is drawn, far from the
+# origin, which so stays clear for the next one.
+proc place {draw params x y halfw halfh {turn 0}} {
     box values 0 0 0 0
     $draw $params
     box values [format %.3fum -$halfw] [format %.3fum -$halfh] [format %.3fum $halfw] [format %.3fum $halfh]
     select area
+    if {$turn} {
+        # about the selection's centre
+        sideways
+        upsidedown
+    }
     move to [format %.3fum [expr {$x - $halfw}]] [format %.3fum [expr {$y - $halfh}]]
     select clear
 }
@@ -60,160 +91,157 @@ proc place {draw params x y halfw halfh} {
 cellname rename (UNNAMED) olf_lna_fb
 load olf_lna_fb
 
-# ---- the units: role, net at the top head, net at the bottom head (vss both for a dummy)
-set row {
-    RDL  vss   vss
-    R2P5 oa_n  r2p4
-    R2N5 oa_p  r2n4
-    R2P6 oa_n  r2p4
-    R2N6 oa_p  r2n4
-    R2P3 r2p3  r2p2
-    R2N3 r2n3  r2n2
-    R2P1 r2p1  sum_p
-    R2N1 r2n1  sum_n
-    R1P  inp   sum_p
-    R1N  inn   sum_n
-    R2P2 r2p1  r2p2
-    R2N2 r2n1  r2n2
-    R2P4 r2p3  r2p4
-    R2N4 r2n3  r2n4
-    R2P7 oa_n  r2p4
-    R2N7 oa_p  r2n4
-    R2P8 oa_n  r2p4
-    R2N8 oa_p  r2n4
-    RDR  vss   vss
+# ---- the row: every position's unit and nets (top head, bottom head)
+for {set i 0} {$i < $NU} {incr i} { set unit($i) {RD vss vss} }
+foreach {i name top bottom} $side_p {
+    set unit($i) [list $name $top $bottom]
+    set j [expr {$NU - 1 - $i}]
+    if {[info exists set($j)]} { error "olf_lna_fb: position $j taken twice" }
+    set unit($j) [list [string map {P N} $name] $twin($bottom) $twin($top)]
+    set set($i) 1
+    set set($j) 1
 }
-set OX 30.0   ;# the row starts 30 um right of the origin, which stays clear for the generators
+# the centre of the row: (X0, 0), far from the origin while the devices are placed
+set X0 300.0
+proc ux {i} { expr {$::X0 + ($i - ($::NU - 1) / 2.0) * $::PX} }
 set rparams [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
     [list w $W l $L m 1 nx 1 guard 0]]
-set i 0
-foreach {name top bottom} $row {
-    place sky130::sky130_fd_pr__res_high_po_5p73_draw $rparams [expr {$OX + $i * $PX}] 0 2.9 5.9
-    incr i
+for {set i 0} {$i < $NU} {incr i} {
+    place sky130::sky130_fd_pr__res_high_po_5p73_draw $rparams [ux $i] 0 2.9 5.9
 }
 
-# ---- Cf: two rows of five MIM units, 20 x 20 um, pitch 23.2 um; p below n
-set cparams [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 20 l 20 nx 1 ny 1}]
-set CP 23.2
-set CY(p) 28.7
-set CY(n) 54.9   ;# 3.5 um between side p's metal4 strap and side n's metal3 one
-foreach side {p n} {
-    for {set k 0} {$k < 5} {incr k} {
-        place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams \
-            [expr {$OX + $XC + ($k - 2) * $CP}] $CY($side) 11.0 10.3
-    }
+# ---- the tracks: the top channel's k-th track at YT0 + k*TP above the row, its twin as far below
+set YT0 7.3
+# (the twin map both ways)
+foreach {p n} [array get twin] { set pair($p) $n; set pair($n) $p }
+set k 0
+foreach net $top_tracks {
+    set YT($net) [expr {$YT0 + $k * $TP}]
+    set YT($pair($net)) [expr {-($YT0 + $k * $TP)}]
+    incr k
 }
+set YCH [expr {$YT0 + ([llength $top_tracks] - 1) * $TP + $TW / 2.0}]   ;# the channel's outer edge
 
+# ---- the tap ring (p+ tap, licon, li, mcon, metal1), 0.8 um wide, round the row and channels
+set RX [expr {($NU - 1) * $PX / 2.0 + $W / 2.0 + 2.8}]   ;# half-width to the ring's outer edge
+set RY [expr {$YCH + 1.6}]                              ;# half-height to the ring's outer edge
+set XL [expr {$X0 - $RX - 5.5}]   ;# the cell's left edge: the tracks' left ends (side p's pins)
+set XR [expr {$X0 + $RX + 5.5}]   ;# the right edge (side n's pins)
+
+# ---- Cf: a row of CF_N MIM units a side, side p's above the ring, side n's below it, turned
+set cparams [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $CF_W l $CF_W nx 1 ny 1]]
+set CY [expr {$RY + 12.7}]
+proc cfx {k} { expr {$::X0 + ($k - ($::CF_N - 1) / 2.0) * $::CP} }
+for {set k 0} {$k < $CF_N} {incr k} {
+    # the generator's unit is 22 x 20.6 um round (-0.73, 0): the turn keeps the twin's image
+    place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams [cfx $k] $CY 11.0 10.3
+    place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams [expr {2 * $X0 - [cfx $k]}] [expr {-$CY}] 11.0 10.3 1
+}
 # The MIM generator leaves its own unit's outline as the cell's FIXED_BBOX (written to GDS as a
 # boundary at the origin): drop it.
 property FIXED_BBOX {}
 
-# ---- channels: metal2 tracks, 0.5 um wide at a pitch of 1 um, from the row outwards
-# (each input track has its own side's output beside it, each summing node its own side's tap)
-set YT(r2p1) 7.2;  set YT(r2n1) 8.2;  set YT(r2p3) 9.2;  set YT(r2n3) 10.2
-set YT(oa_n) 11.2; set YT(inp) 12.2;  set YT(inn) 13.2;  set YT(oa_p) 14.2
-set YB(sum_p) -7.2; set YB(r2p2) -8.2; set YB(r2n2) -9.2; set YB(r2p4) -10.2
-set YB(r2n4) -11.2; set YB(sum_n) -12.2
-set XL [expr {$OX + $XC - 77.5}]   ;# the tracks' left end (side p's labels)
-set XR [expr {$OX + $XC + 77.5}]   ;# the tracks' right end (side n's labels)
-foreach net [concat [array names YT] [array names YB]] {
-    if {[info exists YT($net)]} { set y $YT($net) } else { set y $YB($net) }
-    rect metal2 $XL [expr {$y - 0.25}] $XR [expr {$y + 0.25}]
-}
-
-# ---- the tap ring (p+ tap, licon, li, mcon, metal1), 0.8 um wide, round the row and channels
-set RX1 [expr {$OX - $W / 2.0 - 2.8}]
-set RX2 [expr {$OX + ($NU - 1) * $PX + $W / 2.0 + 2.8}]
-set RY1 -16.0
-set RY2 16.0
-foreach {x1 y1 x2 y2} [list $RX1 $RY1 $RX2 [expr {$RY1 + 0.8}] \
-                            $RX1 [expr {$RY2 - 0.8}] $RX2 $RY2 \
-                            $RX1 $RY1 [expr {$RX1 + 0.8}] $RY2 \
-                            [expr {$RX2 - 0.8}] $RY1 $RX2 $RY2] {
+# ---- the ring, drawn after the devices (the origin must stay clear until they are placed)
+set rx1 [expr {$X0 - $RX}]; set rx2 [expr {$X0 + $RX}]
+foreach {x1 y1 x2 y2} [list $rx1 [expr {-$RY}] $rx2 [expr {-$RY + 0.8}] \
+                            $rx1 [expr {$RY - 0.8}] $rx2 $RY \
+                            $rx1 [expr {-$RY}] [expr {$rx1 + 0.8}] $RY \
+                            [expr {$rx2 - 0.8}] [expr {-$RY}] $rx2 $RY] {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
     # contacts 0.4 um wide down the middle of each side; the upright sides' stop 1.2 um short of
-    # the corners, clear of the others' cuts
+    # the corners, clear of the others' cuts (li and metal1 run on round the corners)
     set hx [expr {($x2 - $x1) > 1.0 ? 0.6 : 0.2}]
     set hy [expr {($y2 - $y1) > 1.0 ? 1.2 : 0.2}]
     rect psc [expr {$x1 + $hx}] [expr {$y1 + $hy}] [expr {$x2 - $hx}] [expr {$y2 - $hy}]
     rect viali [expr {$x1 + $hx}] [expr {$y1 + $hy}] [expr {$x2 - $hx}] [expr {$y2 - $hy}]
 }
+# vss out to both edges on metal1, on the row's centre line
+rect metal1 $XL -1.0 [expr {$rx1 + 0.4}] 1.0
+rect metal1 [expr {$rx2 - 0.4}] -1.0 $XR 1.0
 
-# ---- stubs: metal1 from each head (pad top 5.795, bottom -5.795) to its track, or to the ring
-set i 0
-foreach {name top bottom} $row {
-    set x [expr {$OX + $i * $PX}]
+# ---- tracks: metal2, TW wide, from edge to edge
+foreach net [array names YT] {
+    rect metal2 $XL [expr {$YT($net) - $TW / 2.0}] $XR [expr {$YT($net) + $TW / 2.0}]
+}
+
+# ---- stubs: metal1, 4 um wide, from each head (pads 3.75 to 5.795 from the unit's centre) to its
+# track, joined there by a via1 array of the track's width; a dummy's to the ring
+for {set i 0} {$i < $NU} {incr i} {
+    set x [ux $i]
+    lassign $unit($i) name top bottom
     foreach net [list $top $bottom] sign {1 -1} {
         if {$net eq "vss"} {
-            set y [expr {$sign * ($RY2 - 0.4)}]
-        } elseif {$sign > 0} {
-            set y $YT($net)
+            set yend [expr {$sign * ($RY - 0.4)}]
         } else {
-            set y $YB($net)
+            set yend [expr {$YT($net) + $sign * ($TW / 2.0 - 0.1)}]
         }
-        set y0 [expr {$sign * 5.0}]
-        set y1 [expr {$y + $sign * 0.4}]
-        rect metal1 [expr {$x - 0.5}] [expr {min($y0, $y1)}] [expr {$x + 0.5}] [expr {max($y0, $y1)}]
-        if {$net ne "vss"} { via via1 metal1 metal2 $x $y }
+        set y0 [expr {$sign * 4.0}]
+        rect metal1 [expr {$x - 2.0}] [expr {min($y0, $yend)}] [expr {$x + 2.0}] [expr {max($y0, $yend)}]
+        if {$net ne "vss"} {
+            via via1 metal1 metal2 [expr {$x - 1.8}] [expr {$YT($net) - $TW / 2.0 + 0.2}] \
+                [expr {$x + 1.8}] [expr {$YT($net) + $TW / 2.0 - 0.2}]
+        }
     }
-    incr i
 }
 
-# ---- Cf's joins. Each row: a metal3 strap under the bottom plates (joined at their lower edge),
-# and a metal4 strap above, reached from each top plate's metal4 by a stub.
-# Side p's straps run left to two metal3 risers beside the ring, side n's run right.
-set XO(p) [expr {$OX + $XC - 74.0}];  set XS(p) [expr {$OX + $XC - 76.0}]
-set XO(n) [expr {$OX + $XC + 74.0}];  set XS(n) [expr {$OX + $XC + 76.0}]
-set OA(p) oa_n; set OA(n) oa_p; set SUM(p) sum_p; set SUM(n) sum_n
-set x1 [expr {$OX + $XC - 2 * $CP - 10.93}]
-set x2 [expr {$OX + $XC + 2 * $CP + 10.93}]
+# ---- Cf's joins. Side p's row (above): a metal3 strap under the bottom plates (joined at their
+# lower edge) to the OTA output's riser, and a metal4 strap above, reached from each top plate's
+# metal4 by a stub, to the summing node's riser; both risers outside the ring at the left end.
+# Side n's is the same turned (below, risers at the right end).
+# pt: a point of side p's drawing, turned for side n
+proc pt {side x y} {
+    if {$side eq "p"} { return [list $x $y] }
+    return [list [expr {2 * $::X0 - $x}] [expr {-$y}]]
+}
+proc rect_s {side layer x1 y1 x2 y2} {
+    lassign [pt $side $x1 $y1] a b
+    lassign [pt $side $x2 $y2] c d
+    rect $layer [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]
+}
+proc via_s {side type below above x1 y1 x2 y2} {
+    lassign [pt $side $x1 $y1] a b
+    lassign [pt $side $x2 $y2] c d
+    via $type $below $above [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]
+}
+set XO [expr {$X0 - $RX - 1.8}]   ;# side p's output riser (metal3)
+set XS [expr {$X0 - $RX - 3.8}]   ;# side p's summing-node riser (metal3)
+set x1 [expr {[cfx 0] - 10.93}]
+set x2 [expr {[cfx [expr {$CF_N - 1}]] + 10.93}]
 foreach side {p n} {
-    set cy $CY($side)
+    set oa [expr {$side eq "p" ? "oa_n" : "oa_p"}]
+    set sum [expr {$side eq "p" ? "sum_p" : "sum_n"}]
+    # (side p's coordinates throughout; rect_s turns them for side n)
+    set yo [expr {$side eq "p" ? $YT($oa) : -$YT($oa)}]
+    set ys [expr {$side eq "p" ? $YT($sum) : -$YT($sum)}]
     # bottom plates: metal3 strap, to the OTA output's riser
-    set ya [expr {$cy - 11.7}]
-    set yb [expr {$cy - 10.1}]
-    if {$side eq "p"} {
-        rect metal3 [expr {$XO(p) - 0.4}] $ya $x2 $yb
-    } else {
-        rect metal3 $x1 $ya [expr {$XO(n) + 0.4}] $yb
-    }
+    rect_s $side metal3 [expr {$XO - 0.4}] [expr {$CY - 11.7}] $x2 [expr {$CY - 10.1}]
     # top plates: metal4 stubs and strap, to the summing node's riser
-    for {set k 0} {$k < 5} {incr k} {
-        set xm [expr {$OX + $XC + ($k - 2) * $CP - 0.73}]
-        rect metal4 [expr {$xm - 1.0}] [expr {$cy + 9.0}] [expr {$xm + 1.0}] [expr {$cy + 12.0}]
+    for {set k 0} {$k < $CF_N} {incr k} {
+        set xm [expr {[cfx $k] - 0.73}]
+        rect_s $side metal4 [expr {$xm - 1.0}] [expr {$CY + 9.0}] [expr {$xm + 1.0}] [expr {$CY + 12.0}]
     }
-    set ya [expr {$cy + 11.0}]
-    set yb [expr {$cy + 12.0}]
-    set xa [expr {$OX + $XC - 2 * $CP - 1.73}]
-    set xb [expr {$OX + $XC + 2 * $CP + 0.27}]
-    if {$side eq "p"} {
-        rect metal4 [expr {$XS(p) - 0.4}] $ya $xb $yb
-    } else {
-        rect metal4 $xa $ya [expr {$XS(n) + 0.4}] $yb
-    }
-    # risers: the OTA output from its top-channel track, the summing node from its bottom-channel one
-    set yo $YT($OA($side))
-    rect metal3 [expr {$XO($side) - 0.4}] [expr {$yo - 0.4}] [expr {$XO($side) + 0.4}] [expr {$cy - 10.9}]
-    via via2 metal2 metal3 $XO($side) $yo
-    set ys $YB($SUM($side))
-    rect metal3 [expr {$XS($side) - 0.4}] [expr {$ys - 0.4}] [expr {$XS($side) + 0.4}] [expr {$cy + 11.9}]
-    via via2 metal2 metal3 $XS($side) $ys
-    via via3 metal3 metal4 $XS($side) [expr {$cy + 11.5}] 0.6 0.8
+    rect_s $side metal4 [expr {$XS - 0.4}] [expr {$CY + 11.0}] [expr {[cfx [expr {$CF_N - 1}]] + 0.27}] [expr {$CY + 12.0}]
+    # risers: the output from its track, the summing node from its track (in the other channel)
+    rect_s $side metal3 [expr {$XO - 0.4}] [expr {$yo - 0.8}] [expr {$XO + 0.4}] [expr {$CY - 10.9}]
+    via_s $side via2 metal2 metal3 [expr {$XO - 0.3}] [expr {$yo - 0.8}] [expr {$XO + 0.3}] [expr {$yo + 0.8}]
+    rect_s $side metal3 [expr {$XS - 0.4}] [expr {$ys - 0.8}] [expr {$XS + 0.4}] [expr {$CY + 11.9}]
+    via_s $side via2 metal2 metal3 [expr {$XS - 0.3}] [expr {$ys - 0.8}] [expr {$XS + 0.3}] [expr {$ys + 0.8}]
+    via_s $side via3 metal3 metal4 [expr {$XS - 0.3}] [expr {$CY + 11.2}] [expr {$XS + 0.3}] [expr {$CY + 11.8}]
 }
 
-# ---- ports, labelled on metal in the top cell, in the schematic's order: side p's at the tracks'
-# left end, side n's at the right, vss on the ring
+# ---- ports, labelled on metal at the cell's edges, in the schematic's order: side p's at the
+# tracks' left ends, side n's at their right ends, vss on both metal1 ends
 set n 0
 foreach net {inp inn sum_p sum_n oa_p oa_n vss r2p1 r2p2 r2p3 r2p4 r2n1 r2n2 r2n3 r2n4} {
     incr n
     if {$net eq "vss"} {
-        port_label vss metal1 $RX1 [expr {$RY2 - 0.8}] [expr {$RX1 + 0.8}] $RY2
+        port_label vss metal1 $XL -1.0 [expr {$XL + 2.0}] 1.0
     } else {
-        if {[info exists YT($net)]} { set y $YT($net) } else { set y $YB($net) }
-        if {$net in {inp sum_p oa_n r2p1 r2p2 r2p3 r2p4}} { set x $XL } else { set x [expr {$XR - 1.0}] }
-        port_label $net metal2 $x [expr {$y - 0.25}] [expr {$x + 1.0}] [expr {$y + 0.25}]
+        set y $YT($net)
+        if {$net in {inp sum_p oa_n r2p1 r2p2 r2p3 r2p4}} { set x $XL } else { set x [expr {$XR - $TW}] }
+        port_label $net metal2 $x [expr {$y - $TW / 2.0}] [expr {$x + $TW}] [expr {$y + $TW / 2.0}]
     }
     port make $n
 }
@@ -224,6 +252,7 @@ select area
 move to 0 0
 select clear
 select top cell
-puts "olf_lna_fb: [box values] internal units (0.005 um)"
+lassign [box values] bx1 by1 bx2 by2
+puts [format "olf_lna_fb: %.2f x %.2f um" [magic::i2u [expr {$bx2 - $bx1}]] [magic::i2u [expr {$by2 - $by1}]]]
 gds write olf_lna_fb
 quit -noprompt

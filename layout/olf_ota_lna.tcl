@@ -1,32 +1,60 @@
 # olf_ota_lna: the LNA's two-stage Miller OTA, drawn on the kit's device generators.
 # `make layout` runs this in build/layout (magic -dnull -noconsole, the kit's magicrc) and gets
-# olf_ota_lna.gds there (161 x 181 um). Each device is one cell from sky130::*_draw; the top cell
-# places them and draws the wires. Units are um; the input pair's quad is centred on (0, 0).
+# olf_ota_lna.gds there. Each device is one cell from sky130::*_draw; the top cell places them and
+# draws the wires. Units are um; the input pair's quad is centred on (0, 0) and the cell is
+# mirror-symmetric about x = 0 (side p left, side n right) but for the bias and CM nets.
 #
-# Floorplan, bottom to top:
-#   NMOS rows     the tail row (MS1, MT in two halves round MN0, MS2) and two rows of the
-#                 second-stage sinks, M10 and M11 crossed (M10a M11a over M11b M10b)
+# Floorplan, bottom to top (every place follows from the counts below):
+#   NMOS rows     two rows of the second-stage sinks, M10 and M11 crossed (M11b M10b under
+#                 M10a M11a), then the tail row (MS1, MT in two halves round MN0, MS2); a dummy at
+#                 each row end; under each row a vss rail (p+ tap, metal1 and metal2), the lowest
+#                 one the cell's bottom edge (the vss pin)
 #   input quad    M1a..M1d (A, inp) and M2a..M2d (B, inn) as ABBA over BAAB, in four sub-rows
-#                 of 20 um fingers (A B B A twice over B A A B twice), a dummy at each sub-row's
-#                 ends, tail rails between the sub-rows, a p+ guard ring round it; the Miller
-#                 MIMs CCP and CCN over it (its wiring stays on metal1 and metal2)
-#   PMOS row      M8 M3 MC3 MP0 | MP1 MC4 M4 M9 in one n-well, an n+ ring (vdd) round it
-#   CMFB band     RZP | CCMP | MCT1 MC1 | RCMP, RCMN and RDEG in a ring | MC2 MCT2 | CCMN | RZN
-# Trunks (metal3, vertical) beside the quad: inp and x1p on the left, inn and x1n on the right,
-# outp and outn outside them. Metal1 and metal2 run inside the rows, metal2 horizontal and
-# metal3 vertical between them; metal4 joins the MIMs' plates (zp, zn, outp, outn, cms).
+#                 (A B B A twice over B A A B twice), a dummy at each sub-row's ends, tail rails
+#                 between the sub-rows; the Miller MIMs CCP and CCN over it (its wiring stays on
+#                 metal1 and metal2)
+#   PMOS row      D M8 MP0 MC3 [M3/M4 interleaved] MC4 MP1 M9 D in one n-well, an n+ ring (vdd)
+#                 round it whose top bar is the vdd rail (metal1 and metal2) out to both edges
+#   CMFB band     RZP | CCMP | D MCT1 MC1 | the sensing and degeneration resistors, dummies at the
+#                 row's ends, in a ring | MC2 MCT2 D | CCMN | RZN
+# A vss frame (p+ tap under 2 um of metal1) runs up both sides from the bottom rail to the band;
+# every rail and ring joins it in metal, so that vss is one piece of metal (and vdd another),
+# not joined through tap diffusion (design review H4). Outside the frame, metal3 lanes: inp, x1p,
+# ibias, outp on the left; inn, x1n, nb, outn on the right. The pins inp, inn, outp, outn and
+# ibias are the lanes' top ends at the cell's top edge, vocm a metal4 line to it, vdd the rail's
+# ends at the left and right edges, vss the bottom rail at the bottom edge.
+# Every strap and via group that carries a supply or an output current is sized for it with the
+# kit's figures at 90 C (via1 0.29 mA, via2 0.48 mA a cut; metal1 and metal2 about 1 mA/um for
+# design): the script prints each one (`strap` and `vias` lines in its log) for the current table
+# in the design notes.
 
 set top olf_ota_lna
 # `load` would read a cell left on disk by an earlier run: start from none (this runs in
 # build/layout, the script's own run folder)
 foreach f [glob -nocomplain ${top}.mag ${top}_*.mag] { file delete $f }
 
+# ---------------------------------------------------------------- counts and sizes
+# (the schematic's devices, as drawn; change them here, the floorplan follows)
+set PAIR_NF 25      ;# input pair: fingers in each of the quad's 16 units (a device is 2 units)
+set PAIR_FW 20      ;#   finger width (L = 1): W = 2 x PAIR_NF x PAIR_FW a device, 4 devices a side
+set CC_NX 2         ;# Miller capacitors CCP, CCN: MIM arrays of CC_NX x CC_NY units a side
+set CC_NY 3
+set CC_U 30         ;#   unit, um a side (10.9 pF a side as 2 x 3)
+set RZ_W 5          ;# nulling resistors RZP, RZN: one res_high_po unit each (299 ohm at tt)
+set RZ_L 3.33
+set M8_NF 24        ;# second stage M8, M9: fingers of M8_FW at L = 0.25
+set M8_FW 10
+set SINK_NF 55      ;# sinks M10, M11: two units of SINK_NF fingers each (W 5, L 1)
+set TAIL_NF 45      ;# tail MT: two halves of TAIL_NF fingers (W 5, L 1); MN0 2, MS1 and MS2 1
+set LOAD_NF 23      ;# loads M3, M4: LOAD_NF fingers each of LOAD_FW (L = 1), interleaved
+set LOAD_FW 6.13
+
 # ---------------------------------------------------------------- local procs: boxes, vias, taps
 proc r {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
     paint $layer
 }
-# via1 (m1-m2), via2 (m2-m3), via3 (m3-m4), centred on (x, y), with the kit's enclosures
+# one via1 (m1-m2), via2 (m2-m3), via3 (m3-m4) cut, centred on (x, y), with the kit's enclosures
 proc v1 {x y} {
     box values [expr {$x-0.13}]um [expr {$y-0.13}]um [expr {$x+0.13}]um [expr {$y+0.13}]um
     sky130::via1_draw
@@ -39,7 +67,20 @@ proc v3 {x y} {
     box values [expr {$x-0.16}]um [expr {$y-0.16}]um [expr {$x+0.16}]um [expr {$y+0.16}]um
     sky130::via3_draw
 }
-# a stack of vias from metal `from` up to metal `to` (1..4) at (x, y)
+# a via group: the contact area (x1, y1)-(x2, y2), which Magic cuts into the kit's array of cuts,
+# with both metals round it; `name` and `ma` (its current in mA at fast_hot, design notes) are
+# printed for the current table
+proc vias {m name x1 y1 x2 y2} {
+    lassign [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]] x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::via${m}_draw
+    puts [format "vias via%d %s %.3f %.3f %.3f %.3f" $m $name $x1 $y1 $x2 $y2]
+}
+# a strap whose current the table lists: its layer and narrowest width
+proc strap {name layer width} {
+    puts [format "strap %s %s %.3f" $name $layer $width]
+}
+# a stack of single vias from metal `from` up to metal `to` (1..4) at (x, y)
 proc stack {x y from to} {
     for {set m $from} {$m < $to} {incr m} { v$m $x $y }
     # a metal3 landing passed through is padded to metal3's minimum area
@@ -48,61 +89,75 @@ proc stack {x y from to} {
     }
 }
 # a tap bar 0.6 um wide from (x1, y1) to (x2, y2), horizontal or vertical: diffusion, contact,
-# local interconnect, mcon and metal1 (metal 0: local interconnect only; contacts kept cin from
-# the ends). type p: p+ on the substrate (vss); n: n+ in the n-well (vdd)
-proc tapbar {type x1 y1 x2 y2 {metal 1} {cin 0}} {
+# local interconnect, mcon and metal1 (metal 0: local interconnect only). Its local interconnect
+# and metal1 run to the bar's very ends, so that bars which meet at a corner join in metal; the
+# contacts stay cin clear of the ends. type p: p+ on the substrate (vss); n: n+ in the n-well (vdd).
+# mw: metal1's width across the bar (at least 0.29), centred on it unless mo (its offset) is given
+proc tapbar {type x1 y1 x2 y2 {metal 1} {cin 0} {mw 0.29} {mo 0}} {
     if {$type eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
     set horiz [expr {($x2 - $x1) > ($y2 - $y1)}]
     set xc [expr {($x1 + $x2)/2.0}]
     set yc [expr {($y1 + $y2)/2.0}]
+    set hm [expr {$mw / 2.0}]
     r $d $x1 $y1 $x2 $y2
     if {$horiz} {
         r $c [expr {$x1+0.2+$cin}] [expr {$yc-0.085}] [expr {$x2-0.2-$cin}] [expr {$yc+0.085}]
-        r li [expr {$x1+0.12}] [expr {$yc-0.17}] [expr {$x2-0.12}] [expr {$yc+0.17}]
+        r li $x1 [expr {$yc-0.17}] $x2 [expr {$yc+0.17}]
         if {$metal} {
             r viali [expr {$x1+0.35+$cin}] [expr {$yc-0.085}] [expr {$x2-0.35-$cin}] [expr {$yc+0.085}]
-            r m1 [expr {$x1+0.29}] [expr {$yc-0.145}] [expr {$x2-0.29}] [expr {$yc+0.145}]
+            r m1 $x1 [expr {$yc+$mo-$hm}] $x2 [expr {$yc+$mo+$hm}]
         }
     } else {
         r $c [expr {$xc-0.085}] [expr {$y1+0.2+$cin}] [expr {$xc+0.085}] [expr {$y2-0.2-$cin}]
-        r li [expr {$xc-0.17}] [expr {$y1+0.12}] [expr {$xc+0.17}] [expr {$y2-0.12}]
+        r li [expr {$xc-0.17}] $y1 [expr {$xc+0.17}] $y2
         if {$metal} {
             r viali [expr {$xc-0.085}] [expr {$y1+0.35+$cin}] [expr {$xc+0.085}] [expr {$y2-0.35-$cin}]
-            r m1 [expr {$xc-0.145}] [expr {$y1+0.29}] [expr {$xc+0.145}] [expr {$y2-0.29}]
+            r m1 [expr {$xc+$mo-$hm}] $y1 [expr {$xc+$mo+$hm}] $y2
         }
     }
 }
-# a ring of tap bars whose outer edge is (x1, y1)-(x2, y2); the sides abut the top and bottom
-# bars, their contacts kept clear of the corners
+# a ring of tap bars whose outer edge is (x1, y1)-(x2, y2): the top and bottom bars run the full
+# width, the sides between them; metal1 and local interconnect continuous round every corner
 proc ring {type x1 y1 x2 y2} {
-    tapbar $type $x1 $y1 $x2 [expr {$y1+0.6}]
-    tapbar $type $x1 [expr {$y2-0.6}] $x2 $y2
-    tapbar $type $x1 [expr {$y1+0.6}] [expr {$x1+0.6}] [expr {$y2-0.6}] 1 0.2
-    tapbar $type [expr {$x2-0.6}] [expr {$y1+0.6}] $x2 [expr {$y2-0.6}] 1 0.2
+    tapbar $type $x1 $y1 $x2 [expr {$y1+0.6}] 1 0.2
+    tapbar $type $x1 [expr {$y2-0.6}] $x2 $y2 1 0.2
+    tapbar $type $x1 $y1 [expr {$x1+0.6}] $y2 1 0.5
+    tapbar $type [expr {$x2-0.6}] $y1 $x2 $y2 1 0.5
 }
-proc lab {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
+proc lab {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
 }
 
 # ---------------------------------------------------------------- device cells
 # dev NAME KIND PARAMS REFLAYER: draws the device in its own cell with the kit's generator and
 # keeps the centre of REFLAYER's bounding box (the diffusion, the resistor body or the MIM), by
-# which `put` places it.
+# which `put` places it, and its metal1 and metal3 bounding boxes about that centre (box(NAME,m1):
+# a dummy's tie; box(NAME,m3): the MIM arrays' plates).
 array set ref {}
+array set box {}
+proc bbox_of {layer} {
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area $layer
+    set b [select bbox]
+    select clear
+    # (internal units change scale during a run: convert at once)
+    return [lmap v $b {magic::i2u $v}]
+}
 proc dev {name kind params reflayer} {
-    global top ref
+    global top ref box
     load ${top}_$name
     box values 0 0 0 0
     sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
-    box values -1000000 -1000000 1000000 1000000
-    select clear
-    select area $reflayer
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    # (internal units change scale during a run: convert at once)
-    set ref($name) [list [expr {([magic::i2u $x1]+[magic::i2u $x2])/2.0}] \
-                        [expr {([magic::i2u $y1]+[magic::i2u $y2])/2.0}]]
+    lassign [bbox_of $reflayer] x1 y1 x2 y2
+    set cx [expr {($x1+$x2)/2.0}]
+    set cy [expr {($y1+$y2)/2.0}]
+    set ref($name) [list $cx $cy]
+    foreach layer {m1 m3} {
+        lassign [bbox_of $layer] a b c d
+        set box($name,$layer) [list [expr {$a-$cx}] [expr {$b-$cy}] [expr {$c-$cx}] [expr {$d-$cy}]]
+    }
     load $top
 }
 proc put {name x y} {
@@ -111,10 +166,26 @@ proc put {name x y} {
     box values 0 0 0 0
     getcell ${top}_$name child ${rx}um ${ry}um parent ${x}um ${y}um
 }
+# a dummy: the device NAME placed at (x, y) with all its terminals tied on one metal1 block over
+# its metal1 (G, S and D on the supply, so LVS drops it), the block stretched to reach the
+# rectangle (x1, y1)-(x2, y2) of the supply's metal
+proc dummy {name x y {x1 ""} {y1 ""} {x2 ""} {y2 ""}} {
+    global box
+    put $name $x $y
+    lassign $box($name,m1) a b c d
+    set a [expr {$x+$a}]; set b [expr {$y+$b}]; set c [expr {$x+$c}]; set d [expr {$y+$d}]
+    if {$x1 ne ""} {
+        set a [expr {min($a,$x1)}]; set b [expr {min($b,$y1)}]
+        set c [expr {max($c,$x2)}]; set d [expr {max($d,$y2)}]
+    }
+    r m1 $a $b $c $d
+}
 # strip k (0..nf) and gate i (0..nf-1) of a device of nf fingers at pitch p centred on cx;
 # the generator puts a drain on strip 0, so even strips are one terminal and odd strips the other
 proc sx {cx nf p k} { expr {$cx + ($k - $nf/2.0)*$p} }
 proc gx {cx nf p i} { expr {$cx + ($i - ($nf-1)/2.0)*$p} }
+# a device's diffusion width: nf fingers at pitch p
+proc dw {nf p} { expr {$nf*$p + 0.29} }
 # metal1 bar over a device's gate pads, on the top (side t) or bottom (b) of a diffusion of
 # half-height hw centred on (cx, cy); gp is the generator's gate-to-poly-contact distance
 proc gatebar {cx cy nf p hw gp side {x1 ""} {x2 ""}} {
@@ -129,71 +200,162 @@ proc gatebar {cx cy nf p hw gp side {x1 ""} {x2 ""}} {
 
 load $top
 
-
 # ---------------------------------------------------------------- devices
-# input pair: each of M1a..M2d is W = 1000 as 50 fingers of 20 um (L = 1), drawn as two units
-# of 25 fingers one above the other, so that no n-diffusion lies over 15 um from a p-tap (LU.2).
-# Top-gated units face a gate channel above, bottom-gated ones one below. Dummies: 2 fingers.
-dev pairt sky130_fd_pr__nfet_01v8 {w 20 l 1 nf 25 guard 0 topc 1 botc 0} ndiff
-dev pairb sky130_fd_pr__nfet_01v8 {w 20 l 1 nf 25 guard 0 topc 0 botc 1} ndiff
-dev dumt  sky130_fd_pr__nfet_01v8 {w 20 l 1 nf 2 guard 0 topc 1 botc 0} ndiff
-dev dumb  sky130_fd_pr__nfet_01v8 {w 20 l 1 nf 2 guard 0 topc 0 botc 1} ndiff
-# NMOS mirror devices: every finger W = 5, L = 1, as MN0's, so the mirror ratios are finger counts
+set pp 1.29          ;# finger pitch at L = 1
+set p8 0.54          ;# at L = 0.25
+# input pair: each unit PAIR_NF fingers of PAIR_FW; top-gated units face a gate channel above,
+# bottom-gated ones one below; every sub-row stays within 15 um of a p-tap (LU.2). Dummies: 2 fingers.
+dev pairt sky130_fd_pr__nfet_01v8 [list w $PAIR_FW l 1 nf $PAIR_NF guard 0 topc 1 botc 0] ndiff
+dev pairb sky130_fd_pr__nfet_01v8 [list w $PAIR_FW l 1 nf $PAIR_NF guard 0 topc 0 botc 1] ndiff
+dev dumt  sky130_fd_pr__nfet_01v8 [list w $PAIR_FW l 1 nf 2 guard 0 topc 1 botc 0] ndiff
+dev dumb  sky130_fd_pr__nfet_01v8 [list w $PAIR_FW l 1 nf 2 guard 0 topc 0 botc 1] ndiff
+# NMOS mirror devices: every finger W = 5, L = 1, as MN0's, so the mirror ratios are finger counts;
+# n2 is MN0 and every NMOS row's dummy
 dev n1  sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 1 guard 0 topc 1 botc 0} ndiff
 dev n2  sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 2 guard 0 topc 1 botc 0} ndiff
 dev n4  sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 4 guard 0 topc 1 botc 0} ndiff
-dev n45 sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 45 guard 0 topc 1 botc 0} ndiff
-dev n55 sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 55 guard 0 topc 1 botc 0} ndiff
-# PMOS: M3/M4 141 um as 23 fingers; MC3/MC4 12 um as 2; MP0/MP1 4 um; M8/M9 240 um as 24 fingers
-# of 10 um at L = 0.25 (the generator alternates their gate contacts top and bottom)
-dev m3  sky130_fd_pr__pfet_01v8 {w 6.13 l 1 nf 23 guard 0 topc 0 botc 1} pdiff
-dev mc3 sky130_fd_pr__pfet_01v8 {w 6 l 1 nf 2 guard 0 topc 0 botc 1} pdiff
+dev nt  sky130_fd_pr__nfet_01v8 [list w 5 l 1 nf $TAIL_NF guard 0 topc 1 botc 0] ndiff
+dev ns  sky130_fd_pr__nfet_01v8 [list w 5 l 1 nf $SINK_NF guard 0 topc 1 botc 0] ndiff
+# PMOS: M3 and M4 as one diffusion of 2 x LOAD_NF fingers whose drains alternate in pairs
+# (A B B A A B B ...: common centroid along the row); MC3/MC4 12 um as 2 fingers; MP0/MP1 4 um;
+# M8/M9 M8_NF fingers at L = 0.25 (the generator alternates their gate contacts top and bottom);
+# the row's end dummies are M8's finger, 2 of them
+dev m34 sky130_fd_pr__pfet_01v8 [list w $LOAD_FW l 1 nf [expr {2*$LOAD_NF}] guard 0 topc 0 botc 1] pdiff
+dev mc  sky130_fd_pr__pfet_01v8 {w 6 l 1 nf 2 guard 0 topc 0 botc 1} pdiff
 dev mp  sky130_fd_pr__pfet_01v8 {w 4 l 1 nf 1 guard 0 topc 0 botc 1} pdiff
-dev m8  sky130_fd_pr__pfet_01v8 {w 10 l 0.25 nf 24 guard 0} pdiff
+dev m8  sky130_fd_pr__pfet_01v8 [list w $M8_FW l 0.25 nf $M8_NF guard 0] pdiff
+dev pd  sky130_fd_pr__pfet_01v8 [list w $M8_FW l 0.25 nf 2 guard 0] pdiff
+dev cc  sky130_fd_pr__cap_mim_m3_1 [list w $CC_U l $CC_U nx $CC_NX ny $CC_NY] mimcap
+dev ccm sky130_fd_pr__cap_mim_m3_1 {w 10 l 10 nx 1 ny 1} mimcap
+dev rcm  sky130_fd_pr__res_high_po_1p41 {w 1.5 l 31 guard 0} ppolyres
+dev rdeg sky130_fd_pr__res_high_po_0p69 {w 0.75 l 12.76 guard 0} ppolyres
+dev rz sky130_fd_pr__res_high_po_5p73 [list w $RZ_W l $RZ_L guard 0] ppolyres
+
+# ---------------------------------------------------------------- the floorplan's numbers
+# the quad: unit width, column pitch, columns; half the finger width
+set wu [dw $PAIR_NF $pp]
+set cp [expr {$wu + 1.0}]
+set qx [list [expr {-1.5*$cp}] [expr {-0.5*$cp}] [expr {0.5*$cp}] [expr {1.5*$cp}]]
+set hw [expr {$PAIR_FW/2.0}]
+set xdq [expr {1.5*$cp + $wu/2.0 + 1.0 + 1.435}]   ;# the quad's dummies
+set qend [expr {1.5*$cp + $wu/2.0 + 0.02}]          ;# the quad's last strip, either side
+# sub-rows: 1b's centre, the upper tail rail, 1a's centre and the top of the diffusion
+set yc1b [expr {2.2 + $hw}]
+set yrail [expr {2.2 + 2*$hw + 1.0}]
+set yc1a [expr {$yrail + 1.0 + $hw}]
+set ytd [expr {$yrail + 1.0 + 2*$hw}]
+# the Miller arrays over the quad, placed by their MIMs' centre at x = -+xa: their metal3 plates
+# about that centre (ca..cc2, cb..cd), their columns' pitch, the array's half-height
+lassign $box(cc,m3) ca cb cc2 cd
+set coff [expr {($ca + $cc2)/2.0}]      ;# the plates' centre less the MIMs' centre (the contact side)
+set xa [expr {0.97 - $ca}]              ;# the two arrays' plates 1.94 um apart about x = 0
+set dxc [expr {($cc2 - $ca + 1.2)/$CC_NX}]
+set hA [expr {($cd - $cb)/2.0}]
+# the quad's ring (half-height to its outer edge) holds the quad and the arrays
+set HQ [expr {max($ytd + 4.1, $hA + 1.5)}]
+# NMOS rows: sinks (two units and a dummy at each end), tail (MS1 MT MN0 MT MS2, dummies)
+set wS [dw $SINK_NF $pp]
+set xs [expr {0.5 + $wS/2.0}]
+set xds [expr {0.5 + $wS + 1.0 + 1.435}]
+set wT [dw $TAIL_NF $pp]
+set xmt [expr {1.435 + 1.0 + $wT/2.0}]
+set xms [expr {1.435 + 1.0 + $wT + 1.0 + 0.79}]
+set xdt [expr {$xms + 0.79 + 1.0 + 1.435}]
+set RP 8.6                                        ;# row pitch
+set yc2 [expr {-$HQ - 4.2}]                       ;# tail row
+set yc1 [expr {$yc2 - $RP}]                       ;# sinks, M10a M11a
+set yc0 [expr {$yc1 - $RP}]                       ;# sinks, M11b M10b
+set ybot [expr {$yc0 - 5.85}]                     ;# the bottom rail's lower edge: the cell's
+# PMOS row: the M3/M4 block, MC3/MC4, MP0/MP1, M8/M9, the dummies; its ring's outer edge XP
+if {$M8_NF % 2} { error "olf_ota_lna: M8_NF must be even (its gate contacts alternate top and bottom)" }
+if {$M8_FW < 8.5} { error "olf_ota_lna: M8_FW under 8.5 um leaves no room for the row's five metal2 bands" }
+set hb [expr {[dw [expr {2*$LOAD_NF}] $pp]/2.0}]
+set xmc [expr {$hb + 1.0 + 1.435}]
+set xmp [expr {$hb + 1.0 + 2.87 + 1.5 + 0.79}]
+set w8 [dw $M8_NF $p8]
+set xm8 [expr {$hb + 1.0 + 2.87 + 1.5 + 1.58 + 1.5 + $w8/2.0}]
+set wpd [dw 2 $p8]
+set xpd [expr {$xm8 + $w8/2.0 + 1.0 + $wpd/2.0}]
+set XP [expr {$xpd + $wpd/2.0 + 1.0 + 2.0}]
+set yp [expr {$HQ + 4.4}]                         ;# the PMOS diffusions' lower edge
+set ytr [expr {$yp + max($M8_FW, $LOAD_FW, 6.0) + 1.0}]   ;# the vdd rail's lower edge
+# metal2 bands across the row (lower edges, above yp): x1p (A), x1n (B), ibias and nb (C),
+# M8/M9 drains (D, 1.6 um), sources (S, 1.6 um)
+set yA [expr {$yp + 0.8}];  set yB [expr {$yp + 2.0}];  set yC [expr {$yp + 3.2}]
+set yD [expr {$yp + 4.4}];  set yS [expr {$yp + 6.4}]
+# CMFB band: its tap bar's lower edge yb; the columns of the resistor block (units at -+3.6 ..
+# -+12.0, dummies at -+14.8, ring to -+16.7), the CM pair, its dummies, CCM, RZ
+set yb [expr {$ytr + 6.6}]
+set xrd 14.8
+set xri [expr {$xrd + 0.75 + 0.55}]
+set xmc1 [expr {$xri + 0.6 + 3.45 + 2.725 - 0.1}]
+set xmct [expr {$xmc1 + 6.05}]
+set xbd [expr {$xmct + 2.725 + 1.0 + 1.435}]
+set xccm [expr {$xbd + 7.54}]
+set xrz [expr {$xccm + 6.1 + 2.0 + $RZ_W/2.0 + 1.6}]
+set hz [expr {$RZ_L/2.0 + 2.02}]                  ;# RZ's metal1 half-height
+set yz [expr {$yb + 2.7 + $hz}]                    ;# RZ's centre
+set ytop [expr {$yb + 39.4}]                       ;# the cell's top edge (the pins' ends)
+# the vss frame's inner edge, every block inside it; the lanes outside it
+set XF [expr {ceil(10*max($xdq + 1.435 + 1.85, $xds + 1.435 + 1.0, $xdt + 1.435 + 1.5, \
+                          $xa + $cc2 + 1.0, $XP + 2.0, $xrz + $RZ_W/2.0 + 1.6 + 1.5))/10.0}]
+proc lane {k} { expr {$::XF + 3.3 + ($k - 1)*1.8} }
+set XE [expr {[lane 4] + 0.5}]                     ;# the cell's left and right edges
+# lane x, side p (left, negative) and side n (right, positive)
+set L_inp [expr {-[lane 1]}]; set L_x1p [expr {-[lane 2]}]; set L_ib [expr {-[lane 3]}]; set L_outp [expr {-[lane 4]}]
+set L_inn [lane 1];           set L_x1n [lane 2];           set L_nb [lane 3];          set L_outn [lane 4]
+puts [format "olf_ota_lna: frame at +-%.2f, PMOS ring +-%.2f, rows y %.2f %.2f %.2f, quad +-%.2f, PMOS %.2f, band %.2f, top %.2f" \
+          $XF $XP $yc0 $yc1 $yc2 $HQ $yp $yb $ytop]
 
 # ---------------------------------------------------------------- input quad
 # Sub-rows, top to bottom: 1a and 1b (A B B A), 2a and 2b (B A A B); device columns at qx.
 # Tail rails between 1a and 1b and between 2a and 2b take the source strips (odd) of both;
 # the gate channels: T above 1a, M between 1b and 2a, B below 2b.
-set pnf 25
-set pp 1.29
-set qx {-50.31 -16.77 16.77 50.31}
-# Each sub-row: name, centre, gate side, pattern (A: inp and x1p, B: inn and x1n), the drain
-# straps' y for A and for B, then its gate channel: the gate bar's y, the near track's net and y,
-# the far track's y, and the x offset of the jumpers to the far track. The pattern alone decides
-# each device's drain strap and gate track.
-#             name  centre side pattern    A x1p  B x1n   bar    near      far    jumper
-set subrows {{1a  34.2  t  {A B B A}  39.2  29.2   44.59 inp  45.65  46.85  0}
-             {1b  12.2  b  {A B B A}   7.2  17.2    1.81 inn   0.55  -0.55 -5}
-             {2a -12.2  t  {B A A B}  -7.2 -17.2   -1.81 inp  -0.55   0.55  5}
-             {2b -34.2  b  {B A A B} -39.2 -29.2  -44.59 inn -45.65 -46.85  0}}
+# Each sub-row's pattern (A: inp and x1p, B: inn and x1n) alone decides each unit's drain strap
+# and gate track: the quad's common centroid.
+set patterns {
+    1a {A B B A}
+    1b {A B B A}
+    2a {B A A B}
+    2b {B A A B}
+}
+# each sub-row: centre, gate side, the drain straps' y for A and for B, then its gate channel:
+# the gate bar's y, the near track's net and y, the far track's y, and the jumpers' x offset
+set subrows [list \
+    [list 1a $yc1a t [expr {$yc1a+$hw/2}] [expr {$yc1a-$hw/2}] [expr {$ytd+0.39}] inp [expr {$ytd+1.45}] [expr {$ytd+2.65}] 0] \
+    [list 1b $yc1b b [expr {$yc1b-$hw/2}] [expr {$yc1b+$hw/2}] 1.81 inn 0.55 -0.55 -5] \
+    [list 2a [expr {-$yc1b}] t [expr {-$yc1b+$hw/2}] [expr {-$yc1b-$hw/2}] -1.81 inp -0.55 0.55 5] \
+    [list 2b [expr {-$yc1a}] b [expr {-$yc1a-$hw/2}] [expr {-$yc1a+$hw/2}] [expr {-$ytd-0.39}] inn [expr {-$ytd-1.45}] [expr {-$ytd-2.65}] 0]]
 foreach row $subrows {
-    lassign $row name yc side pat ya yb
-    foreach cx $qx s $pat {
+    lassign $row name yc side ya yb_
+    foreach cx $qx s [dict get $patterns $name] {
         put pair$side $cx $yc
         # drains (even strips) on their side's strap
-        for {set k 0} {$k <= $pnf} {incr k 2} {
-            v1 [sx $cx $pnf $pp $k] [expr {$s eq "A" ? $ya : $yb}]
+        for {set k 0} {$k <= $PAIR_NF} {incr k 2} {
+            v1 [sx $cx $PAIR_NF $pp $k] [expr {$s eq "A" ? $ya : $yb_}]
         }
-        gatebar $cx $yc $pnf $pp 10 0.275 $side
+        gatebar $cx $yc $PAIR_NF $pp $hw 0.275 $side
     }
-    foreach cx {-69.015 69.015} { put dum$side $cx $yc }
-    # x1p straps run out to the left trunk, x1n straps to the right one
-    r m2 -77.0 [expr {$ya-0.4}] 66.6 [expr {$ya+0.4}]
-    r m2 -66.6 [expr {$yb-0.4}] 77.0 [expr {$yb+0.4}]
-    v2 -76.5 $ya
-    v2 76.5 $yb
+    foreach cx [list [expr {-$xdq}] $xdq] { put dum$side $cx $yc }
+    # x1p straps run out to the left lane, x1n straps to the right one
+    r m2 [expr {$L_x1p-0.5}] [expr {$ya-0.4}] $qend [expr {$ya+0.4}]
+    r m2 [expr {-$qend}] [expr {$yb_-0.4}] [expr {$L_x1n+0.5}] [expr {$yb_+0.4}]
+    vias 2 quad_x1p [expr {$L_x1p-0.4}] [expr {$ya-0.35}] [expr {$L_x1p+0.4}] [expr {$ya+0.35}]
+    vias 2 quad_x1n [expr {$L_x1n-0.4}] [expr {$yb_-0.35}] [expr {$L_x1n+0.4}] [expr {$yb_+0.35}]
 }
-# tail rails at y = +-23.2, each with a p+ tap under it (local interconnect only); source strips
-foreach yr {23.2 -23.2} {
-    r m1 -66.6 [expr {$yr-0.5}] 66.6 [expr {$yr+0.5}]
-    tapbar p -72.6 [expr {$yr-0.3}] 72.6 [expr {$yr+0.3}] 0 0.6
+# tail rails at y = +-yrail, each with a p+ tap under it (local interconnect only, out to the
+# frame's); source strips
+foreach yr [list $yrail [expr {-$yrail}]] {
+    r m1 [expr {-$qend}] [expr {$yr-0.5}] $qend [expr {$yr+0.5}]
+    tapbar p [expr {-$XF-1.0}] [expr {$yr-0.3}] [expr {$XF+1.0}] [expr {$yr+0.3}] 0 0.6
 }
+strap tail_rail m1 1.0
 foreach cx $qx {
-    for {set k 1} {$k <= $pnf} {incr k 2} {
-        set x [sx $cx $pnf $pp $k]
-        foreach {y1 y2} {23.65 24.3  22.1 22.75  -22.75 -22.1  -24.3 -23.65} {
-            r m1 [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2
+    for {set k 1} {$k <= $PAIR_NF} {incr k 2} {
+        set x [sx $cx $PAIR_NF $pp $k]
+        foreach s {1 -1} {
+            r m1 [expr {$x-0.115}] [expr {$s*$yrail+0.45}] [expr {$x+0.115}] [expr {$s*$yrail+1.1}]
+            r m1 [expr {$x-0.115}] [expr {$s*$yrail-1.1}] [expr {$x+0.115}] [expr {$s*$yrail-0.45}]
         }
     }
 }
@@ -210,8 +372,8 @@ proc jumper {x ybar ytrack} {
     v1 $x $ytrack
 }
 foreach row $subrows {
-    lassign $row name yc side pat ya yb ybar near ynear yfar joff
-    foreach cx $qx s $pat {
+    lassign $row name yc side ya yb_ ybar near ynear yfar joff
+    foreach cx $qx s [dict get $patterns $name] {
         if {($s eq "A") == ($near eq "inp")} {
             direct $cx $ybar $ynear
         } else {
@@ -219,31 +381,31 @@ foreach row $subrows {
         }
     }
 }
-# tracks across the whole quad, so that each sees both MIM arrays alike
-r m2 -74.5 45.4 66.6 45.9
-r m2 -66.6 46.6 74.5 47.1
-r m2 -66.6 0.3 74.5 0.8
-r m2 -74.5 -0.8 66.6 -0.3
-r m2 -66.6 -45.9 74.5 -45.4
-r m2 -74.5 -47.1 66.6 -46.6
-# p+ tap in the M channel, under its tracks (local interconnect only, tied to the ring)
-tapbar p -72.6 -0.3 72.6 0.3 0 0.6
-# inp and inn trunks (metal3) inside the x1p and x1n trunks
-r m3 -74.5 -47.1 -73.5 45.9
-foreach y {45.65 -0.55 -46.85} { v2 -74 $y }
-r m3 73.5 -45.9 74.5 47.1
-foreach y {46.85 0.55 -45.65} { v2 74 $y }
-# dummies: gate, drain and source on the guard ring (vss)
+# tracks across the whole quad, so that each sees both MIM arrays alike: inp's out to the left
+# lane, inn's to the right one
+set yT1 [expr {$ytd+1.45}]; set yT2 [expr {$ytd+2.65}]
+foreach {net y} [list inp $yT1 inn $yT2 inn 0.55 inp -0.55 inn [expr {-$yT1}] inp [expr {-$yT2}]] {
+    if {$net eq "inp"} {
+        r m2 [expr {$L_inp-0.5}] [expr {$y-0.25}] $qend [expr {$y+0.25}]
+        v2 $L_inp $y
+    } else {
+        r m2 [expr {-$qend}] [expr {$y-0.25}] [expr {$L_inn+0.5}] [expr {$y+0.25}]
+        v2 $L_inn $y
+    }
+}
+# p+ tap in the M channel, under its tracks (local interconnect only, out to the frame's)
+tapbar p [expr {-$XF-1.0}] -0.3 [expr {$XF+1.0}] 0.3 0 0.6
+# dummies: gate, drain and source on the frame (vss)
 foreach row $subrows {
     lassign $row name yc side
-    foreach cx {-69.015 69.015} {
+    foreach cx [list [expr {-$xdq}] $xdq] {
         if {$cx < 0} {
-            set x1 -72.6; set x2 [expr {[sx $cx 2 $pp 2] + 0.115}]
+            set x1 [expr {-$XF-0.5}]; set x2 [expr {[sx $cx 2 $pp 2] + 0.115}]
         } else {
-            set x1 [expr {[sx $cx 2 $pp 0] - 0.115}]; set x2 72.6
+            set x1 [expr {[sx $cx 2 $pp 0] - 0.115}]; set x2 [expr {$XF+0.5}]
         }
-        gatebar $cx $yc 2 $pp 10 0.275 $side $x1 $x2
-        set ye [expr {$side eq "t" ? $yc+10 : $yc-10}]
+        gatebar $cx $yc 2 $pp $hw 0.275 $side $x1 $x2
+        set ye [expr {$side eq "t" ? $yc+$hw : $yc-$hw}]
         for {set k 0} {$k <= 2} {incr k} {
             set x [sx $cx 2 $pp $k]
             if {$side eq "t"} {
@@ -254,359 +416,448 @@ foreach row $subrows {
         }
     }
 }
-# guard ring round the quad (p+, vss), continued down both sides past the NMOS rows
-ring p -72.9 -48.3 72.9 48.3
-tapbar p -72.9 -73.2 -72.3 -48.3 1 0.2
-tapbar p 72.3 -73.2 72.9 -48.3 1 0.2
-# the tail goes down to MT in three metal1 lines in the gaps between the device columns, then on
-# metal2 over the ring
-foreach x {-33.54 0 33.54} {
-    r m1 [expr {$x-0.2}] -47.45 [expr {$x+0.2}] 23.2
-    v1 $x -47.45
-    r m2 [expr {$x-0.3}] -51.5 [expr {$x+0.3}] -47.27
+# the quad's ring: top and bottom bars (p+, vss) between the frame's sides
+tapbar p [expr {-$XF-1.0}] [expr {-$HQ}] [expr {$XF+1.0}] [expr {-$HQ+0.6}] 1 0.2
+tapbar p [expr {-$XF-1.0}] [expr {$HQ-0.6}] [expr {$XF+1.0}] $HQ 1 0.2
+# the tail goes down to MT in three metal1 lines in the gaps between the device columns, through
+# a via1 group each just above the ring, then on metal2 over the ring to MT's drain strap
+set ytv [expr {-$HQ + 0.85}]
+foreach x [list [expr {-$cp}] 0 $cp] {
+    r m1 [expr {$x-0.3}] $ytv [expr {$x+0.3}] $yrail
+    vias 1 tail [expr {$x-0.5}] [expr {$ytv-0.13}] [expr {$x+0.5}] [expr {$ytv+0.13}]
+    r m2 [expr {$x-0.4}] [expr {$yc2+0.6}] [expr {$x+0.4}] [expr {$ytv+0.18}]
 }
+strap tail_line m1 0.6
+strap tail_drop m2 0.8
 
-# ---------------------------------------------------------------- NMOS rows
-# tail row (diffusion -55 to -50): MS1 | MT (45 fingers) | MN0 | MT (45) | MS2; then M10a | M11a
-# (-63.4 to -58.4) and M11b | M10b (-71.8 to -66.8). Gates on top (nb), sources down to a p+ tap
-# bar under each row, drains on metal2 straps.
-proc nrow {devs yc} {
-    global pp
-    foreach {cell cx nf} $devs {
-        put $cell $cx $yc
-        for {set k 1} {$k <= $nf} {incr k 2} {
-            set x [sx $cx $nf $pp $k]
-            r m1 [expr {$x-0.115}] [expr {$yc-3.6}] [expr {$x+0.115}] [expr {$yc-2.4}]
-        }
+# ---------------------------------------------------------------- the vss frame and the NMOS rows
+# the frame: a p+ tap bar up each side from the bottom rail to the band's tap bar, under 2 um of
+# metal1 (the rows' and rings' currents go down it to the bottom rail)
+foreach s {-1 1} {
+    set xc [expr {$s*($XF + 1.0)}]
+    tapbar p [expr {$xc-0.3}] $ybot [expr {$xc+0.3}] [expr {$yb+0.6}] 1 0.5 2.0
+}
+strap frame m1 2.0
+# a row's rail under its diffusion: p+ tap, metal1 of width rw up to yc - 2.85, metal2 over it,
+# joined by via1 groups along it; frame to frame
+proc rail {yc rw name} {
+    global XF
+    set y2 [expr {$yc - 2.85}]
+    set y1 [expr {$y2 - $rw}]
+    set ym [expr {($y1 + $y2)/2.0}]
+    tapbar p [expr {-$XF-1.0}] [expr {$ym-0.3}] [expr {$XF+1.0}] [expr {$ym+0.3}] 1 0.3 $rw
+    r m2 [expr {-$XF}] $y1 $XF $y2
+    set n [expr {int(floor(2*$XF/12.0))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [expr {-$XF + 0.8 + $i*(2*$XF - 1.6)/$n}]
+        vias 1 $name [expr {$x-0.6}] [expr {$y1+0.15}] [expr {$x+0.6}] [expr {$y2-0.15}]
     }
-    tapbar p -72.3 [expr {$yc-3.9}] 72.3 [expr {$yc-3.3}] 1 0.3
-    r m1 -72.6 [expr {$yc-3.745}] 72.6 [expr {$yc-3.455}]
+    strap $name m1 $rw
+    strap $name m2 $rw
 }
-set tailrow {n1 -62.565 1  n45 -31.605 45  n2 0 2  n45 31.605 45  n1 62.565 1}
-nrow $tailrow -52.5
-gatebar -62.565 -52.5 1 $pp 2.5 0.275 t -63.045 63.045
-foreach cx {-31.605 31.605} {
-    for {set k 0} {$k <= 45} {incr k 2} { v1 [sx $cx 45 $pp $k] -51.5 }
+# source strips (odd) of devices on a row down to its rail
+proc sources_down {cx nf yc} {
+    global pp
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        set x [sx $cx $nf $pp $k]
+        r m1 [expr {$x-0.115}] [expr {$yc-2.95}] [expr {$x+0.115}] [expr {$yc-2.4}]
+    }
 }
-r m2 -60.6 -51.9 60.6 -51.1
+# second-stage sinks, SINK_NF fingers a unit, two units a device, crossed over two rows: M10
+# (outp) drains run left to the outp lane on the row's upper strap, M11 (outn) drains right on
+# the lower; nb fed to the gate bar from the nb lane
+foreach {yc dirs} [list $yc1 [list [expr {-$xs}] l $xs r] $yc0 [list [expr {-$xs}] r $xs l]] {
+    rail $yc [expr {$yc == $yc0 ? 3.0 : 1.6}] [expr {$yc == $yc0 ? "rail_bottom" : "rail_sinks"}]
+    foreach {cx dir} $dirs {
+        put ns $cx $yc
+        sources_down $cx $SINK_NF $yc
+        if {$dir eq "l"} {
+            set y [expr {$yc+1}]
+            r m2 [expr {$L_outp-0.5}] [expr {$y-0.5}] [expr {[sx $cx $SINK_NF $pp $SINK_NF]+0.2}] [expr {$y+0.5}]
+            vias 2 sink_outp [expr {$L_outp-0.4}] [expr {$y-0.4}] [expr {$L_outp+0.4}] [expr {$y+0.4}]
+        } else {
+            set y [expr {$yc-1}]
+            r m2 [expr {[sx $cx $SINK_NF $pp 0]-0.2}] [expr {$y-0.5}] [expr {$L_outn+0.5}] [expr {$y+0.5}]
+            vias 2 sink_outn [expr {$L_outn-0.4}] [expr {$y-0.4}] [expr {$L_outn+0.4}] [expr {$y+0.4}]
+        }
+        for {set k 0} {$k <= $SINK_NF} {incr k 2} { v1 [sx $cx $SINK_NF $pp $k] $y }
+    }
+    strap sink_drain m2 1.0
+    gatebar [expr {-$xs}] $yc $SINK_NF $pp 2.5 0.275 t [expr {[gx [expr {-$xs}] $SINK_NF $pp 0]-0.48}] \
+        [expr {[gx $xs $SINK_NF $pp [expr {$SINK_NF-1}]]+0.48}]
+    set xf [gx $xs $SINK_NF $pp [expr {$SINK_NF-1}]]
+    v1 $xf [expr {$yc+2.89}]
+    r m2 [expr {$xf-0.2}] [expr {$yc+2.69}] [expr {$L_nb+0.5}] [expr {$yc+3.09}]
+    v2 $L_nb [expr {$yc+2.89}]
+    dummy n2 [expr {-$xds}] $yc [expr {-$XF-0.5}] [expr {$yc-3.0}] [expr {-$xds}] $yc
+    dummy n2 $xds $yc $xds [expr {$yc-3.0}] [expr {$XF+0.5}] $yc
+}
+# tail row: MS1 | MT | MN0 | MT | MS2, dummies at the ends; gates on top (nb), sources down to
+# the rail, MT's drains on a metal2 strap that the tail lines reach
+rail $yc2 1.6 rail_tail
+foreach {cell cx nf} [list n1 [expr {-$xms}] 1  nt [expr {-$xmt}] $TAIL_NF  n2 0 2  nt $xmt $TAIL_NF  n1 $xms 1] {
+    put $cell $cx $yc2
+    sources_down $cx $nf $yc2
+}
+gatebar [expr {-$xms}] $yc2 1 $pp 2.5 0.275 t [expr {[gx [expr {-$xms}] 1 $pp 0]-0.48}] [expr {[gx $xms 1 $pp 0]+0.48}]
+foreach cx [list [expr {-$xmt}] $xmt] {
+    for {set k 0} {$k <= $TAIL_NF} {incr k 2} { v1 [sx $cx $TAIL_NF $pp $k] [expr {$yc2+1}] }
+}
+r m2 [expr {[sx [expr {-$xmt}] $TAIL_NF $pp 0]-0.2}] [expr {$yc2+0.6}] [expr {[sx $xmt $TAIL_NF $pp $TAIL_NF]+0.2}] [expr {$yc2+1.4}]
+strap mt_drain m2 0.8
 # MN0, the diode: its drains (even) up to the gate bar
 foreach k {0 2} {
     set x [sx 0 2 $pp $k]
-    r m1 [expr {$x-0.115}] -50.1 [expr {$x+0.115}] -49.7
+    r m1 [expr {$x-0.115}] [expr {$yc2+2.4}] [expr {$x+0.115}] [expr {$yc2+2.8}]
 }
-# MS1 and MS2 (start sinks) to the x1p and x1n trunks
-v1 [sx -62.565 1 $pp 0] -53.5
-r m2 -77.0 -53.9 [expr {[sx -62.565 1 $pp 0]+0.2}] -53.1
-v2 -76.5 -53.5
-v1 [sx 62.565 1 $pp 0] -53.5
-r m2 [expr {[sx 62.565 1 $pp 0]-0.2}] -53.9 77.0 -53.1
-v2 76.5 -53.5
-# second-stage sinks, 110 fingers each as two units of 55, crossed over two rows: M10 (outp)
-# drains run left to the outp trunk on the row's upper strap, M11 (outn) drains right on the lower
-foreach {yc dirs} {-60.9 {-36.12 l 36.12 r}  -69.3 {-36.12 r 36.12 l}} {
-    nrow {n55 -36.12 55  n55 36.12 55} $yc
-    gatebar -36.12 $yc 55 $pp 2.5 0.275 t -71.43 71.43
-    foreach {cx dir} $dirs {
-        if {$dir eq "l"} {
-            set y [expr {$yc+1}]
-            r m2 -80.5 [expr {$y-0.4}] [expr {[sx $cx 55 $pp 54]+0.2}] [expr {$y+0.4}]
-            v2 -80 $y
-        } else {
-            set y [expr {$yc-1}]
-            r m2 [expr {[sx $cx 55 $pp 0]-0.2}] [expr {$y-0.4}] 80.5 [expr {$y+0.4}]
-            v2 80 $y
-        }
-        for {set k 0} {$k <= 55} {incr k 2} { v1 [sx $cx 55 $pp $k] $y }
-    }
-}
+# MS1 and MS2 (start sinks) to the x1p and x1n lanes
+set x [sx [expr {-$xms}] 1 $pp 0]
+v1 $x [expr {$yc2-1}]
+r m2 [expr {$L_x1p-0.5}] [expr {$yc2-1.4}] [expr {$x+0.2}] [expr {$yc2-0.6}]
+v2 $L_x1p [expr {$yc2-1}]
+set x [sx $xms 1 $pp 0]
+v1 $x [expr {$yc2-1}]
+r m2 [expr {$x-0.2}] [expr {$yc2-1.4}] [expr {$L_x1n+0.5}] [expr {$yc2-0.6}]
+v2 $L_x1n [expr {$yc2-1}]
+# nb from its lane to the gate bar's right end
+set xf [gx $xms 1 $pp 0]
+v1 $xf [expr {$yc2+2.89}]
+r m2 [expr {$xf-0.2}] [expr {$yc2+2.69}] [expr {$L_nb+0.5}] [expr {$yc2+3.09}]
+v2 $L_nb [expr {$yc2+2.89}]
+dummy n2 [expr {-$xdt}] $yc2 [expr {-$XF-0.5}] [expr {$yc2-3.0}] [expr {-$xdt}] $yc2
+dummy n2 $xdt $yc2 $xdt [expr {$yc2-3.0}] [expr {$XF+0.5}] $yc2
 
 # ---------------------------------------------------------------- PMOS row
-# One n-well (49.4 to 65) with an n+ ring on vdd. Diffusions start at y = 52.7; gates below on
-# metal1 bars (M8/M9 also above: their contacts alternate), sources up to the ring's top bar,
-# drains on metal2 straps. Left to right: M8 M3 MC3 MP0 | MP1 MC4 M4 M9.
-set yp 52.7
-r nwell -66.7 49.4 66.7 65.0
-ring n -66.5 49.6 66.5 64.8
-put m8 -58 [expr {$yp+5}]
-put m8 58 [expr {$yp+5}]
-put m3 -23.14 [expr {$yp+3.065}]
-put m3 23.14 [expr {$yp+3.065}]
-put mc3 -5.225 [expr {$yp+3}]
-put mc3 5.225 [expr {$yp+3}]
-put mp -1.5 [expr {$yp+2}]
-put mp 1.5 [expr {$yp+2}]
-# sources (odd strips) of the L = 1 devices up to the ring
-foreach {cx nf ytop} {-23.14 23 58.83  23.14 23 58.83  -5.225 2 58.7  5.225 2 58.7  -1.5 1 56.7  1.5 1 56.7} {
+# One n-well with an n+ ring on vdd: its top bar is the vdd rail (2 um of metal1 under 2.4 um of
+# metal2, which runs on to the cell's left and right edges: the vdd pins), its sides carry 2 um
+# of metal1. Diffusions start at y = yp; gates below on metal1 bars (M8/M9 also above: their
+# contacts alternate). The L = 1 devices' sources go up to the rail on metal1; M8's and M9's
+# sources (S) and drains (D) run out on metal2 straps, to the ring's side and to the outp / outn
+# lane. Left to right: D M8 MP0 MC3 [M3/M4] MC4 MP1 M9 D.
+r nwell [expr {-$XP-0.2}] [expr {$yp-3.3}] [expr {$XP+0.2}] [expr {$ytr+2.2}]
+tapbar n [expr {-$XP}] [expr {$yp-3.1}] $XP [expr {$yp-2.5}] 1 0.2
+tapbar n [expr {-$XP}] [expr {$ytr+0.7}] $XP [expr {$ytr+1.3}] 1 0.2 2.0
+tapbar n [expr {-$XP}] [expr {$yp-3.1}] [expr {-$XP+0.6}] [expr {$ytr+1.3}] 1 0.5 2.0 0.7
+tapbar n [expr {$XP-0.6}] [expr {$yp-3.1}] $XP [expr {$ytr+1.3}] 1 0.5 2.0 -0.7
+strap vdd_rail m1 2.0
+strap vdd_ring_side m1 2.0
+r m2 [expr {-$XE}] [expr {$ytr-0.1}] $XE [expr {$ytr+2.3}]
+strap vdd_rail m2 2.4
+# the rail's metal1 and metal2 joined at both corners and along the row
+vias 1 vdd_corner [expr {-$XP+0.1}] [expr {$ytr+0.1}] [expr {-$XP+1.9}] [expr {$ytr+1.9}]
+vias 1 vdd_corner [expr {$XP-1.9}] [expr {$ytr+0.1}] [expr {$XP-0.1}] [expr {$ytr+1.9}]
+set n [expr {int(floor(2*$XP/15.0))}]
+for {set i 1} {$i < $n} {incr i} {
+    set x [expr {-$XP + $i*2*$XP/$n}]
+    vias 1 vdd_rail [expr {$x-0.6}] [expr {$ytr+0.2}] [expr {$x+0.6}] [expr {$ytr+1.8}]
+}
+set yc8 [expr {$yp + $M8_FW/2.0}]
+put m34 0 [expr {$yp + $LOAD_FW/2.0}]
+foreach s {-1 1} {
+    put m8 [expr {$s*$xm8}] $yc8
+    put mc [expr {$s*$xmc}] [expr {$yp+3}]
+    put mp [expr {$s*$xmp}] [expr {$yp+2}]
+    # the end dummy, tied to the ring's side
+    if {$s < 0} {
+        dummy pd [expr {-$xpd}] $yc8 [expr {-$XP+1.9}] $yc8 [expr {-$xpd}] $yc8
+    } else {
+        dummy pd $xpd $yc8 $xpd $yc8 [expr {$XP-1.9}] $yc8
+    }
+}
+# sources (odd strips) of the L = 1 devices up to the rail
+set nl [expr {2*$LOAD_NF}]
+foreach {cx nf ytop_} [list 0 $nl [expr {$yp+$LOAD_FW}]  [expr {-$xmc}] 2 [expr {$yp+6}]  $xmc 2 [expr {$yp+6}] \
+                           [expr {-$xmp}] 1 [expr {$yp+4}]  $xmp 1 [expr {$yp+4}]] {
     for {set k 1} {$k <= $nf} {incr k 2} {
         set x [sx $cx $nf $pp $k]
-        r m1 [expr {$x-0.115}] [expr {$ytop-0.1}] [expr {$x+0.115}] 64.6
+        r m1 [expr {$x-0.115}] [expr {$ytop_-0.1}] [expr {$x+0.115}] [expr {$ytr+0.1}]
     }
 }
-# M3 and M4 drains: x1p and x1n straps at y 55.7, out to the trunks
-foreach cx {-23.14 23.14} {
-    for {set k 0} {$k <= 23} {incr k 2} { v1 [sx $cx 23 $pp $k] 55.7 }
-}
-r m2 -77.0 55.3 [expr {[sx -23.14 23 $pp 22]+0.2}] 56.1
-r m2 [expr {[sx 23.14 23 $pp 0]-0.2}] 55.3 77.0 56.1
-v2 -76.5 55.7
-v2 76.5 55.7
-# M8 and M9 (pitch 0.54): sources (odd) on a strap at 57.7 to the ring's side bar, drains (even)
-# on a strap at 60.2 to the outp and outn trunks; gate bars above and below, joined at the inner
-# end, and fed from the x1p and x1n trunks on the lower bar's outer end
-set p8 0.54
-foreach cx {-58 58} {
-    for {set k 1} {$k <= 24} {incr k 2} { v1 [sx $cx 24 $p8 $k] 57.7 }
-    for {set k 0} {$k <= 24} {incr k 2} { v1 [sx $cx 24 $p8 $k] 60.2 }
-}
-r m2 -66.4 57.3 [expr {[sx -58 24 $p8 23]+0.2}] 58.1
-r m2 [expr {[sx 58 24 $p8 1]-0.2}] 57.3 66.4 58.1
-v1 -66.2 57.7
-v1 66.2 57.7
-r m2 -80.5 59.8 [expr {[sx -58 24 $p8 24]+0.2}] 60.6
-r m2 [expr {[sx 58 24 $p8 0]-0.2}] 59.8 80.5 60.6
-v2 -80 60.2
-v2 80 60.2
-# gate bars: top pads on odd fingers, bottom pads on even ones
-foreach cx {-58 58} {
-    set s [expr {$cx < 0 ? 1 : -1}]
-    # the joint at the inner end, 7.1 um from the centre
-    set xj [expr {$cx + $s*7.1}]
-    if {$cx < 0} {
-        gatebar $cx 57.7 24 $p8 5 0.32 t [expr {[gx $cx 24 $p8 1]-0.145}] [expr {$xj+0.2}]
-        gatebar $cx 57.7 24 $p8 5 0.32 b [expr {[gx $cx 24 $p8 0]-0.145}] [expr {$xj+0.2}]
-        set xv [gx $cx 24 $p8 0]
+# M3 and M4: drains alternate in pairs along the block (strip 4j: A, x1p; strip 4j+2: B, x1n), on
+# the straps A and B, out to the x1p and x1n lanes
+set lastA 0; set firstB ""
+for {set k 0} {$k <= $nl} {incr k 2} {
+    set x [sx 0 $nl $pp $k]
+    if {$k % 4 == 0} {
+        v1 $x [expr {$yA+0.4}]; set lastA $x
     } else {
-        gatebar $cx 57.7 24 $p8 5 0.32 t [expr {$xj-0.2}] [expr {[gx $cx 24 $p8 23]+0.145}]
-        gatebar $cx 57.7 24 $p8 5 0.32 b [expr {$xj-0.2}] [expr {[gx $cx 24 $p8 22]+0.145}]
-        set xv [gx $cx 24 $p8 22]
+        v1 $x [expr {$yB+0.4}]; if {$firstB eq ""} { set firstB $x }
     }
-    r m1 [expr {$xj-0.2}] 52.035 [expr {$xj+0.2}] 63.365
-    v1 $xv 52.265
 }
-r m2 -77.0 52.065 [expr {[gx -58 24 $p8 0]+0.2}] 52.465
-r m2 [expr {[gx 58 24 $p8 22]-0.2}] 52.065 77.0 52.465
-v2 -76.5 52.265
-v2 76.5 52.265
-# M3 + MC3 gate bar (vcmfb; MC3's drains, the even strips, down to it), MP0 + MP1 (ibias; MP0's
-# drain down to it), MC4 (cmr; its drains down), M4 (vcmfb)
-gatebar -23.14 55.765 23 $pp 3.065 0.32 b [expr {[gx -23.14 23 $pp 0]-0.48}] [expr {[sx -5.225 2 $pp 2]+0.2}]
-gatebar -1.5 54.7 1 $pp 2 0.32 b [expr {[sx -1.5 1 $pp 0]-0.2}] [expr {[gx 1.5 1 $pp 0]+0.48}]
-gatebar 5.225 55.7 2 $pp 3 0.32 b [expr {[sx 5.225 2 $pp 0]-0.2}] [expr {[sx 5.225 2 $pp 2]+0.2}]
-gatebar 23.14 55.765 23 $pp 3.065 0.32 b [expr {[gx 23.14 23 $pp 0]-0.48}] [expr {[gx 23.14 23 $pp 22]+0.48}]
-foreach x [list [sx -5.225 2 $pp 0] [sx -5.225 2 $pp 2] [sx -1.5 1 $pp 0] [sx 5.225 2 $pp 0] [sx 5.225 2 $pp 2]] {
-    r m1 [expr {$x-0.115}] 52.4 [expr {$x+0.115}] 52.8
+r m2 [expr {$L_x1p-0.5}] $yA [expr {$lastA+0.2}] [expr {$yA+0.8}]
+r m2 [expr {$firstB-0.2}] $yB [expr {$L_x1n+0.5}] [expr {$yB+0.8}]
+vias 2 load_x1p [expr {$L_x1p-0.4}] [expr {$yA+0.05}] [expr {$L_x1p+0.4}] [expr {$yA+0.75}]
+vias 2 load_x1n [expr {$L_x1n-0.4}] [expr {$yB+0.05}] [expr {$L_x1n+0.4}] [expr {$yB+0.75}]
+strap load_drain m2 0.8
+# M8 and M9 (pitch p8): sources (odd) on the S strap, out over the dummy to the ring's side and
+# down to its metal1 by a via1 group; drains (even) on the D strap out to the outp / outn lane.
+# Each strip takes its strap by a via1 group the strap's height.
+foreach s {-1 1} {
+    set cx [expr {$s*$xm8}]
+    for {set k 0} {$k <= $M8_NF} {incr k} {
+        set x [sx $cx $M8_NF $p8 $k]
+        if {$k % 2} {
+            vias 1 m8_source_strip [expr {$x-0.13}] [expr {$yS+0.2}] [expr {$x+0.13}] [expr {$yS+1.4}]
+        } else {
+            vias 1 m8_drain_strip [expr {$x-0.13}] [expr {$yD+0.2}] [expr {$x+0.13}] [expr {$yD+1.4}]
+        }
+    }
+    set xin [expr {$s < 0 ? [sx $cx $M8_NF $p8 [expr {$M8_NF-1}]]+0.2 : [sx $cx $M8_NF $p8 1]-0.2}]
+    set xdin [expr {$s < 0 ? [sx $cx $M8_NF $p8 $M8_NF]+0.2 : [sx $cx $M8_NF $p8 0]-0.2}]
+    set lane [expr {$s < 0 ? $L_outp : $L_outn}]
+    r m2 [expr {$s*($XP-0.1)}] $yS $xin [expr {$yS+1.6}]
+    vias 1 m8_source_ring [expr {$s*$XP-$s*0.1}] [expr {$yS+0.1}] [expr {$s*$XP-$s*1.9}] [expr {$yS+1.5}]
+    r m2 [expr {$lane+$s*0.5}] $yD $xdin [expr {$yD+1.6}]
+    vias 2 m8_drain_lane [expr {$lane-0.4}] [expr {$yD+0.1}] [expr {$lane+0.4}] [expr {$yD+1.5}]
 }
-# vcmfb: MC3's bar to M4's on metal2 below the row, and up to MC1 on metal3
-v1 -5.225 52.265
-v1 23.14 52.265
-r m2 -5.425 50.8 -5.025 52.45
-r m2 22.94 50.8 23.34 52.45
-r m2 -5.425 50.8 23.34 51.3
-# trunks: x1p and x1n (inside), outp and outn (outside)
-r m3 -77.0 -53.9 -76.0 56.1
-r m3 76.0 -53.9 77.0 56.1
-r m3 -80.5 -70.7 -79.5 60.6
-r m3 79.5 -70.7 80.5 60.6
-# ibias: a metal3 stub below the row for the port
-stack 0 52.265 1 3
-r m3 -0.2 49.0 0.2 52.45
-# nb: MP1's drain (metal2 jog, clear of MP1's source) up on metal2 at x = 2 to the CMFB tails,
-# and down on metal3 to a metal2 line under the row that runs left to a metal3 line between the
-# outp and x1p trunks, which feeds the three NMOS rows' gate bars from their left ends
-v1 [sx 1.5 1 $pp 0] 54.7
-r m2 [expr {[sx 1.5 1 $pp 0]-0.2}] 54.5 2.2 54.9
-r m2 1.8 54.5 2.2 77.8
-v2 2.0 54.7
-r m3 1.8 48.95 2.2 54.7
-v2 2.0 48.95
-r m2 -78.45 48.75 2.2 49.15
-v2 -78.25 48.95
-r m3 -78.45 -66.41 -78.05 48.95
-foreach {y xb} {-49.61 -62.8  -58.01 -71.1  -66.41 -71.1} {
-    v2 -78.25 $y
-    r m2 -78.45 [expr {$y-0.2}] [expr {$xb+0.2}] [expr {$y+0.2}]
-    v1 $xb $y
+strap m8_source m2 1.6
+strap m8_drain m2 1.6
+# M8/M9 gate bars: top pads on odd fingers, bottom pads on even ones, joined at the inner end;
+# fed from the x1p / x1n lane on the lower bar's outer end
+foreach s {-1 1} {
+    set cx [expr {$s*$xm8}]
+    set xj [expr {$cx - $s*($w8/2.0 + 0.475)}]
+    if {$s < 0} {
+        gatebar $cx $yc8 $M8_NF $p8 [expr {$M8_FW/2.0}] 0.32 t [expr {[gx $cx $M8_NF $p8 1]-0.145}] [expr {$xj+0.2}]
+        gatebar $cx $yc8 $M8_NF $p8 [expr {$M8_FW/2.0}] 0.32 b [expr {[gx $cx $M8_NF $p8 0]-0.145}] [expr {$xj+0.2}]
+        set xv [gx $cx $M8_NF $p8 0]
+        set lane $L_x1p
+    } else {
+        gatebar $cx $yc8 $M8_NF $p8 [expr {$M8_FW/2.0}] 0.32 t [expr {$xj-0.2}] [expr {[gx $cx $M8_NF $p8 [expr {$M8_NF-1}]]+0.145}]
+        gatebar $cx $yc8 $M8_NF $p8 [expr {$M8_FW/2.0}] 0.32 b [expr {$xj-0.2}] [expr {[gx $cx $M8_NF $p8 [expr {$M8_NF-2}]]+0.145}]
+        set xv [gx $cx $M8_NF $p8 [expr {$M8_NF-2}]]
+        set lane $L_x1n
+    }
+    r m1 [expr {$xj-0.2}] [expr {$yp-0.665}] [expr {$xj+0.2}] [expr {$yp+$M8_FW+0.665}]
+    v1 $xv [expr {$yp-0.435}]
+    r m2 [expr {min($lane,$xv)-0.5}] [expr {$yp-0.635}] [expr {max($lane,$xv)+0.5}] [expr {$yp-0.235}]
+    v2 $lane [expr {$yp-0.435}]
 }
-# vss from the CMFB band down to the quad's ring, on metal3 at x = +-69 (clear of the MIMs)
-foreach x {-69 69} {
-    stack $x 48.0 1 3
-    stack $x 69.9 1 3
-    r m3 [expr {$x-0.3}] 48.0 [expr {$x+0.3}] 69.9
+# M3/M4 and MC3's gate bar (vcmfb; MC3's drains, the even strips, down to it); MC4's (cmr; its
+# drains down); MP0's and MP1's (ibias; MP0's drain down), joined by a metal2 line under the row
+gatebar 0 [expr {$yp+$LOAD_FW/2.0}] $nl $pp [expr {$LOAD_FW/2.0}] 0.32 b [expr {[sx [expr {-$xmc}] 2 $pp 0]-0.2}] [expr {[gx 0 $nl $pp [expr {$nl-1}]]+0.48}]
+gatebar $xmc [expr {$yp+3}] 2 $pp 3 0.32 b [expr {[sx $xmc 2 $pp 0]-0.2}] [expr {[sx $xmc 2 $pp 2]+0.2}]
+foreach s {-1 1} {
+    gatebar [expr {$s*$xmp}] [expr {$yp+2}] 1 $pp 2 0.32 b [expr {[sx [expr {$s*$xmp}] 1 $pp 0]-0.2}] [expr {[gx [expr {$s*$xmp}] 1 $pp 0]+0.48}]
+    set x [gx [expr {$s*$xmp}] 1 $pp 0]
+    v1 $x [expr {$yp-0.435}]
+    r m2 [expr {$x-0.2}] [expr {$yp-1.6}] [expr {$x+0.2}] [expr {$yp-0.3}]
+}
+r m2 [expr {-$xmp-0.2}] [expr {$yp-1.6}] [expr {$xmp+0.2}] [expr {$yp-1.2}]
+foreach x [list [sx [expr {-$xmc}] 2 $pp 0] [sx [expr {-$xmc}] 2 $pp 2] [sx [expr {-$xmp}] 1 $pp 0] [sx $xmc 2 $pp 0] [sx $xmc 2 $pp 2]] {
+    r m1 [expr {$x-0.115}] [expr {$yp-0.3}] [expr {$x+0.115}] [expr {$yp+0.1}]
+}
+# ibias: MP0's drain out on band C to the ibias lane; nb: MP1's drain out on band C to the nb lane
+set x [sx [expr {-$xmp}] 1 $pp 0]
+v1 $x [expr {$yC+0.4}]
+r m2 [expr {$L_ib-0.5}] $yC [expr {$x+0.2}] [expr {$yC+0.8}]
+v2 $L_ib [expr {$yC+0.4}]
+set x [sx $xmp 1 $pp 0]
+v1 $x [expr {$yC+0.4}]
+r m2 [expr {$x-0.2}] $yC [expr {$L_nb+0.5}] [expr {$yC+0.8}]
+v2 $L_nb [expr {$yC+0.4}]
+# vcmfb (MC3's bar) and cmr (MC4's bar): up on metal3 to the band
+foreach s {-1 1} {
+    set x [expr {$s*$xmc}]
+    v1 $x [expr {$yp-0.435}]
+    v2 $x [expr {$yp-0.435}]
+    r m3 [expr {$x-0.2}] [expr {$yp-0.435}] [expr {$x+0.2}] [expr {$yb-2.3}]
 }
 
 # ---------------------------------------------------------------- Cc over the quad
-# CCP and CCN: 6 MIM units of 30 x 30 um each (10.9 pF), as 2 x 3 arrays from the generator (which
-# joins each column's plates on metal4), over the input quad: CCP over its left half, CCN (the
-# same array mirrored) over its right half. The cover is mirror-symmetric in x and y, so the
-# quad's A and B devices see it alike (common centroid kept), and each of the quad's metal2
-# lines runs under both arrays, so their coupling to outp and outn cancels differentially.
-# Inside the quad only metal1 and metal2 are used (no via2 near a MIM: capm.8).
-# Bottom plates: the columns' plates joined on metal3, the outer via3 strips to the outp / outn
-# trunk on a metal4 bar at y = 0. Top plates: a metal4 bar above the array (zp, zn) to RZP / RZN.
-dev cc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 3} mimcap
+# CCP and CCN: CC_NX x CC_NY MIM units each (the generator joins each column's plates on metal4),
+# over the input quad: CCP over its left half, CCN (the same array mirrored) over its right half.
+# The cover is mirror-symmetric in x and y, so the quad's A and B devices see it alike (common
+# centroid kept), and each of the quad's metal2 lines runs under both arrays, so their coupling
+# to outp and outn cancels differentially. Inside the quad only metal1 and metal2 are used (no
+# via2 near a MIM: capm.8). Bottom plates: the columns' plates joined on metal3, the outer
+# column's via3 strip to the outp / outn lane on a metal4 bar at y = 0. Top plates: a metal4 bar
+# above the array (zp, zn) to RZP / RZN.
 lassign $ref(cc) rx ry
 box values 0 0 0 0
-getcell ${top}_cc h child ${rx}um ${ry}um parent -32.7um 0um
-put cc 32.7 0
+getcell ${top}_cc h child ${rx}um ${ry}um parent -${xa}um 0um
+put cc $xa 0
 foreach s {-1 1} {
-    set xm [expr {$s*(32.7 - $rx)}]
-    r m3 [expr {$xm-0.7}] -46.8 [expr {$xm+0.7}] 46.8
-    foreach dx {-16.53 16.53} {
-        set x [expr {$s*32.7 + $dx}]
-        r m4 [expr {$x-0.26}] 47.0 [expr {$x+0.26}] 48.9
+    for {set j 0} {$j < $CC_NX - 1} {incr j} {
+        set xm [expr {$s*($xa + $coff + ($j + 0.5 - ($CC_NX-1)/2.0)*$dxc)}]
+        r m3 [expr {$xm-0.7}] [expr {-$hA}] [expr {$xm+0.7}] $hA
     }
-    r m4 [expr {$s < 0 ? -52.3 : 15.91}] 47.9 [expr {$s < 0 ? -15.91 : 52.3}] 48.9
-    v3 [expr {$s*80}] 0
-    r m4 [expr {$s < 0 ? -80.16 : 65.37}] -0.5 [expr {$s < 0 ? -65.37 : 80.16}] 0.5
+    set xin ""
+    for {set j 0} {$j < $CC_NX} {incr j} {
+        set x [expr {$s*($xa + ($j - ($CC_NX-1)/2.0)*$dxc)}]
+        r m4 [expr {$x-0.26}] [expr {$hA+0.2}] [expr {$x+0.26}] [expr {$hA+2.1}]
+        if {$xin eq "" || abs($x) < abs($xin)} { set xin $x }
+    }
+    r m4 [expr {min($xin - $s*0.26, $s*($xrz+0.3))}] [expr {$hA+1.1}] [expr {max($xin - $s*0.26, $s*($xrz+0.3))}] [expr {$hA+2.1}]
+    set lane [expr {$s < 0 ? $L_outp : $L_outn}]
+    v3 $lane 0
+    set xo [expr {$s*($xa + $cc2 - 0.52)}]
+    r m4 [expr {min($lane,$xo)-0.16}] -0.5 [expr {max($lane,$xo)+0.16}] 0.5
 }
 
-# ---------------------------------------------------------------- CMFB band (y 69.6 to 108)
-# Above the PMOS row, left to right: RZP | CCMP | MCT1 MC1 | the sensing and degeneration
-# resistors | MC2 MCT2 | CCMN | RZN, on one p+ tap bar (vss) at y 69.6.
-# x1p and x1n: their trunks up to a metal2 channel (y 66.25) that runs out to RZP and RZN
-r m3 -77.0 56.1 -76.0 66.5
-r m3 76.0 56.1 77.0 66.5
-v2 -76.5 66.25
-v2 76.5 66.25
-r m2 -76.7 66.05 -51.8 66.45
-r m2 51.8 66.05 76.7 66.45
-tapbar p -69.3 69.6 69.3 70.2 1 0.3
-# outp and outn trunks up to the band
-r m3 -80.5 60.6 -79.5 105.5
-r m3 79.5 60.6 80.5 106.5
-# CM pair and tails, W = 20 as 4 fingers each (diffusion 71 to 76): MCT1 MC1 left of the
-# resistors, MC2 MCT2 right of them
-foreach cx {-26.5 -20.45 20.45 26.5} { put n4 $cx 73.5 }
-foreach cx {-26.5 26.5} {
+# ---------------------------------------------------------------- CMFB band
+# Above the PMOS row, left to right: RZP | CCMP | D MCT1 MC1 | the sensing and degeneration
+# resistors | MC2 MCT2 D | CCMN | RZN, on one p+ tap bar (vss) at y = yb between the frame's sides.
+# x1p and x1n: their lanes up to a metal2 channel that runs out to RZP and RZN
+foreach s {-1 1} {
+    set lane [expr {$s < 0 ? $L_x1p : $L_x1n}]
+    v2 $lane [expr {$yb-3.35}]
+    r m2 [expr {$lane+$s*0.5}] [expr {$yb-3.55}] [expr {$s*($xrz-0.2)}] [expr {$yb-3.15}]
+}
+tapbar p [expr {-$XF-1.0}] $yb [expr {$XF+1.0}] [expr {$yb+0.6}] 1 0.3
+# CM pair and tails, W = 20 as 4 fingers each: D MCT1 MC1 left of the resistors, MC2 MCT2 D
+# right of them
+set ycm [expr {$yb+3.9}]
+foreach cx [list [expr {-$xmct}] [expr {-$xmc1}] $xmc1 $xmct] { put n4 $cx $ycm }
+foreach cx [list [expr {-$xmct}] $xmct] {
     for {set k 1} {$k <= 4} {incr k 2} {
         set x [sx $cx 4 $pp $k]
-        r m1 [expr {$x-0.115}] 69.9 [expr {$x+0.115}] 71.1
+        r m1 [expr {$x-0.115}] [expr {$yb+0.3}] [expr {$x+0.115}] [expr {$yb+1.5}]
     }
 }
+dummy n2 [expr {-$xbd}] $ycm [expr {-$xbd}] [expr {$yb+0.2}] [expr {-$xbd}] $ycm
+dummy n2 $xbd $ycm $xbd [expr {$yb+0.2}] $xbd $ycm
 # sc1: MCT1's drains (even) and MC1's sources (odd); sc2 the mirror. vcmfb: MC1's drains; cmr: MC2's
-foreach {cx par y} {-26.5 0 72.5  -20.45 1 72.5  20.45 1 72.5  26.5 0 72.5  -20.45 0 74.5  20.45 0 74.5} {
-    for {set k $par} {$k <= 4} {incr k 2} { v1 [sx $cx 4 $pp $k] $y }
+foreach {cx par y} [list [expr {-$xmct}] 0 2.9  [expr {-$xmc1}] 1 2.9  $xmc1 1 2.9  $xmct 0 2.9 \
+                        [expr {-$xmc1}] 0 4.9  $xmc1 0 4.9] {
+    for {set k $par} {$k <= 4} {incr k 2} { v1 [sx $cx 4 $pp $k] [expr {$yb+$y}] }
 }
-r m2 -29.28 72.1 -16.8 72.9
-r m2 16.8 72.1 29.28 72.9
-r m2 -23.23 74.1 -17.67 74.9
-r m2 17.67 74.1 23.23 74.9
-foreach cx {-26.5 -20.45 20.45 26.5} { gatebar $cx 73.5 4 $pp 2.5 0.275 t }
-# vcmfb and cmr from the PMOS row: metal3 up, metal2 out under the sc lines, metal3 up again
+set xland [expr {$xmc1 - 3.45}]   ;# where RDEG's ends land on the sc straps
+r m2 [expr {[sx [expr {-$xmct}] 4 $pp 0]-0.2}] [expr {$yb+2.5}] [expr {-$xland+0.2}] [expr {$yb+3.3}]
+r m2 [expr {$xland-0.2}] [expr {$yb+2.5}] [expr {[sx $xmct 4 $pp 4]+0.2}] [expr {$yb+3.3}]
+foreach cx [list [expr {-$xmc1}] $xmc1] {
+    r m2 [expr {[sx $cx 4 $pp 0]-0.2}] [expr {$yb+4.5}] [expr {[sx $cx 4 $pp 4]+0.2}] [expr {$yb+5.3}]
+}
+foreach cx [list [expr {-$xmct}] [expr {-$xmc1}] $xmc1 $xmct] { gatebar $cx $ycm 4 $pp 2.5 0.275 t }
+# vcmfb and cmr from the PMOS row: metal3 up (above), metal2 out under the sc lines, metal3 up again
 foreach s {-1 1} {
-    set xr [expr {$s*5.225}]
-    set xd [expr {$s*21.5}]
-    v2 $xr 52.265
-    r m3 [expr {$xr-0.2}] 52.265 [expr {$xr+0.2}] 67.3
-    v2 $xr 67.3
-    r m2 [expr {min($xr,$xd)-0.2}] 67.1 [expr {max($xr,$xd)+0.2}] 67.5
-    v2 $xd 67.3
-    r m3 [expr {$xd-0.2}] 67.3 [expr {$xd+0.2}] 74.5
-    v2 $xd 74.5
+    set xr [expr {$s*$xmc}]
+    set xd [expr {$s*($xmc1+1.05)}]
+    v2 $xr [expr {$yb-2.3}]
+    r m2 [expr {min($xr,$xd)-0.2}] [expr {$yb-2.5}] [expr {max($xr,$xd)+0.2}] [expr {$yb-2.1}]
+    v2 $xd [expr {$yb-2.3}]
+    r m3 [expr {$xd-0.2}] [expr {$yb-2.3}] [expr {$xd+0.2}] [expr {$yb+4.9}]
+    v2 $xd [expr {$yb+4.9}]
 }
-v1 5.225 52.265
-# nb to the tails' gates on metal2 at y 77.6 (from the metal2 line up from MP1 at x = 2)
-foreach x {-26.5 26.5} {
-    v1 $x 76.39
-    r m2 [expr {$x-0.2}] 76.2 [expr {$x+0.2}] 77.8
+# nb to the tails' gates on metal2, from the nb lane
+foreach x [list [expr {-$xmct}] $xmct] {
+    v1 $x [expr {$yb+6.79}]
+    r m2 [expr {$x-0.2}] [expr {$yb+6.6}] [expr {$x+0.2}] [expr {$yb+8.2}]
 }
-r m2 -26.7 77.4 26.7 77.8
-# MC1's gate (cms) and MC2's gate (vocm) on metal3
-stack -20.6 76.39 1 3
-stack 20.6 76.39 1 3
-r m3 20.4 76.2 20.8 79.4
-# sensing and degeneration resistors, in a p+ ring (x +-13.9, y 69.6 to 107.3). Units (bodies
-# from y 72.9): RCMP1..4 and RCMN1..4, W = 1.5, L = 31 (6.97 k each at tt, 27.9 k a side), as
-# P N N P | D D | P N N P; RDEG1 and RDEG2, W = 0.75, L = 12.76 (6.02 k each, 12.0 k). Each chain
-# is a serpentine: links alternate top and bottom. Each unit is its own cell, so their RPM implants
-# must stand 0.84 um apart (rpm.2): pitch 2.8.
-tapbar p -13.9 106.7 13.9 107.3 1 0.3
-tapbar p -13.9 70.2 -13.3 106.7 1 0.2
-tapbar p 13.3 70.2 13.9 106.7 1 0.2
-dev rcm  sky130_fd_pr__res_high_po_1p41 {w 1.5 l 31 guard 0} ppolyres
-dev rdeg sky130_fd_pr__res_high_po_0p69 {w 0.75 l 12.76 guard 0} ppolyres
-foreach x {-12.0 -9.2 -6.4 -3.6 3.6 6.4 9.2 12.0} { put rcm $x [expr {72.9 + 30.84/2}] }
-foreach x {-1.1 1.1} { put rdeg $x [expr {72.9 + 12.60/2}] }
-# heads: bottom vias at 71.35 (lo) and 72.3 (hi), top at 104.34 (lo) and 105.29 (hi)
+r m2 [expr {-$xmct-0.2}] [expr {$yb+7.8}] [expr {$L_nb+0.5}] [expr {$yb+8.2}]
+v2 $L_nb [expr {$yb+8.0}]
+# MC1's gate (cms) on metal3 up to the cms line; MC2's gate (vocm) on metal4 up to the top edge
+set xg [expr {$xmc1+0.15}]
+stack [expr {-$xg}] [expr {$yb+6.79}] 1 3
+r m3 [expr {-$xg-0.2}] [expr {$yb+6.79}] [expr {-$xg+0.2}] [expr {$yb+38.4}]
+stack $xg [expr {$yb+6.79}] 1 4
+r m4 [expr {$xg-0.3}] [expr {$yb+6.79}] [expr {$xg+0.3}] $ytop
+# sensing and degeneration resistors, in a p+ ring (x +-(xri+0.6), y yb to yb+37.7). Units (bodies
+# from yb+3.3): RCMP1..4 and RCMN1..4, W = 1.5, L = 31 (6.97 k each at tt, 27.9 k a side), as
+# D P N N P | RDEG RDEG | P N N P D; RDEG1 and RDEG2, W = 0.75, L = 12.76 (6.02 k each, 12.0 k);
+# the dummies' heads tied to the ring. Each chain is a serpentine: links alternate top and bottom.
+# Each unit is its own cell, so their RPM implants must stand 0.84 um apart (rpm.2): pitch 2.8.
+tapbar p [expr {-$xri-0.6}] [expr {$yb+37.1}] [expr {$xri+0.6}] [expr {$yb+37.7}] 1 0.3
+tapbar p [expr {-$xri-0.6}] $yb [expr {-$xri}] [expr {$yb+37.7}] 1 0.5
+tapbar p $xri $yb [expr {$xri+0.6}] [expr {$yb+37.7}] 1 0.5
+set yrc [expr {$yb+18.72}]
+foreach x {-12.0 -9.2 -6.4 -3.6 3.6 6.4 9.2 12.0} { put rcm $x $yrc }
+foreach x {-1.1 1.1} { put rdeg $x [expr {$yb+9.6}] }
+dummy rcm [expr {-$xrd}] $yrc [expr {-$xri-0.3}] $yrc [expr {-$xrd}] $yrc
+dummy rcm $xrd $yrc $xrd $yrc [expr {$xri+0.3}] $yrc
+# heads: bottom vias at yb+1.75 (lo) and yb+2.7 (hi), top at yb+34.74 (lo) and yb+35.69 (hi)
 proc link {xa xb y} {
     v1 $xa $y
     v1 $xb $y
     r m2 [expr {min($xa,$xb)-0.2}] [expr {$y-0.2}] [expr {max($xa,$xb)+0.2}] [expr {$y+0.2}]
 }
-link -12.0 -3.6 71.35
-link 3.6 12.0 71.35
-link -9.2 -6.4 72.3
-link 6.4 9.2 72.3
-link -3.6 3.6 104.34
-link -6.4 6.4 105.29
-link 9.2 12.0 104.34
-link -1.1 1.1 86.11
+link -12.0 -3.6 [expr {$yb+1.75}]
+link 3.6 12.0 [expr {$yb+1.75}]
+link -9.2 -6.4 [expr {$yb+2.7}]
+link 6.4 9.2 [expr {$yb+2.7}]
+link -3.6 3.6 [expr {$yb+34.74}]
+link -6.4 6.4 [expr {$yb+35.69}]
+link 9.2 12.0 [expr {$yb+34.74}]
+link -1.1 1.1 [expr {$yb+16.51}]
 # RDEG's ends: metal3 down under the tap bar and out to the sc1 and sc2 straps
 foreach s {-1 1} {
     set x [expr {$s*1.1}]
-    set xs [expr {$s*17.0}]
-    stack $x 71.8 1 3
-    r m3 [expr {$x-0.2}] 68.4 [expr {$x+0.2}] 71.8
-    r m3 [expr {min($x,$xs)-0.2}] 68.4 [expr {max($x,$xs)+0.2}] 68.8
-    r m3 [expr {$xs-0.2}] 68.4 [expr {$xs+0.2}] 72.5
-    v2 $xs 72.5
+    set xs_ [expr {$s*$xland}]
+    stack $x [expr {$yb+2.2}] 1 3
+    r m3 [expr {$x-0.2}] [expr {$yb-1.2}] [expr {$x+0.2}] [expr {$yb+2.2}]
+    r m3 [expr {min($x,$xs_)-0.2}] [expr {$yb-1.2}] [expr {max($x,$xs_)+0.2}] [expr {$yb-0.8}]
+    r m3 [expr {$xs_-0.2}] [expr {$yb-1.2}] [expr {$xs_+0.2}] [expr {$yb+2.9}]
+    v2 $xs_ [expr {$yb+2.9}]
 }
-# outp: from its trunk to RCMP1's top (and, lower, to CCMP's plate); outn: from its trunk to
+# outp: from its lane to RCMP1's top (and, lower, to CCMP's plate); outn: from its lane to
 # RCMN1's top over the heads (and to CCMN's plate)
-v2 -80 105.29
-link -80 -12.0 105.29
-v2 80 106.3
-r m2 -9.4 106.1 80.16 106.5
-v1 -9.2 105.29
-r m2 -9.4 105.09 -9.0 106.5
+v2 $L_outp [expr {$yb+35.69}]
+r m2 [expr {$L_outp-0.5}] [expr {$yb+35.49}] -11.8 [expr {$yb+35.89}]
+v1 -12.0 [expr {$yb+35.69}]
+v2 $L_outn [expr {$yb+36.7}]
+r m2 -9.4 [expr {$yb+36.5}] [expr {$L_outn+0.5}] [expr {$yb+36.9}]
+v1 -9.2 [expr {$yb+35.69}]
+r m2 -9.4 [expr {$yb+35.49}] -9.0 [expr {$yb+36.9}]
 # cms: RCMP4 and RCMN4's tops (linked) to a metal3 line above the ring, which takes MC1's gate and
-# the MIMs' top plates
-v2 10.6 104.34
-r m3 10.4 104.34 10.8 108.0
-r m3 -38.2 107.6 38.2 108.0
-r m3 -20.8 76.39 -20.4 108.0
-# CCMP and CCMN: one 10 x 10 MIM each (0.21 pF) at x -+38, bottom plates (outp, outn) widened
+# the CCM MIMs' top plates
+v2 10.6 [expr {$yb+34.74}]
+r m3 10.4 [expr {$yb+34.74}] 10.8 [expr {$yb+38.4}]
+r m3 [expr {-$xccm-0.3}] [expr {$yb+38.0}] [expr {$xccm+0.3}] [expr {$yb+38.4}]
+# CCMP and CCMN: one 10 x 10 MIM each (0.21 pF) at x -+xccm, bottom plates (outp, outn) widened
 # outwards to take a via2 clear of the MIM, top plates up on metal4 to the cms line
-dev ccm sky130_fd_pr__cap_mim_m3_1 {w 10 l 10 nx 1 ny 1} mimcap
-put ccm -38 79.0
+put ccm [expr {-$xccm}] [expr {$yb+9.4}]
 lassign $ref(ccm) rx ry
 box values 0 0 0 0
-getcell ${top}_ccm h child ${rx}um ${ry}um parent 38um 79um
+getcell ${top}_ccm h child ${rx}um ${ry}um parent ${xccm}um [expr {$yb+9.4}]um
 foreach s {-1 1} {
-    r m3 [expr {$s < 0 ? -44.1 : 43.0}] 73.8 [expr {$s < 0 ? -43.0 : 44.1}] 84.2
-    v2 [expr {$s*43.65}] 83.0
-    r m2 [expr {$s < 0 ? -80.16 : 43.45}] 82.8 [expr {$s < 0 ? -43.45 : 80.16}] 83.2
-    v2 [expr {$s*80}] 83.0
-    r m4 [expr {$s*38-0.3}] 83.5 [expr {$s*38+0.3}] 108.0
-    v3 [expr {$s*38}] 107.8
+    set lane [expr {$s < 0 ? $L_outp : $L_outn}]
+    r m3 [expr {$s*($xccm+6.1)}] [expr {$yb+4.2}] [expr {$s*($xccm+5.0)}] [expr {$yb+14.6}]
+    v2 [expr {$s*($xccm+5.65)}] [expr {$yb+13.4}]
+    r m2 [expr {$lane+$s*0.5}] [expr {$yb+13.2}] [expr {$s*($xccm+5.45)}] [expr {$yb+13.6}]
+    v2 $lane [expr {$yb+13.4}]
+    r m4 [expr {$s*$xccm-0.3}] [expr {$yb+13.9}] [expr {$s*$xccm+0.3}] [expr {$yb+38.4}]
+    v3 [expr {$s*$xccm}] [expr {$yb+38.2}]
 }
-# RZP and RZN: W = 5, L = 3.33, 299 ohm at tt, each in a p+ ring at x -+52; bottom head from x1p /
-# x1n (up from the channel), top head to zp / zn (down on metal4 to the Cc top-plate bar)
-dev rz sky130_fd_pr__res_high_po_5p73 {w 5 l 3.33 guard 0} ppolyres
+# RZP and RZN: each in a p+ ring at x -+xrz; bottom head from x1p / x1n (up from the channel), top
+# head to zp / zn (down on metal4 to the Cc top-plate bar)
+set hr [expr {$RZ_W/2.0 + 1.6}]
+set yzt [expr {$yz + $hz + 0.6}]
+set yh [expr {$RZ_L/2.0 + 1.04}]
 foreach s {-1 1} {
-    set x [expr {$s*52}]
-    put rz $x 76.0
-    tapbar p [expr {$x-4.1}] 80.3 [expr {$x+4.1}] 80.9 1 0.3
-    tapbar p [expr {$x-4.1}] 70.2 [expr {$x-3.5}] 80.3 1 0.2
-    tapbar p [expr {$x+3.5}] 70.2 [expr {$x+4.1}] 80.3 1 0.2
-    v1 $x 73.3
-    r m2 [expr {$x-0.2}] 66.05 [expr {$x+0.2}] 73.5
-    stack $x 78.7 1 4
-    r m4 [expr {$x-0.3}] 47.9 [expr {$x+0.3}] 78.9
+    set x [expr {$s*$xrz}]
+    put rz $x $yz
+    tapbar p [expr {$x-$hr}] $yzt [expr {$x+$hr}] [expr {$yzt+0.6}] 1 0.3
+    tapbar p [expr {$x-$hr}] $yb [expr {$x-$hr+0.6}] [expr {$yzt+0.6}] 1 0.5
+    tapbar p [expr {$x+$hr-0.6}] $yb [expr {$x+$hr}] [expr {$yzt+0.6}] 1 0.5
+    v1 $x [expr {$yz-$yh}]
+    r m2 [expr {$x-0.2}] [expr {$yb-3.55}] [expr {$x+0.2}] [expr {$yz-$yh+0.2}]
+    stack $x [expr {$yz+$yh}] 1 4
+    r m4 [expr {$x-0.3}] [expr {$hA+1.1}] [expr {$x+0.3}] [expr {$yz+$yh+0.2}]
 }
 
+# ---------------------------------------------------------------- lanes (metal3)
+foreach {x y1 y2} [list $L_inp [expr {-$yT2-0.25}] $ytop  $L_inn [expr {-$yT1-0.25}] $ytop \
+                        $L_x1p [expr {$yc2-1.4}] [expr {$yb-3.1}]  $L_x1n [expr {$yc2-1.4}] [expr {$yb-3.1}] \
+                        $L_ib $yC $ytop  $L_nb [expr {$yc0+2.6}] [expr {$yb+8.2}] \
+                        $L_outp [expr {$yc0+0.5}] $ytop  $L_outn [expr {$yc0-1.5}] $ytop] {
+    r m3 [expr {$x-0.5}] $y1 [expr {$x+0.5}] $y2
+}
+strap lane_out m3 1.0
+
 # ---------------------------------------------------------------- labels (ports, probed nets)
-lab inp metal3 -74 20
-lab inn metal3 74 20
-lab outp metal3 -80 0
-lab outn metal3 80 0
-lab vocm metal3 20.6 79.0
-lab ibias metal3 0 49.5
-lab vdd metal1 0 64.5
-lab vss metal1 0 -48.0
-lab cms metal3 2.0 107.8
-lab x1p metal3 -76.5 30
-lab x1n metal3 76.5 30
+# the ports as shapes on the cell's edges: inp, inn, outp, outn, ibias the lanes' top ends, vocm
+# its metal4 line's, vdd the rail's ends (left and right), vss the bottom rail; the probed inner
+# nets (cms, the first-stage outputs) on their metal inside
+foreach {name x} [list inp $L_inp inn $L_inn outp $L_outp outn $L_outn ibias $L_ib] {
+    lab $name metal3 [expr {$x-0.5}] [expr {$ytop-1.0}] [expr {$x+0.5}] $ytop
+}
+lab vocm metal4 [expr {$xg-0.3}] [expr {$ytop-1.0}] [expr {$xg+0.3}] $ytop
+lab vdd metal2 [expr {-$XE}] [expr {$ytr-0.1}] [expr {-$XE+2.4}] [expr {$ytr+2.3}]
+lab vdd metal2 [expr {$XE-2.4}] [expr {$ytr-0.1}] $XE [expr {$ytr+2.3}]
+lab vss metal1 [expr {-$XF-2.0}] $ybot [expr {$XF+2.0}] [expr {$ybot+1.0}]
+lab cms metal3 -1.0 [expr {$yb+38.0}] 1.0 [expr {$yb+38.4}]
+lab x1p metal3 [expr {$L_x1p-0.5}] [expr {$yc1a-2}] [expr {$L_x1p+0.5}] [expr {$yc1a+2}]
+lab x1n metal3 [expr {$L_x1n-0.5}] [expr {$yc1a-2}] [expr {$L_x1n+0.5}] [expr {$yc1a+2}]
 
 # ---------------------------------------------------------------- write and check
 # The GDS is written before Magic's DRC runs: in Magic 8.3.629 a `drc check` first makes
@@ -620,6 +871,9 @@ drc style drc(full)
 drc check
 drc catchup
 set n 0
-foreach {why boxes} [drc listall why] { incr n [llength $boxes] }
+foreach {why boxes} [drc listall why] {
+    incr n [llength $boxes]
+    puts "  drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {format %.2f [magic::i2u $v]}]"
+}
 puts "olf_ota_lna: Magic DRC (full rules), errors in the top cell: $n"
 quit -noprompt
