@@ -35,7 +35,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # The drawn cells: each layout/CELL.tcl is a Magic script on the kit's device generators that writes
 # build/layout/CELL.gds (run in build/layout, with the kit's magicrc); layout/flat_ext.tcl then
-# writes the flat extraction build/layout/CELL_flat.ext that meas/matching.tcl reads.
+# writes the flat extraction build/layout/CELL_flat.ext that meas/matching.tcl reads, and the flat
+# dump build/layout/CELL_flat.cif that meas/supply.tcl reads.
 DRAWN   := olf_ota_lna olf_lna_fb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_flat.ext)
@@ -50,6 +51,7 @@ build/layout/%.gds: layout/%.tcl
 build/layout/%_flat.ext: build/layout/%.gds layout/flat_ext.tcl
 	cd build/layout && OLF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flat_ext.tcl > $*_flat.log 2>&1 < /dev/null || { tail -n 20 $*_flat.log; exit 1; }
 	@grep -q '^device ' $@ || { echo "Error: $@ has no devices"; exit 1; }
+	@grep -q '^DS ' build/layout/$*_flat.cif || { echo "Error: build/layout/$*_flat.cif has no symbol"; exit 1; }
 
 # The OTA model: OpenVAF is continuous-time, so the model uses ddt() only; the bench `model` loads
 # the compiled library with pre_osdi.
