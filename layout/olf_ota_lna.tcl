@@ -294,7 +294,12 @@ set xbd [expr {$xmct + 2.725 + 1.0 + 1.435}]
 set xccm [expr {$xbd + 7.54}]
 set xrz [expr {$xccm + 6.1 + 2.0 + $RZ_W/2.0 + 1.6}]
 set hz [expr {$RZ_L/2.0 + 2.02}]                  ;# RZ's metal1 half-height
-set yz [expr {$yb + 2.7 + $hz}]                    ;# RZ's centre
+set yh [expr {$RZ_L/2.0 + 1.04}]                   ;# RZ's head vias from its centre
+# RZ's centre: its ring on the band's tap bar, and its top head's via stack clear above the nb
+# line (yb + 7.8 to 8.2) that crosses its column
+set yz [expr {max($yb + 2.7 + $hz, $yb + 8.9 - $yh)}]
+# CCM's bottom-plate link to the output lane crosses RZ's column: above RZ's top head
+set ylk [expr {max($yb + 13.4, $yz + $yh + 0.8)}]
 set ytop [expr {$yb + 39.4}]                       ;# the cell's top edge (the pins' ends)
 # the vss frame's inner edge, every block inside it; the lanes outside it
 set XF [expr {ceil(10*max($xdq + 1.435 + 1.85, $xds + 1.435 + 1.0, $xdt + 1.435 + 1.5, \
@@ -433,9 +438,11 @@ strap tail_drop m2 0.8
 # ---------------------------------------------------------------- the vss frame and the NMOS rows
 # the frame: a p+ tap bar up each side from the bottom rail to the band's tap bar, under 2 um of
 # metal1 (the rows' and rings' currents go down it to the bottom rail)
+# (from 0.3 um above the cell's bottom edge, so that the tap's implant stays inside it and the
+# bottom rail's metal, the vss pin, is the edge)
 foreach s {-1 1} {
     set xc [expr {$s*($XF + 1.0)}]
-    tapbar p [expr {$xc-0.3}] $ybot [expr {$xc+0.3}] [expr {$yb+0.6}] 1 0.5 2.0
+    tapbar p [expr {$xc-0.3}] [expr {$ybot+0.3}] [expr {$xc+0.3}] [expr {$yb+0.6}] 1 0.5 2.0
 }
 strap frame m1 2.0
 # a row's rail under its diffusion: p+ tap, metal1 of width rw up to yc - 2.85, metal2 over it,
@@ -682,13 +689,17 @@ foreach s {-1 1} {
         set xm [expr {$s*($xa + $coff + ($j + 0.5 - ($CC_NX-1)/2.0)*$dxc)}]
         r m3 [expr {$xm-0.7}] [expr {-$hA}] [expr {$xm+0.7}] $hA
     }
-    set xin ""
+    # the top plates' stubs, one a column, and the bar from the innermost stub past the outermost
+    # one and RZ's riser
+    set xs_ {}
     for {set j 0} {$j < $CC_NX} {incr j} {
         set x [expr {$s*($xa + ($j - ($CC_NX-1)/2.0)*$dxc)}]
         r m4 [expr {$x-0.26}] [expr {$hA+0.2}] [expr {$x+0.26}] [expr {$hA+2.1}]
-        if {$xin eq "" || abs($x) < abs($xin)} { set xin $x }
+        lappend xs_ [expr {abs($x)}]
     }
-    r m4 [expr {min($xin - $s*0.26, $s*($xrz+0.3))}] [expr {$hA+1.1}] [expr {max($xin - $s*0.26, $s*($xrz+0.3))}] [expr {$hA+2.1}]
+    set xin [expr {[tcl::mathfunc::min {*}$xs_] - 0.26}]
+    set xout [expr {max([tcl::mathfunc::max {*}$xs_] + 0.26, $xrz + 0.3)}]
+    r m4 [expr {$s*$xin}] [expr {$hA+1.1}] [expr {$s*$xout}] [expr {$hA+2.1}]
     set lane [expr {$s < 0 ? $L_outp : $L_outn}]
     v3 $lane 0
     set xo [expr {$s*($xa + $cc2 - 0.52)}]
@@ -811,10 +822,10 @@ box values 0 0 0 0
 getcell ${top}_ccm h child ${rx}um ${ry}um parent ${xccm}um [expr {$yb+9.4}]um
 foreach s {-1 1} {
     set lane [expr {$s < 0 ? $L_outp : $L_outn}]
-    r m3 [expr {$s*($xccm+6.1)}] [expr {$yb+4.2}] [expr {$s*($xccm+5.0)}] [expr {$yb+14.6}]
-    v2 [expr {$s*($xccm+5.65)}] [expr {$yb+13.4}]
-    r m2 [expr {$lane+$s*0.5}] [expr {$yb+13.2}] [expr {$s*($xccm+5.45)}] [expr {$yb+13.6}]
-    v2 $lane [expr {$yb+13.4}]
+    r m3 [expr {$s*($xccm+6.1)}] [expr {$yb+4.2}] [expr {$s*($xccm+5.0)}] [expr {max($yb+14.6, $ylk+0.3)}]
+    v2 [expr {$s*($xccm+5.65)}] $ylk
+    r m2 [expr {$lane+$s*0.5}] [expr {$ylk-0.2}] [expr {$s*($xccm+5.45)}] [expr {$ylk+0.2}]
+    v2 $lane $ylk
     r m4 [expr {$s*$xccm-0.3}] [expr {$yb+13.9}] [expr {$s*$xccm+0.3}] [expr {$yb+38.4}]
     v3 [expr {$s*$xccm}] [expr {$yb+38.2}]
 }
@@ -822,7 +833,6 @@ foreach s {-1 1} {
 # head to zp / zn (down on metal4 to the Cc top-plate bar)
 set hr [expr {$RZ_W/2.0 + 1.6}]
 set yzt [expr {$yz + $hz + 0.6}]
-set yh [expr {$RZ_L/2.0 + 1.04}]
 foreach s {-1 1} {
     set x [expr {$s*$xrz}]
     put rz $x $yz
@@ -848,13 +858,22 @@ strap lane_out m3 1.0
 # the ports as shapes on the cell's edges: inp, inn, outp, outn, ibias the lanes' top ends, vocm
 # its metal4 line's, vdd the rail's ends (left and right), vss the bottom rail; the probed inner
 # nets (cms, the first-stage outputs) on their metal inside
-foreach {name x} [list inp $L_inp inn $L_inn outp $L_outp outn $L_outn ibias $L_ib] {
+# (each a Magic port, numbered in the schematic's order, so that the GDS holds pin shapes)
+set n 0
+foreach {name x} [list inp $L_inp inn $L_inn outp $L_outp outn $L_outn] {
     lab $name metal3 [expr {$x-0.5}] [expr {$ytop-1.0}] [expr {$x+0.5}] $ytop
+    port make [incr n]
 }
 lab vocm metal4 [expr {$xg-0.3}] [expr {$ytop-1.0}] [expr {$xg+0.3}] $ytop
+port make [incr n]
+lab ibias metal3 [expr {$L_ib-0.5}] [expr {$ytop-1.0}] [expr {$L_ib+0.5}] $ytop
+port make [incr n]
 lab vdd metal2 [expr {-$XE}] [expr {$ytr-0.1}] [expr {-$XE+2.4}] [expr {$ytr+2.3}]
+port make [incr n]
 lab vdd metal2 [expr {$XE-2.4}] [expr {$ytr-0.1}] $XE [expr {$ytr+2.3}]
+port make $n
 lab vss metal1 [expr {-$XF-2.0}] $ybot [expr {$XF+2.0}] [expr {$ybot+1.0}]
+port make [incr n]
 lab cms metal3 -1.0 [expr {$yb+38.0}] 1.0 [expr {$yb+38.4}]
 lab x1p metal3 [expr {$L_x1p-0.5}] [expr {$yc1a-2}] [expr {$L_x1p+0.5}] [expr {$yc1a+2}]
 lab x1n metal3 [expr {$L_x1n-0.5}] [expr {$yc1a-2}] [expr {$L_x1n+0.5}] [expr {$yc1a+2}]
