@@ -96,10 +96,10 @@ for {set i 0} {$i < $NU} {incr i} { set unit($i) {RD vss vss} }
 foreach {i name top bottom} $side_p {
     set unit($i) [list $name $top $bottom]
     set j [expr {$NU - 1 - $i}]
-    if {[info exists set($j)]} { error "olf_lna_fb: position $j taken twice" }
+    if {[info exists taken($j)]} { error "olf_lna_fb: position $j taken twice" }
     set unit($j) [list [string map {P N} $name] $twin($bottom) $twin($top)]
-    set set($i) 1
-    set set($j) 1
+    set taken($i) 1
+    set taken($j) 1
 }
 # the centre of the row: (X0, 0), far from the origin while the devices are placed
 set X0 300.0
