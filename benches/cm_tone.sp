@@ -15,9 +15,10 @@
 * 50 kHz grid, where no product falls).
 .include inc/chain.spice
 * Operating points: with the extracted LNA core, Newton's first try and both gmin-stepping schemes
-* fail at tt and source stepping then finds the live point, after some 16 s of the three .op runs'
-* 22 s each; gmin stepping left out, source stepping finds the same point (every OTA node to the
-* last digit printed) in 4 s (scratch runs of this deck at tt, 2026-12-25).
+* fail and source stepping then finds the live point, after some 16 s of each of the three .op
+* runs' 22 s; with gmin stepping left out, source stepping finds the same point (six OTA inputs
+* and outputs checked, equal to the last digit printed) in 4 s at tt, and completes at all five
+* corners (scratch runs of this deck and signoff sim at each corner, 2026-12-25).
 .option gminsteps=0
 .param amp=0.05 ph=0 acm=0.2 phc=0
 * each side's EMF: the differential tone, in series with the common-mode tone

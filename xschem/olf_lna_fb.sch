@@ -142,9 +142,15 @@ T {edge dummy at the right end, as RDL} 440 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFP1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=sum_p}
 C {lab_pin.sym} 0 1230 0 1 {name=l62 lab=oa_n}
-T {Cf unit, MIM 20 x 20 um, 0.81 pF; 5 a side (4.06 pF)
-across R2: R2 Cf about R1 Cin cancels the OTA's input
-pole at the summing node (design review F8).
+T {Cf unit, MIM 20 x 20 um, 0.81 pF; 10 a side (8.1 pF)
+across R2. Was 5 a side (4.06 pF), R2 Cf about R1 Cin, which
+cancels the OTA's input pole at the summing node with the
+line in place (design review F8) but, with the line
+unplugged, leaves the feedback factor's doublet (pole
+1/(2 pi R2 (Cf + Cin)), zero 1/(2 pi R2 Cf) at 18 MHz)
+just under the loop's crossover: 44 deg at the crossings.
+Doubled, the zero falls to 9 MHz, under the crossover:
+63.8 deg worst open, 90 with the line (design review H1).
 Top plate (first) on the summing node, so the bottom
 plate's substrate capacitance loads the OTA's output} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CFP2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -183,3 +189,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=CFN5 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1200 1570 0 1 {name=l79 lab=sum_n}
 C {lab_pin.sym} 1200 1630 0 1 {name=l80 lab=oa_p}
 T {Cf unit, as CFP1} 1140 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CFP6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1170 0 1 {name=l81 lab=sum_p}
+C {lab_pin.sym} 1500 1230 0 1 {name=l82 lab=oa_n}
+T {Cf unit, as CFP1} 1440 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=CFP7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 1 {name=l83 lab=sum_p}
+C {lab_pin.sym} 1800 1230 0 1 {name=l84 lab=oa_n}
+T {Cf unit, as CFP1} 1740 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=CFP8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 1 {name=l85 lab=sum_p}
+C {lab_pin.sym} 2100 1230 0 1 {name=l86 lab=oa_n}
+T {Cf unit, as CFP1} 2040 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=CFP9 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1170 0 1 {name=l87 lab=sum_p}
+C {lab_pin.sym} 2400 1230 0 1 {name=l88 lab=oa_n}
+T {Cf unit, as CFP1} 2340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1200 0 0 {name=CFP10 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 1170 0 1 {name=l89 lab=sum_p}
+C {lab_pin.sym} 2700 1230 0 1 {name=l90 lab=oa_n}
+T {Cf unit, as CFP1} 2640 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CFN6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 1 {name=l91 lab=sum_n}
+C {lab_pin.sym} 1500 1630 0 1 {name=l92 lab=oa_p}
+T {Cf unit, as CFP1} 1440 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=CFN7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1570 0 1 {name=l93 lab=sum_n}
+C {lab_pin.sym} 1800 1630 0 1 {name=l94 lab=oa_p}
+T {Cf unit, as CFP1} 1740 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1600 0 0 {name=CFN8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1570 0 1 {name=l95 lab=sum_n}
+C {lab_pin.sym} 2100 1630 0 1 {name=l96 lab=oa_p}
+T {Cf unit, as CFP1} 2040 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=CFN9 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1570 0 1 {name=l97 lab=sum_n}
+C {lab_pin.sym} 2400 1630 0 1 {name=l98 lab=oa_p}
+T {Cf unit, as CFP1} 2340 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1600 0 0 {name=CFN10 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 1570 0 1 {name=l99 lab=sum_n}
+C {lab_pin.sym} 2700 1630 0 1 {name=l100 lab=oa_p}
+T {Cf unit, as CFP1} 2640 1645 0 0 0.2 0.2 {}

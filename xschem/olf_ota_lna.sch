@@ -69,7 +69,7 @@ C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
 T {start sink, as MS1} 2440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1a L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1a L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -77,8 +77,8 @@ C {lab_pin.sym} 20 370 0 1 {name=l25 lab=x1p}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=inp}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vss}
-T {input pair, inp side, quarter a of 4 x W=500 L=1 (ABBA over BAAB in the drawn cell); nf=50 as drawn: two units of 25 fingers of 10 um, one above the other, so that every n-diffusion is within 15 um of a tap (LU.2): 214 uA a side, gm/Id 23, gm 5.0 mS a side, white vn about 1.5 nV; 2000 um2 a side for flicker; Cgg 8.5 pF a side. Was W=1000 (20 um fingers, 16 pF, gm 5.2 mS): the input capacitance set the line-open loop doublet, 44 deg at the crossings (design review H1); halved, the LNA adds 0.47 nV/rtHz to the chain worst case (12.65)} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M2a L=1 W=500 nf=50 mult=1
+T {input pair, inp side, quarter a of 4 x W=1000 L=1 (ABBA over BAAB in the drawn cell); nf=50 as drawn: two units of 25 fingers of 20 um, one above the other, so that every n-diffusion is within 15 um of a tap (LU.2): 216 uA a side in weak inversion, gm 5.2 mS a side, white vn about 1.5 nV; 4000 um2 a side for flicker; Cin about 16 pF a side. Kept at this size for the line-open loop (design review H1): halved, the Miller zero cancelled the second pole and the OTA model's two-pole fit failed; Cf was doubled instead (design notes)} -60 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M2a L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1980 400 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 2020 430 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 2020 400 0 1 {name=l32 lab=vss}
 T {input pair, inn side, quarter a: as M1a} 1940 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M1b L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M1b L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 520 430 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 520 400 0 1 {name=l36 lab=vss}
 T {input pair, inp side, quarter b} 440 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=M2b L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=M2b L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 2480 400 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 2520 430 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 2520 400 0 1 {name=l40 lab=vss}
 T {input pair, inn side, quarter b} 2440 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M1c L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M1c L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 980 400 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 1020 430 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=vss}
 T {input pair, inp side, quarter c} 940 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M2c L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M2c L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 2980 400 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 3020 430 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 3020 400 0 1 {name=l48 lab=vss}
 T {input pair, inn side, quarter c} 2940 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M1d L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M1d L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1480 400 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 1520 430 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 1520 400 0 1 {name=l52 lab=vss}
 T {input pair, inp side, quarter d} 1440 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M2d L=1 W=500 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=M2d L=1 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1020 770 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l66 lab=x1p}
 C {lab_pin.sym} 1020 830 0 1 {name=l67 lab=outp}
 C {lab_pin.sym} 1020 800 0 1 {name=l68 lab=vdd}
-T {second stage, PMOS common source W=240 L=0.18: 0.56 mA at tt, gm 7.2 mS for the output pole; class A at 2x the peak load at slow_cold (F6); nf=24 as drawn, fingers of 10 um. L=0.18 (was 0.25): its Vsg, which sets the first stage outputs, falls by about 0.1 V (1.00 to 0.90 V at tt, 1.18 to 1.09 V at sf, 1.71 V, -40 C), so that the input pair keeps 0.35 V of vds when the line common mode lifts its sources (design review H2)} 940 845 0 0 0.2 0.2 {}
+T {second stage, PMOS common source W=240 L=0.18: 0.56 mA at tt, gm 7.2 mS for the output pole; class A at 2x the peak load at slow_cold (F6); nf=24 as drawn, fingers of 10 um. L=0.18 (was 0.25): its Vsg, which sets the first stage outputs, falls by about 0.1 V (1.00 to 0.90 V at tt, 1.18 to 1.09 V at sf, 1.71 V, -40 C), so that the input pair keeps 0.33 V of vds (was 0.24) when the line common mode lifts its sources (design review H2)} 940 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M9 L=0.18 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
