@@ -3,7 +3,7 @@
 #   make test       the measurement procedures' known-answer tests, the plain decks, then `signoff run`
 #                   on every configuration in signoff/ (what CI runs)
 #   make layout     the drawn cells' GDS and flat extractions in build/layout/
-#   make crossings  each block's shortest bench at every crossing of the ranges (outside CI): doc/crossings.md
+#   make crossings  each block's shortest bench at the 32 crossings of the ranges (outside CI): doc/crossings.md
 #   make png        doc/lna_core.png, the drawn LNA core (KLayout in batch)
 #   make model      compiles the Verilog-A OTA model (model/olf_ota.va) with OpenVAF into build/model/
 #   make records    the long records on the OTA model (outside CI): doc/records.md, doc/records/*.csv
@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 # The benches of the chain at the typical corner (mismatch rows run one plain sample here).
-TT_BENCHES := ac noise offset tran hd3 startup chain_start loop_lna loop_lna_b3 loop_eq loop_bq cmrr model model_hd3
+TT_BENCHES := ac noise offset tran hd3 cm_tone startup chain_start loop_lna loop_lna_open loop_lna_b3 loop_eq loop_bq cmrr model model_hd3
 # The ports of each leaf cell, in the architecture's order.
 PORTS_olf_ota_lna := inp inn outp outn vocm ibias vdd vss
 PORTS_olf_ota_flt := inp inn outp outn vocm ibias vdd vss
@@ -81,8 +81,9 @@ signoff: netlists layout model
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
 
-# The crossings of the specification's ranges, outside CI: process ss and ff, passives low and high, vdd 1.71
-# and 1.89 V, -40 and 85 C; each block's shortest bench, judged by signoff, tabled in doc/crossings.md.
+# The crossings of the specification's ranges, outside CI: process ss, ff, sf and fs, passives low and high,
+# vdd 1.71 and 1.89 V, -40 and 85 C (32 crossings, every cell from its schematic); each block's shortest bench
+# and the headroom bench, judged by signoff, tabled in doc/crossings.md.
 crossings: netlists
 	tclsh benches/crossings.tcl
 

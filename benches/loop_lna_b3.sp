@@ -28,8 +28,8 @@ XR2N4 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
 XR2N5 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
 XR2N6 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
 XR2N7 r2n2 oa_p vss sky130_fd_pr__res_high_po W=5.7 L=7.55 mult=1 m=1
-XCFP sum_p oa_n sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=5 m=5
-XCFN sum_n oa_p sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=5 m=5
+XCFP sum_p oa_n sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=10 m=10
+XCFN sum_n oa_p sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=10 m=10
 .ends olf_lna_fb_b3
 Vdd vdd 0 {vdd}
 Vocm vocm 0 0.9

@@ -3,7 +3,7 @@
 * 12.0 dB at 100 kHz adds the equalizer's lift (0.30 dB at tt) and the OTA's finite loop gain.
 * The feedback network is the leaf cell olf_lna_fb (xschem/olf_lna_fb.sch, drawn as
 * layout/olf_lna_fb.tcl): R1 = 1 unit and R2 = 4.25 units (4 in series and 4 in parallel) of one
-* unit res_high_po W=5.7 L=7.55, 503 ohm at tt, and Cf (5 MIM units of 20 x 20 um, 4.06 pF) across
+* unit res_high_po W=5.7 L=7.55, 503 ohm at tt, and Cf (10 MIM units of 20 x 20 um, 8.1 pF) across
 * R2; the sizes and their reasons are in the schematic. The ratio was set last on the transistor
 * chain at tt: 4.2 units gave 11.94 dB, 4.25 gives 12.05 dB; see the design notes.
 * R2's taps (nets r2p1..r2p4, r2n1..r2n4) are ports of olf_lna_fb, left open here (nets of their
