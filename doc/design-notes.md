@@ -422,3 +422,186 @@ faults, so every cell from its schematic; 2026-12-25) unless a line names the ex
   at its worst corner (loop_eq, slow_lowrc) and the biquad's to 61.7 (loop_bq, slow_lowrc); the
   biquad's corner 1.1042 MHz at fast_highrc (1.1041 before); noise 12.183 nV/rtHz at its worst
   corner (12.168 before).
+
+## 20. The LNA with the line open and under the line's common mode (design review H1, H2)
+
+Runs: `signoff sim build/h_lna/sch.toml BENCH --corner C --samples 0`, a scratch configuration with
+the project's and the locked rows, no layout keys (every cell from its schematic), at the five CI
+corners and the 32 ss, ff, sf and fs crossings; 2026-12-25.
+
+- **H1, seen:** with the line unplugged (bench loop_lna_open: 2 pF from each pin to ground) the
+  LNA's differential loop held 44.1 deg at its worst crossing (sf, passives low, 1.71 V, -40 C).
+- **H1, cause:** beta(s) = (G2 + s Cf)/(G2 + Ga + s (Cf + Cin)); with the line open Ga goes to
+  zero, so beta is 1 at low frequency and falls to Cf/(Cf + Cin) through a pole-zero doublet
+  (zero G2/Cf at 18 MHz, pole 4.9 times lower) just under the loop's crossover: some 30 deg.
+- **H1, fix:** Cf doubled (10 MIM units of 20 x 20 um a side, 8.1 pF) puts the zero at 9 MHz,
+  under the crossover, and halves the doublet's ratio. Worst open margin 63.8 deg (ss, passives
+  low, 1.71 V, -40 C); 64.8 to 71.3 at the CI corners. The open line costs the CM loop 3 to 4 deg
+  (row pm_lna_cm_open, 55.3 worst). With the line the DM margin rose (90.4 deg worst); the loop at
+  beta 1/3 (loop_lna_b3, its own Cf now 10 units too) 76.5.
+- **H1, attempts** (worst open DM margin / gain margin):
+  1. Cf 8 units: 56.4.
+  2. M8/M9 at L 0.15 alone: 46.4.
+  3. Cf 8, 9, 10 units with M8 at L 0.15: 58.7, 61.8, 64.3.
+  4. Cf 10 with M8 at L 0.18: 63.8 / 12.0 dB. Kept.
+  5. The input pair halved (Cgg 16 to 8.5 pF a side), with M8 at L 0.15, Cf 8, Cc 5 units, or the
+     nulling resistor at L 4.5 to 9: 59.3 to 82.7 deg, but the gain margin fell to 9.2 to 13.3 dB
+     and noise rose to 12.68 nV/rtHz; with M8 at L 0.18 (60.0 / 12.6 dB) the OTA model's two-pole
+     fit failed at slow_cold and fast_highrc (its nulling zero cancelled the second pole: "the fit's
+     poles are not two real left-half-plane poles"). Not taken: the pair stays 4 x W 1000 a side.
+- **H2, seen:** 1 Vpp at the ADC at 200 kHz with a 0.2 V pk CM tone at 50 kHz on both EMFs (bench
+  cm_tone) gave a -53.0 dBc product at sf, passives low, 1.71 V, -40 C.
+- **H2, cause:** there the second stage's Vsg (1.18 V) left the input pair 0.24 V of vds, which the
+  0.16 V of line CM at the OTA's inputs (0.8 of the line's) squeezes.
+- **H2, fix:** M8/M9 at L 0.18 (from 0.25) lower their Vsg by about 0.1 V: 0.33 V of vds, and the
+  product -61.5 dBc at its worst crossing (sf, passives high, 1.71 V, -40 C); -64.3 to -71.5 at the
+  CI corners. L 0.15 gave -62.7. What remains: the line's CM current (about 76 uA pk a side through
+  R1 + R2) moves M8's current by about +-20 %, which a probe run put at -63.4 dBc at the LNA's output.
+- **The pins' common-mode range:** at the worst crossing (sf, passives low, 1.71 V, -40 C) the
+  product reaches -55 dBc at 0.306 V pk on each EMF (`--at acm=` 0.28 / 0.30 / 0.305 / 0.31 /
+  0.32 / 0.34 V: -56.78 / -55.43 / -55.07 / -54.71 / -53.96 / -52.32 dBc); at sf, passives high,
+  about 0.313 V; at 0.34 V six other corners stay at or under -56.2 dBc.
+- **cm_tone's operating points:** `.option gminsteps=0` in the deck: ngspice goes from Newton to
+  source stepping, and the three operating points took 4 s each instead of 22 s on the same point.
+
+## 21. The LNA core's layout repaired (design review H4, H5, H6)
+
+- **Seen (the review):** the drawn OTA's supply rings were open in metal at every corner, so its
+  current crossed tap diffusion, which LVS takes as a wire; M8/M9 reached vdd and the output trunks
+  through one via1 and one via2 each (0.55 mA against 0.29 and 0.48 mA a cut at 90 C) on 0.29 um
+  metal1; the feedback network's 0.5 um metal2 tracks added 26 ohm to R1 (5 %) and side n was side
+  p shifted, not mirrored (RC extraction: a wiring-only CMRR of 57.73 dB at tt); no end dummies on
+  the CMFB sense row and the device rows; M3/M4 46 um apart; pins as point labels inside the cell.
+- **Fix:** both cells redrawn by parametric scripts (every count and size at the script's top; two
+  scratch trials with other counts passed DRC, LVS and the supply check without floorplan edits).
+  - olf_ota_lna: every ring's li and metal1 run round its corners; a p+ frame under 2 um of metal1
+    up both sides; a rail under each NMOS row (the lowest one the vss pin at the bottom edge); the
+    n+ ring's top bar is the vdd rail (2 um metal1 under 2.4 um metal2) out to both edges. Dummies at
+    every row end and a sense resistor unit at both ends of the sense row (LVS drops 36 nfet and 4
+    pfet fingers and 2 units). M3/M4 one A B B A ... diffusion: their gate centroids 0.056 um apart.
+    Pins: the metal3 lanes' top ends, a metal4 vocm line, the vdd rail's ends, the bottom rail.
+  - olf_lna_fb: side n is side p turned 180 deg, 2 um tracks at 2.6 um pitch, Cf of side p above
+    the row and of side n below it; extracted with parasitics = "rc" (it has no MOS), the OTA "c".
+  - Each supply one piece of metal: meas/supply.tcl counts the pieces of li, metal1 to metal4 and
+    their cuts that hold a supply's label or reach its taps, diffusion left out, from a flat CIF dump
+    that `make layout` writes (bench supplies, rows supply_ota_vdd, supply_ota_vss, supply_fb_vss,
+    at most 1). The first drawing gives vdd 4 and vss 13 pieces; the repaired one 1, 1 and 1.
+  - cmrr_drawn (the cmrr bench with no mismatch, at least 80 dB): 133.70 / 130.63 / 136.97 /
+    135.50 / 131.57 dB at tt / slow_cold / fast_hot / slow_lowrc / fast_highrc on the repaired core
+    (`signoff sim signoff/olelinefront.toml cmrr --samples 0`, before the LNA's new sizes).
+- **Seen on the way:** the OTA's first redraw had 72 Magic DRC errors (metal2 spacing where a strap
+  started at a lane's inner edge; mcon.2 and licon.2 where the side bars' contacts met the band's
+  tap bar): straps from the lane's outer edge, side contacts 0.5 um clear of the bar ends. The
+  matching bench found "0 resistor units on side p" under rc extraction, which splits each net into
+  NET__label pieces: the bench reads a copy of the netlist with the pieces renamed to their nets. A
+  trial with Cc 3 x 2 and RZ L 2.5 failed LVS (the Cc bar short of the outer columns, RZ's head via
+  stack on the nb line): the bar spans every column and RZ and the CCM link clear the nb line.
+  With rc extraction the feedback network's two dummies' heads sit on two pieces of vss and show
+  about 1e-13 nV in the noise bench, so the noise post step's unit count now takes a floor 60 dB
+  under the noisiest unit (meas/noiseshare.tcl, with its known-answer case).
+- **Current table.** Currents from the OTA's operating point at fast_hot, where they are highest (a
+  scratch .op of the chain on the schematic netlists, `signoff sim build/h_layout/op/op.toml op_lna
+  --corner fast_hot --schematic`, 2026-12-25): M8/M9 0.790 mA, M10/M11 0.791, MT 0.614, M3/M4 0.314;
+  vdd 2.29 mA, vss 2.28 mA in all. Capacity: via1 0.29 and via2 0.48 mA a cut (the kit, 90 C);
+  metal1 1 mA/um (design); metal2 2.8 and metal3 6.8 mA/um (tech LEF). Cut counts from the flat dump.
+
+  | path | drawn | mA | capacity mA | ratio |
+  |---|---|---|---|---|
+  | vdd rail, metal1 (half the row alone) | 2.0 um | 1.145 | 2.0 | 0.57 |
+  | vdd rail, metal2 | 2.4 um | 1.145 (2.29 fed from one edge) | 6.72 | 0.17 (0.34) |
+  | vdd rail corner via1 groups | 25 cuts | 1.145 | 7.25 | 0.16 |
+  | vdd rail via1 groups along the row | 15 cuts x 6 | <= 0.314 | 4.35 | 0.07 |
+  | vdd ring side, metal1 | 2.0 um | 0.790 | 2.0 | 0.40 |
+  | M8/M9 source strap, metal2 | 1.6 um | 0.790 | 4.48 | 0.18 |
+  | M8/M9 source strap to ring, via1 | 20 cuts | 0.790 | 5.80 | 0.14 |
+  | M8/M9 each source/drain strip, via1 | 3 cuts | 0.066 | 0.87 | 0.08 |
+  | M8/M9 drain strap, metal2 | 1.6 um | 0.790 | 4.48 | 0.18 |
+  | M8/M9 drain to lane, via2 | 6 cuts | 0.790 | 2.88 | 0.27 |
+  | outp/outn lanes, metal3 | 1.0 um | 0.790 | 6.8 | 0.12 |
+  | M10/M11 unit drain strap, metal2 | 1.0 um | 0.395 | 2.8 | 0.14 |
+  | M10/M11 unit to lane, via2 | 4 cuts | 0.395 | 1.92 | 0.21 |
+  | M10/M11 each drain strip, via1 | 1 cut | 0.014 | 0.29 | 0.05 |
+  | sinks rails, metal1 (metal2) | 1.6 (1.6) um | 0.791 | 1.6 (4.48) | 0.49 (0.18) |
+  | rail via1 groups | 12 cuts | <= 0.791 | 3.48 | 0.23 |
+  | tail-row rail, metal1 | 1.6 um | 0.643 | 1.6 | 0.40 |
+  | bottom rail (vss pin), metal1 (metal2) | 3.0 (3.0) um | 1.14 | 3.0 (8.4) | 0.38 (0.14) |
+  | bottom rail via1 groups | 24 cuts | <= 1.14 | 6.96 | 0.16 |
+  | vss frame a side, metal1 | 2.0 um | 0.744 (1.488 from one side) | 2.0 | 0.37 (0.74) |
+  | quad tail rails, metal1 | 1.0 um | 0.307 | 1.0 | 0.31 |
+  | tail lines, metal1 (half the tail in one) | 0.6 um | 0.307 | 0.6 | 0.51 |
+  | tail-line via1 groups | 3 cuts | 0.307 | 0.87 | 0.35 |
+  | tail drops, metal2 | 0.8 um | 0.307 | 2.24 | 0.14 |
+  | MT drain strap half, metal2 | 0.8 um | 0.307 | 2.24 | 0.14 |
+  | M3/M4 drain straps, metal2 | 0.8 um | 0.314 | 2.24 | 0.14 |
+  | M3/M4 straps to lanes, via2 | 4 cuts | 0.314 | 1.92 | 0.16 |
+  | M3/M4 each drain strip, via1 | 1 cut | 0.027 | 0.29 | 0.09 |
+  | quad x1p/x1n straps to lanes, via2 | 4 cuts | 0.077 | 1.92 | 0.04 |
+
+  Worst ratio 0.57 (the vdd rail's metal1, counted as if it carried half the row alone); worst via
+  group 0.35.
+- **Area:** olf_ota_lna 171.8 x 185.25 um (31,826 um2, from 29,193), olf_lna_fb 155.3 x 100.4 um
+  (15,592 um2, from 12,869) before Cf was doubled: the sinks rows' dummies widen the OTA and the
+  2 um tracks heighten the network. The core exceeds the plan's 200 x 200 um target in sum.
+
+## 22. The model's large-signal equations (design review H7)
+
+Runs: `signoff sim signoff/olelinefront.toml model_hd3 --corner C` on the extracted LNA core of the
+time (before the LNA's new sizes), 2026-12-25; figures dhd3_db at tt / slow_cold / fast_hot /
+slow_lowrc / fast_highrc, against 3 dB. They continue section 16's attempts 1 to 9.
+
+- **The review's finding:** the output CM term gcm x (CM error) entered at the outputs with no
+  limit, so in differential swing the CM correction bypassed the class-A limit; the source device's
+  share of r2 (50 to 62 % of it) never turned off; its knee vkp was far sharper than the devices'
+  (M5 keeps 0.86 of its current at 0.3 V of vsd, the model 1.00); gcm was assumed equal to gm2.
+- **What the model now is** (model/olf_ota.va's header states each equation): the CM correction
+  enters each side's stage-2 drive, y = gm2 v(n2) + gcm v(ncm), through one pole (v(ncm) =
+  ecm/(1 + s tauc)), so it passes the output stage's limit, and the outputs rest at their measured
+  level vq = vocm + vcmo; the source device carries ip tanh((vdd - vout)/vkp') (1 + lamp (vq -
+  vout)), its share of 1/r2 following its current and gone at cut-off, its knee vkp' = vkp
+  (ip/isnk)^kv following its drive; the sink device isnk tanh(vout/vkn) (1 + lamn (vout - vq)).
+  model/extract.tcl fits each device's knee, output conductance and current from a drain sweep at
+  its quiescent gate (triode), the knee's exponent against current (knee_exp, from five gate
+  voltages), and gcm and the pole from the OTA's measured CM loop gain over 40 kHz to 4 MHz
+  (cm_loop, 0.07 to 0.36 dB rms); each with known-answer tests (tests/meas/extract.test).
+- **Attempts** (continuing section 16):
+  10. The review's four fixes with a flat gcm (the measured |Tcm| at 400 kHz): 0.78 / 3.19 / 3.26 /
+      1.87 / 2.80; the model clipped too hard (3.2 Vpp at tt: -33.6 against -45.3 dBc): its flat
+      loop gain of 12 to 17 reaches past 100 MHz, where the transistors' falls as 1/f.
+  11. 10 with a pole on the correction fitted to log|Tcm|: 1.37 / 2.87 / 3.07 / 1.91 / 2.75
+      (a model-only rerun on attempt 10's transistor staircases).
+  12. 11 with the sink device measured the same way and the outputs' rest level (4 to 16 mV above
+      VOCM): 4.12 / 3.20 / 3.34 / 3.55 / 2.59. The old vkn, taken at 0.15 V, counted the sink's
+      output conductance twice (at fast_hot the model's sink gave 353 uA at 0.11 V, the
+      transistor's 450 uA), so attempts 10 and 11 met four corners only through that error.
+  13. 12 with the source device's knee following its current (kv 0.33 to 0.39): 2.92 / 2.98 /
+      0.76 / 3.45 / 0.66. Kept. Also tried as model-only reruns: the source device in square law
+      (6.5 to 10 dB optimistic), in an EKV-type law fitted to its current against gate voltage (3.2
+      to 5.2 dB), its knee growing as the square root of its current on attempt 11 (tt 0.27,
+      fast_hot 4.78).
+  With the LNA's new sizes (section 20) the kept model reads 4.74 dB at tt on the schematic
+  (`signoff sim signoff/olelinefront.toml model_hd3 --corner tt --schematic`, 2026-12-25); the CI
+  run's figures are in the README and signoff/pending.
+- **Cause left:** at 2.0 to 2.8 Vpp the LNA's OTA model is about 2 dB too linear at its own output
+  (tt, 2.0 Vpp: -74.5 dBc on the model against -72.6 on the transistors), and the equalizer's lift
+  at 600 kHz adds about 3.3 dB on the way to the chain's output. On the model at 2.0 Vpp the chain
+  gives -77.3 dBc with the LNA's OTA made linear, -71.2 with the filter OTAs made linear, -68.4 with
+  neither. The stage-2 drive the transistors need has h3/h1 of 2.71 % (equalizer) and 2.27 % (LNA),
+  against 2.27 % and 2.10 % on the model.
+- **Which OTA distorts at 2 to 3 Vpp: the equalizer's.** The model_hd3 transistor staircase at tt
+  (extracted core, 50 ns, 2 periods a level) with each block's output and each filter OTA's M5
+  current saved (a scratch deck, `ngspice -b`, 2026-12-25):
+
+  | chain level | LNA output | equalizer output | chain | equalizer M5 (of 378 uA) | biquad M5 |
+  |---|---|---|---|---|---|
+  | 2.0 Vpp | -72.6 dBc | -66.5 | -66.0 | 151 to 603 uA | 219 to 535 uA |
+  | 2.8 Vpp | -63.4 | -56.6 | -56.2 | 55 to 691 | 151 to 597 |
+  | 3.2 Vpp | -57.2 | -45.9 | -45.3 | 0 to 735 | 111 to 627 |
+
+  The equalizer's OTA adds the distortion after the LNA and its source device reaches cut-off at
+  3.2 Vpp; the biquad's never falls below 85 uA. Under 2.8 Vpp the LNA's own HD3, lifted by the
+  equalizer, is a large part of the total.
+- **The benches' time** (CPU at tt): model 345 to 76 s, model_hd3 526 to 74 s. The transistor
+  decks start from the characterisation's operating point (each OTA's .op gives .nodeset lines for
+  wherever a deck puts that OTA); the staircase at 2 periods a level and 50 ns gave the same HD3
+  within 0.05 dB as 4 periods at 10 ns (tt). The model chain's decks leave the benches' own
+  starting points out (they name the transistor OTAs' inner nodes).
