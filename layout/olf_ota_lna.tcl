@@ -12,7 +12,8 @@
 #   input quad    M1a..M1d (A, inp) and M2a..M2d (B, inn) as ABBA over BAAB, in four sub-rows
 #                 (A B B A twice over B A A B twice), a dummy at each sub-row's ends, tail rails
 #                 between the sub-rows; the Miller MIMs CCP and CCN over it (its wiring stays on
-#                 metal1 and metal2)
+#                 metal1 and metal2). With 10 um fingers the quad's diffusion spans y -+24.2 and
+#                 the arrays -+46.8 (3 units of 30 um): the arrays set the quad's ring (-+48.3)
 #   PMOS row      D M8 MP0 MC3 [M3/M4 interleaved] MC4 MP1 M9 D in one n-well, an n+ ring (vdd)
 #                 round it whose top bar is the vdd rail (metal1 and metal2) out to both edges
 #   CMFB band     RZP | CCMP | D MCT1 MC1 | the sensing and degeneration resistors, dummies at the
@@ -27,6 +28,8 @@
 # kit's figures at 90 C (via1 0.29 mA, via2 0.48 mA a cut; metal1 and metal2 about 1 mA/um for
 # design): the script prints each one (`strap` and `vias` lines in its log) for the current table
 # in the design notes.
+# The cell is 171.8 x 185.25 um (31826 um2, signoff's area figure): its height set by the Miller
+# arrays, its width by the sinks' rows (M10, M11: 55 fingers a unit) and the lanes.
 
 set top olf_ota_lna
 # `load` would read a cell left on disk by an earlier run: start from none (this runs in
@@ -36,14 +39,16 @@ foreach f [glob -nocomplain ${top}.mag ${top}_*.mag] { file delete $f }
 # ---------------------------------------------------------------- counts and sizes
 # (the schematic's devices, as drawn; change them here, the floorplan follows)
 set PAIR_NF 25      ;# input pair: fingers in each of the quad's 16 units (a device is 2 units)
-set PAIR_FW 20      ;#   finger width (L = 1): W = 2 x PAIR_NF x PAIR_FW a device, 4 devices a side
+set PAIR_FW 10      ;#   finger width (L = 1): W = 2 x PAIR_NF x PAIR_FW a device (500), 4 devices a side
 set CC_NX 2         ;# Miller capacitors CCP, CCN: MIM arrays of CC_NX x CC_NY units a side
 set CC_NY 3
 set CC_U 30         ;#   unit, um a side (10.9 pF a side as 2 x 3)
 set RZ_W 5          ;# nulling resistors RZP, RZN: one res_high_po unit each (299 ohm at tt)
 set RZ_L 3.33
-set M8_NF 24        ;# second stage M8, M9: fingers of M8_FW at L = 0.25
+set M8_NF 24        ;# second stage M8, M9: fingers of M8_FW at L = M8_L (W 240)
 set M8_FW 10
+set M8_L 0.18
+set MP_NF 3         ;# bias diode and mirror MP0, MP1: MP_NF fingers of 4 um (W 12, L 1)
 set SINK_NF 55      ;# sinks M10, M11: two units of SINK_NF fingers each (W 5, L 1)
 set TAIL_NF 45      ;# tail MT: two halves of TAIL_NF fingers (W 5, L 1); MN0 2, MS1 and MS2 1
 set LOAD_NF 23      ;# loads M3, M4: LOAD_NF fingers each of LOAD_FW (L = 1), interleaved
@@ -68,8 +73,8 @@ proc v3 {x y} {
     sky130::via3_draw
 }
 # a via group: the contact area (x1, y1)-(x2, y2), which Magic cuts into the kit's array of cuts,
-# with both metals round it; `name` and `ma` (its current in mA at fast_hot, design notes) are
-# printed for the current table
+# with both metals round it; its name and contact area are printed for the current table (the
+# currents at fast_hot are the design notes')
 proc vias {m name x1 y1 x2 y2} {
     lassign [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]] x1 y1 x2 y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -136,6 +141,7 @@ proc lab {name layer x1 y1 x2 y2} {
 # a dummy's tie; box(NAME,m3): the MIM arrays' plates).
 array set ref {}
 array set box {}
+array set wid {}
 proc bbox_of {layer} {
     box values -1000000 -1000000 1000000 1000000
     select clear
@@ -146,7 +152,7 @@ proc bbox_of {layer} {
     return [lmap v $b {magic::i2u $v}]
 }
 proc dev {name kind params reflayer} {
-    global top ref box
+    global top ref box wid
     load ${top}_$name
     box values 0 0 0 0
     sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
@@ -154,6 +160,7 @@ proc dev {name kind params reflayer} {
     set cx [expr {($x1+$x2)/2.0}]
     set cy [expr {($y1+$y2)/2.0}]
     set ref($name) [list $cx $cy]
+    set wid($name) [expr {$x2-$x1}]
     foreach layer {m1 m3} {
         lassign [bbox_of $layer] a b c d
         set box($name,$layer) [list [expr {$a-$cx}] [expr {$b-$cy}] [expr {$c-$cx}] [expr {$d-$cy}]]
@@ -202,7 +209,7 @@ load $top
 
 # ---------------------------------------------------------------- devices
 set pp 1.29          ;# finger pitch at L = 1
-set p8 0.54          ;# at L = 0.25
+set p8 0.48          ;# at M8's L = 0.18 (the generator's: 0.54 at L = 0.25)
 # input pair: each unit PAIR_NF fingers of PAIR_FW; top-gated units face a gate channel above,
 # bottom-gated ones one below; every sub-row stays within 15 um of a p-tap (LU.2). Dummies: 2 fingers.
 dev pairt sky130_fd_pr__nfet_01v8 [list w $PAIR_FW l 1 nf $PAIR_NF guard 0 topc 1 botc 0] ndiff
@@ -217,19 +224,26 @@ dev n4  sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 4 guard 0 topc 1 botc 0} ndiff
 dev nt  sky130_fd_pr__nfet_01v8 [list w 5 l 1 nf $TAIL_NF guard 0 topc 1 botc 0] ndiff
 dev ns  sky130_fd_pr__nfet_01v8 [list w 5 l 1 nf $SINK_NF guard 0 topc 1 botc 0] ndiff
 # PMOS: M3 and M4 as one diffusion of 2 x LOAD_NF fingers whose drains alternate in pairs
-# (A B B A A B B ...: common centroid along the row); MC3/MC4 12 um as 2 fingers; MP0/MP1 4 um;
-# M8/M9 M8_NF fingers at L = 0.25 (the generator alternates their gate contacts top and bottom);
-# the row's end dummies are M8's finger, 2 of them
+# (A B B A A B B ...: common centroid along the row); MC3/MC4 12 um as 2 fingers; MP0/MP1 12 um as
+# MP_NF fingers; M8/M9 M8_NF fingers at L = M8_L (the generator alternates their gate contacts top
+# and bottom); the row's end dummies are M8's finger, 2 of them
 dev m34 sky130_fd_pr__pfet_01v8 [list w $LOAD_FW l 1 nf [expr {2*$LOAD_NF}] guard 0 topc 0 botc 1] pdiff
 dev mc  sky130_fd_pr__pfet_01v8 {w 6 l 1 nf 2 guard 0 topc 0 botc 1} pdiff
-dev mp  sky130_fd_pr__pfet_01v8 {w 4 l 1 nf 1 guard 0 topc 0 botc 1} pdiff
-dev m8  sky130_fd_pr__pfet_01v8 [list w $M8_FW l 0.25 nf $M8_NF guard 0] pdiff
-dev pd  sky130_fd_pr__pfet_01v8 [list w $M8_FW l 0.25 nf 2 guard 0] pdiff
+dev mp  sky130_fd_pr__pfet_01v8 [list w 4 l 1 nf $MP_NF guard 0 topc 0 botc 1] pdiff
+dev m8  sky130_fd_pr__pfet_01v8 [list w $M8_FW l $M8_L nf $M8_NF guard 0] pdiff
+dev pd  sky130_fd_pr__pfet_01v8 [list w $M8_FW l $M8_L nf 2 guard 0] pdiff
 dev cc  sky130_fd_pr__cap_mim_m3_1 [list w $CC_U l $CC_U nx $CC_NX ny $CC_NY] mimcap
 dev ccm sky130_fd_pr__cap_mim_m3_1 {w 10 l 10 nx 1 ny 1} mimcap
 dev rcm  sky130_fd_pr__res_high_po_1p41 {w 1.5 l 31 guard 0} ppolyres
 dev rdeg sky130_fd_pr__res_high_po_0p69 {w 0.75 l 12.76 guard 0} ppolyres
 dev rz sky130_fd_pr__res_high_po_5p73 [list w $RZ_W l $RZ_L guard 0] ppolyres
+
+# the floorplan takes each MOS diffusion as nf fingers at the pitch set above: hold the generator to it
+foreach {name nf p} [list pairt $PAIR_NF $pp m34 [expr {2*$LOAD_NF}] $pp mp $MP_NF $pp m8 $M8_NF $p8 pd 2 $p8] {
+    if {abs($wid($name) - [dw $nf $p]) > 0.005} {
+        error [format "olf_ota_lna: %s's diffusion is %.3f um wide, the floorplan takes %.3f" $name $wid($name) [dw $nf $p]]
+    }
+}
 
 # ---------------------------------------------------------------- the floorplan's numbers
 # the quad: unit width, column pitch, columns; half the finger width
@@ -271,9 +285,10 @@ if {$M8_NF % 2} { error "olf_ota_lna: M8_NF must be even (its gate contacts alte
 if {$M8_FW < 8.5} { error "olf_ota_lna: M8_FW under 8.5 um leaves no room for the row's five metal2 bands" }
 set hb [expr {[dw [expr {2*$LOAD_NF}] $pp]/2.0}]
 set xmc [expr {$hb + 1.0 + 1.435}]
-set xmp [expr {$hb + 1.0 + 2.87 + 1.5 + 0.79}]
+set wmp [dw $MP_NF $pp]
+set xmp [expr {$hb + 1.0 + 2.87 + 1.5 + $wmp/2.0}]
 set w8 [dw $M8_NF $p8]
-set xm8 [expr {$hb + 1.0 + 2.87 + 1.5 + 1.58 + 1.5 + $w8/2.0}]
+set xm8 [expr {$hb + 1.0 + 2.87 + 1.5 + $wmp + 1.5 + $w8/2.0}]
 set wpd [dw 2 $p8]
 set xpd [expr {$xm8 + $w8/2.0 + 1.0 + $wpd/2.0}]
 set XP [expr {$xpd + $wpd/2.0 + 1.0 + 2.0}]
@@ -574,7 +589,7 @@ foreach s {-1 1} {
 # sources (odd strips) of the L = 1 devices up to the rail
 set nl [expr {2*$LOAD_NF}]
 foreach {cx nf ytop_} [list 0 $nl [expr {$yp+$LOAD_FW}]  [expr {-$xmc}] 2 [expr {$yp+6}]  $xmc 2 [expr {$yp+6}] \
-                           [expr {-$xmp}] 1 [expr {$yp+4}]  $xmp 1 [expr {$yp+4}]] {
+                           [expr {-$xmp}] $MP_NF [expr {$yp+4}]  $xmp $MP_NF [expr {$yp+4}]] {
     for {set k 1} {$k <= $nf} {incr k 2} {
         set x [sx $cx $nf $pp $k]
         r m1 [expr {$x-0.115}] [expr {$ytop_-0.1}] [expr {$x+0.115}] [expr {$ytr+0.1}]
@@ -641,28 +656,38 @@ foreach s {-1 1} {
     v2 $lane [expr {$yp-0.435}]
 }
 # M3/M4 and MC3's gate bar (vcmfb; MC3's drains, the even strips, down to it); MC4's (cmr; its
-# drains down); MP0's and MP1's (ibias; MP0's drain down), joined by a metal2 line under the row
+# drains down); MP0's and MP1's (ibias, taken at the middle gate; MP0's drains down), joined by a
+# metal2 line under the row
 gatebar 0 [expr {$yp+$LOAD_FW/2.0}] $nl $pp [expr {$LOAD_FW/2.0}] 0.32 b [expr {[sx [expr {-$xmc}] 2 $pp 0]-0.2}] [expr {[gx 0 $nl $pp [expr {$nl-1}]]+0.48}]
 gatebar $xmc [expr {$yp+3}] 2 $pp 3 0.32 b [expr {[sx $xmc 2 $pp 0]-0.2}] [expr {[sx $xmc 2 $pp 2]+0.2}]
 foreach s {-1 1} {
-    gatebar [expr {$s*$xmp}] [expr {$yp+2}] 1 $pp 2 0.32 b [expr {[sx [expr {$s*$xmp}] 1 $pp 0]-0.2}] [expr {[gx [expr {$s*$xmp}] 1 $pp 0]+0.48}]
-    set x [gx [expr {$s*$xmp}] 1 $pp 0]
+    gatebar [expr {$s*$xmp}] [expr {$yp+2}] $MP_NF $pp 2 0.32 b [expr {[sx [expr {$s*$xmp}] $MP_NF $pp 0]-0.2}] [expr {[gx [expr {$s*$xmp}] $MP_NF $pp [expr {$MP_NF-1}]]+0.48}]
+    set x [gx [expr {$s*$xmp}] $MP_NF $pp [expr {$MP_NF/2}]]
     v1 $x [expr {$yp-0.435}]
     r m2 [expr {$x-0.2}] [expr {$yp-1.6}] [expr {$x+0.2}] [expr {$yp-0.3}]
 }
 r m2 [expr {-$xmp-0.2}] [expr {$yp-1.6}] [expr {$xmp+0.2}] [expr {$yp-1.2}]
-foreach x [list [sx [expr {-$xmc}] 2 $pp 0] [sx [expr {-$xmc}] 2 $pp 2] [sx [expr {-$xmp}] 1 $pp 0] [sx $xmc 2 $pp 0] [sx $xmc 2 $pp 2]] {
+set mp0d {}
+for {set k 0} {$k <= $MP_NF} {incr k 2} { lappend mp0d [sx [expr {-$xmp}] $MP_NF $pp $k] }
+foreach x [list [sx [expr {-$xmc}] 2 $pp 0] [sx [expr {-$xmc}] 2 $pp 2] {*}$mp0d [sx $xmc 2 $pp 0] [sx $xmc 2 $pp 2]] {
     r m1 [expr {$x-0.115}] [expr {$yp-0.3}] [expr {$x+0.115}] [expr {$yp+0.1}]
 }
-# ibias: MP0's drain out on band C to the ibias lane; nb: MP1's drain out on band C to the nb lane
-set x [sx [expr {-$xmp}] 1 $pp 0]
-v1 $x [expr {$yC+0.4}]
-r m2 [expr {$L_ib-0.5}] $yC [expr {$x+0.2}] [expr {$yC+0.8}]
-v2 $L_ib [expr {$yC+0.4}]
-set x [sx $xmp 1 $pp 0]
-v1 $x [expr {$yC+0.4}]
-r m2 [expr {$x-0.2}] $yC [expr {$L_nb+0.5}] [expr {$yC+0.8}]
-v2 $L_nb [expr {$yC+0.4}]
+# ibias: MP0's drains (even strips) out on band C to the ibias lane; nb: MP1's drains out on band
+# C to the nb lane
+foreach s {-1 1} {
+    set xd {}
+    for {set k 0} {$k <= $MP_NF} {incr k 2} {
+        lappend xd [sx [expr {$s*$xmp}] $MP_NF $pp $k]
+        v1 [lindex $xd end] [expr {$yC+0.4}]
+    }
+    if {$s < 0} {
+        r m2 [expr {$L_ib-0.5}] $yC [expr {[lindex $xd end]+0.2}] [expr {$yC+0.8}]
+        v2 $L_ib [expr {$yC+0.4}]
+    } else {
+        r m2 [expr {[lindex $xd 0]-0.2}] $yC [expr {$L_nb+0.5}] [expr {$yC+0.8}]
+        v2 $L_nb [expr {$yC+0.4}]
+    }
+}
 # vcmfb (MC3's bar) and cmr (MC4's bar): up on metal3 to the band
 foreach s {-1 1} {
     set x [expr {$s*$xmc}]
