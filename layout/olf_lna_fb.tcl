@@ -23,15 +23,17 @@
 #     side n's their right ends.
 #   - a p+ tap ring on vss round the row and its channels, its metal1 continuous round the corners
 #     (vss is the only net that taps the substrate); vss leaves it on metal1 to both edges.
-#   - Cf as CF_N MIM units a side: side p's row above the ring, side n's (turned) below it; each
-#     row's top plates (capm, first in LVS) joined on metal4 to its summing node and its bottom
-#     plates on metal3 to the OTA's output, by risers outside the ring at its side's end.
+#   - Cf as CF_N MIM units a side in rows of CF_COLS: side p's rows above the ring, side n's
+#     (turned) below it; each row's top plates (capm, first in LVS) joined on metal4 to its summing
+#     node and its bottom plates on metal3 to the OTA's output, by risers outside the ring at its
+#     side's end. A single row of 10 units reached past the risers and shorted them to the plates.
 
 # ---- sizes and counts (the units' W and L, the row, Cf's count: change here, nothing else)
 set W 5.7           ;# unit width: off 5.73, the kit's fixed width whose model ngspice runs noiseless
 set L 7.55          ;# unit length: 503.0 ohm at tt, 27 C
 set PX 7.0          ;# unit pitch: 1.3 um between bodies (rpm spacing 0.84 kept)
-set CF_N 5          ;# Cf: MIM units a side (20 x 20 um each, 0.81 pF)
+set CF_N 10         ;# Cf: MIM units a side (20 x 20 um each, 0.81 pF; 10 units 8.1 pF, design notes, section 20)
+set CF_COLS 5       ;#   in rows of CF_COLS units: a wider row would reach the risers outside the ring
 set CF_W 20.0       ;# Cf's unit, um a side
 set CP [expr {$CF_W + 3.2}]   ;# Cf's unit pitch
 set TW 2.0          ;# track width (design review H5: at least 2 um)
@@ -130,12 +132,18 @@ set XR [expr {$X0 + $RX + 5.5}]   ;# the right edge (side n's pins)
 
 # ---- Cf: a row of CF_N MIM units a side, side p's above the ring, side n's below it, turned
 set cparams [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $CF_W l $CF_W nx 1 ny 1]]
-set CY [expr {$RY + 12.7}]
-proc cfx {k} { expr {$::X0 + ($k - ($::CF_N - 1) / 2.0) * $::CP} }
-for {set k 0} {$k < $CF_N} {incr k} {
-    # the generator's unit is 22 x 20.6 um round (-0.73, 0): the turn keeps the twin's image
-    place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams [cfx $k] $CY 11.0 10.3
-    place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams [expr {2 * $X0 - [cfx $k]}] [expr {-$CY}] 11.0 10.3 1
+if {$CF_N % $CF_COLS} { error "CF_N ($CF_N) is not a whole number of rows of CF_COLS ($CF_COLS)" }
+set CF_ROWS [expr {$CF_N / $CF_COLS}]
+set CY [expr {$RY + 12.7}]   ;# the first row's centre; each next row RP further out
+set RP 25.0                  ;# row pitch: a row's metal4 strap (to +12) clears the next row's metal3 one (from -11.7)
+proc cfx {k} { expr {$::X0 + ($k - ($::CF_COLS - 1) / 2.0) * $::CP} }
+proc cfy {r} { expr {$::CY + $r * $::RP} }
+for {set r 0} {$r < $CF_ROWS} {incr r} {
+    for {set k 0} {$k < $CF_COLS} {incr k} {
+        # the generator's unit is 22 x 20.6 um round (-0.73, 0): the turn keeps the twin's image
+        place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams [cfx $k] [cfy $r] 11.0 10.3
+        place sky130::sky130_fd_pr__cap_mim_m3_1_draw $cparams [expr {2 * $X0 - [cfx $k]}] [expr {-[cfy $r]}] 11.0 10.3 1
+    }
 }
 # The MIM generator leaves its own unit's outline as the cell's FIXED_BBOX (written to GDS as a
 # boundary at the origin): drop it.
@@ -208,27 +216,32 @@ proc via_s {side type below above x1 y1 x2 y2} {
 set XO [expr {$X0 - $RX - 1.8}]   ;# side p's output riser (metal3)
 set XS [expr {$X0 - $RX - 3.8}]   ;# side p's summing-node riser (metal3)
 set x1 [expr {[cfx 0] - 10.93}]
-set x2 [expr {[cfx [expr {$CF_N - 1}]] + 10.93}]
+set x2 [expr {[cfx [expr {$CF_COLS - 1}]] + 10.93}]
 foreach side {p n} {
     set oa [expr {$side eq "p" ? "oa_n" : "oa_p"}]
     set sum [expr {$side eq "p" ? "sum_p" : "sum_n"}]
     # (side p's coordinates throughout; rect_s turns them for side n)
     set yo [expr {$side eq "p" ? $YT($oa) : -$YT($oa)}]
     set ys [expr {$side eq "p" ? $YT($sum) : -$YT($sum)}]
-    # bottom plates: metal3 strap, to the OTA output's riser
-    rect_s $side metal3 [expr {$XO - 0.4}] [expr {$CY - 11.7}] $x2 [expr {$CY - 10.1}]
-    # top plates: metal4 stubs and strap, to the summing node's riser
-    for {set k 0} {$k < $CF_N} {incr k} {
-        set xm [expr {[cfx $k] - 0.73}]
-        rect_s $side metal4 [expr {$xm - 1.0}] [expr {$CY + 9.0}] [expr {$xm + 1.0}] [expr {$CY + 12.0}]
+    set ylast [cfy [expr {$CF_ROWS - 1}]]
+    for {set r 0} {$r < $CF_ROWS} {incr r} {
+        set y [cfy $r]
+        # bottom plates: a metal3 strap a row, to the OTA output's riser
+        rect_s $side metal3 [expr {$XO - 0.4}] [expr {$y - 11.7}] $x2 [expr {$y - 10.1}]
+        # top plates: metal4 stubs and a strap a row, to the summing node's riser
+        for {set k 0} {$k < $CF_COLS} {incr k} {
+            set xm [expr {[cfx $k] - 0.73}]
+            rect_s $side metal4 [expr {$xm - 1.0}] [expr {$y + 9.0}] [expr {$xm + 1.0}] [expr {$y + 12.0}]
+        }
+        rect_s $side metal4 [expr {$XS - 0.4}] [expr {$y + 11.0}] [expr {[cfx [expr {$CF_COLS - 1}]] + 0.27}] [expr {$y + 12.0}]
+        via_s $side via3 metal3 metal4 [expr {$XS - 0.3}] [expr {$y + 11.2}] [expr {$XS + 0.3}] [expr {$y + 11.8}]
     }
-    rect_s $side metal4 [expr {$XS - 0.4}] [expr {$CY + 11.0}] [expr {[cfx [expr {$CF_N - 1}]] + 0.27}] [expr {$CY + 12.0}]
-    # risers: the output from its track, the summing node from its track (in the other channel)
-    rect_s $side metal3 [expr {$XO - 0.4}] [expr {$yo - 0.8}] [expr {$XO + 0.4}] [expr {$CY - 10.9}]
+    # risers (metal3, outside the rows): the output from its track to the last row's bottom strap,
+    # the summing node from its track (in the other channel) to the last row's top strap
+    rect_s $side metal3 [expr {$XO - 0.4}] [expr {$yo - 0.8}] [expr {$XO + 0.4}] [expr {$ylast - 10.9}]
     via_s $side via2 metal2 metal3 [expr {$XO - 0.3}] [expr {$yo - 0.8}] [expr {$XO + 0.3}] [expr {$yo + 0.8}]
-    rect_s $side metal3 [expr {$XS - 0.4}] [expr {$ys - 0.8}] [expr {$XS + 0.4}] [expr {$CY + 11.9}]
+    rect_s $side metal3 [expr {$XS - 0.4}] [expr {$ys - 0.8}] [expr {$XS + 0.4}] [expr {$ylast + 11.9}]
     via_s $side via2 metal2 metal3 [expr {$XS - 0.3}] [expr {$ys - 0.8}] [expr {$XS + 0.3}] [expr {$ys + 0.8}]
-    via_s $side via3 metal3 metal4 [expr {$XS - 0.3}] [expr {$CY + 11.2}] [expr {$XS + 0.3}] [expr {$CY + 11.8}]
 }
 
 # ---- ports, labelled on metal at the cell's edges, in the schematic's order: side p's at the

@@ -12,8 +12,7 @@
 #   input quad    M1a..M1d (A, inp) and M2a..M2d (B, inn) as ABBA over BAAB, in four sub-rows
 #                 (A B B A twice over B A A B twice), a dummy at each sub-row's ends, tail rails
 #                 between the sub-rows; the Miller MIMs CCP and CCN over it (its wiring stays on
-#                 metal1 and metal2). With 10 um fingers the quad's diffusion spans y -+24.2 and
-#                 the arrays -+46.8 (3 units of 30 um): the arrays set the quad's ring (-+48.3)
+#                 metal1 and metal2)
 #   PMOS row      D M8 MP0 MC3 [M3/M4 interleaved] MC4 MP1 M9 D in one n-well, an n+ ring (vdd)
 #                 round it whose top bar is the vdd rail (metal1 and metal2) out to both edges
 #   CMFB band     RZP | CCMP | D MCT1 MC1 | the sensing and degeneration resistors, dummies at the
@@ -39,7 +38,7 @@ foreach f [glob -nocomplain ${top}.mag ${top}_*.mag] { file delete $f }
 # ---------------------------------------------------------------- counts and sizes
 # (the schematic's devices, as drawn; change them here, the floorplan follows)
 set PAIR_NF 25      ;# input pair: fingers in each of the quad's 16 units (a device is 2 units)
-set PAIR_FW 10      ;#   finger width (L = 1): W = 2 x PAIR_NF x PAIR_FW a device (500), 4 devices a side
+set PAIR_FW 20      ;#   finger width (L = 1): W = 2 x PAIR_NF x PAIR_FW a device (1000), 4 devices a side
 set CC_NX 2         ;# Miller capacitors CCP, CCN: MIM arrays of CC_NX x CC_NY units a side
 set CC_NY 3
 set CC_U 30         ;#   unit, um a side (10.9 pF a side as 2 x 3)
