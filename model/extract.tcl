@@ -46,7 +46,7 @@
 #   the exponent of a device's knee against its current, vk = vk0 (iq/iq0)^kv: the slope of a line
 #   fitted in least squares to log vk against log iq over the pairs given (the triode fits of one
 #   device at several gate voltages, in any order). It fails on fewer than 2 pairs, a pair that is
-#   not two positive numbers, currents that do not spread (all within 1 %), or a slope outside 0..1.
+#   not two positive numbers, currents that do not spread (all within 1 %), or a slope outside 0..2.
 # ::model::extract::cm_loop P F T FK -> dict gcm tauc rms
 #   the output common-mode correction (the model's gcm through a pole 1/(2 pi tauc)) that gives the
 #   model the OTA's measured CM loop gain around FK: T the transistors' loop gain (the CMFB broken
@@ -567,6 +567,9 @@ proc ::model::extract::knee_exp {iqs vks} {
     if {$hi < 1.01 * $lo} { fail "knee_exp: the currents do not spread (all within 1 %)" }
     set det [expr {$n * $sxx - $sx * $sx}]
     set k [expr {($n * $sxy - $sx * $sy) / $det}]
-    if {$k < 0 || $k > 1} { fail [format "knee_exp: the knee's exponent %g lies outside 0 to 1" $k] }
+    # square law gives 0.5; a short device in velocity saturation (the LNA's M8/M9 at L 0.18) about 1,
+    # and its fitted droop somewhat more (1.21 at fast_hot, extracted core): past 2 the fit is not a
+    # knee's any more
+    if {$k < 0 || $k > 2} { fail [format "knee_exp: the knee's exponent %g lies outside 0 to 2" $k] }
     return $k
 }

@@ -191,6 +191,20 @@ test extract-knee-exp-flat "currents that do not spread fail" -body {
     list [catch {::model::extract::knee_exp {3.8e-4 3.81e-4} {0.083 0.084}} msg] [string match "*do not spread*" $msg]
 } -result {1 1}
 
+test extract-knee-exp-short "a short device's exponent above 1 (1.21) comes back" -body {
+    set iqs {8.8e-4 3.8e-4 1.3e-4}
+    set vks {}; foreach i $iqs { lappend vks [expr {0.083 * pow($i / 3.8e-4, 1.21)}] }
+    near kv [::model::extract::knee_exp $iqs $vks] 1.21 1e-9
+} -result {}
+
+test extract-knee-exp-range "an exponent past 2 or under 0 fails" -body {
+    set iqs {8.8e-4 3.8e-4 1.3e-4}
+    set up {}; set down {}
+    foreach i $iqs { lappend up [expr {0.083 * pow($i / 3.8e-4, 2.5)}]; lappend down [expr {0.083 * pow($i / 3.8e-4, -0.3)}] }
+    list [catch {::model::extract::knee_exp $iqs $up} m1] [string match "*outside 0 to 2*" $m1] \
+        [catch {::model::extract::knee_exp $iqs $down} m2] [string match "*outside 0 to 2*" $m2]
+} -result {1 1 1 1}
+
 test extract-knee-exp-garbled "a knee that is not a positive number fails" -body {
     list [catch {::model::extract::knee_exp {3.8e-4 8e-4} {0.083 -0.1}} msg] [string match "*positive numbers*" $msg]
 } -result {1 1}
