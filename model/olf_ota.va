@@ -62,7 +62,7 @@ module olf_ota(inp, inn, outp, outn, vocm, ibias, vdd, vss);
     parameter real isrc  = 2e-3  from (0:inf);   // A, most current the output sources
     parameter real vkn   = 0.1   from (0:inf);   // V, the sink device's triode: its current falls as tanh(vout/vkn)
     parameter real vkp   = 0.1   from (0:inf);   // V, the source device's triode: tanh((vdd - vout)/vkp)
-    parameter real kv    = 0.0   from [0:1];     // the source device's knee against its current: vkp (ip/isnk)^kv
+    parameter real kv    = 0.0   from [0:2];     // the source device's knee against its current: vkp (ip/isnk)^kv
     parameter real lamp  = 0.0   from [0:inf);   // 1/V, the source device's output conductance over its current
     parameter real lamn  = 0.0   from [0:inf);   // 1/V, the sink device's output conductance over its current
     parameter real vcmo  = 0.0;                  // V, the output common mode at rest less vocm (the CMFB's offset)
