@@ -1,8 +1,8 @@
 # OleLineFront: datasheet
 
-2026-12-25. The electrical characteristics come from the CI run of commit a7ce876 (section 5); the
-typical curves from `make datasheet` at commit 84aafb8, and the HD3 curve from `make records`
-(section 6); every figure says which.
+2026-12-25. The electrical characteristics come from the final CI run, of commit 6352ae8
+(section 5); the typical curves from `make datasheet` at commit 84aafb8, and the HD3 curve from
+`make records` (section 6), both on earlier netlists; every figure says which.
 
 ## 1. What the IP is
 
@@ -11,7 +11,7 @@ OleLineFront is the fully differential receive front end of an ADSL modem chip, 
 drives the chip's DC-coupled ADC:
 
 - a low-noise amplifier: inverting resistive feedback, 11.75 dB from the line's EMF at tt
-  (R2/(R1 + 50 ohm) = 3.87);
+  (R2/(R1 + 50 ohm) = 3.87), with Cf (8.1 pF a side) across R2;
 - an active-RC shelf equalizer: 0 dB at low frequency, 6.2 dB of boost at 1 MHz against line loss;
 - an active-RC multiple-feedback lowpass biquad: 0 dB at DC, -3 dB at 1.43 MHz at tt;
 - three two-stage Miller-compensated fully differential OTAs with resistive-sensing common-mode
@@ -56,11 +56,32 @@ gain step) are not pins.
 
 | Pin | Direction | DC level | Driven by | Notes |
 |---|---|---|---|---|
-| inp, inn | analog in | VOCM (0.9 V), set by the IP: the LNA's summing nodes sit at VOCM and R1 carries no DC | the line, through the board's 100 nF coupling capacitor a side | about 500 ohm a side into the LNA's virtual ground (R1, one 503 ohm unit at tt; moves with the kit's res_high_po corner, about +14/-15 %), so about 1 kohm differential |
-| outp, outn | analog out | VOCM (0.9 V); the operating point's CM within 15.8 mV of it at the worst corner (chain_start_live, CI run) | the biquad's OTA (olf_ota_flt), class-A second stage | 1 Vpp differential at full scale, 0.65 to 1.15 V a side; load as in section 4 |
+| inp, inn | analog in | VOCM (0.9 V), set by the IP: the LNA's summing nodes sit at VOCM and R1 carries no DC | the line, through the board's 100 nF coupling capacitor a side | about 500 ohm a side into the LNA's virtual ground (R1, one 503 ohm unit at tt; moves with the kit's res_high_po corner, about +14/-15 %), so about 1 kohm differential. Line common mode: a 0.2 V pk tone at 50 kHz on both EMFs leaves every product at -64.4 dBc or under at every corner (cm_tone, CI run); the largest product reaches -55 dBc at 0.306 V pk on each EMF at the worst crossing (sf, passives low, 1.71 V, -40 C; schematic). Stable with the line unplugged (2 pF a pin to ground): section 5, Stability |
+| outp, outn | analog out | VOCM (0.9 V); the operating point's CM within 14.7 mV of it at the worst corner (chain_start_live, CI run) | the biquad's OTA (olf_ota_flt), class-A second stage | 1 Vpp differential at full scale, 0.65 to 1.15 V a side; load as in section 4 |
 | vocm | analog in | 0.9 V | the ADC's common-mode output | the reference of the three OTAs' common-mode loops: gates of one device in each CM error pair, no DC current; about 100 um2 of gate in all (W x L: 20 + 40 + 40 um2), under 1 pF (hand estimate, not simulated) |
-| vdd | supply | 1.71 to 1.89 V | the chip's 1.8 V analog supply | 7.19 mW at tt and no signal, so 4.0 mA (CI run: power row) |
+| vdd | supply | 1.71 to 1.89 V | the chip's 1.8 V analog supply | 7.211 mW at tt and no signal, so 4.0 mA (CI run: power row) |
 | vss | ground | 0 V | the chip's analog ground | also the substrate taps of the drawn cells |
+
+### The drawn cells' pins
+
+The two drawn cells of the LNA core have every port as a pin shape on the cell's edge, in the
+schematic's port order. The OTA's inputs are the feedback network's summing nodes and its outputs
+the network's oa_p/oa_n, as olf_lna wires them; neither cell is a pin of olf_top.
+
+| Cell (drawn size) | Pin | Layer | Where on the edge |
+|---|---|---|---|
+| olf_ota_lna (171.8 x 185.25 um) | inp, inn | metal3, 1 um wide | top edge: the top ends of the input lanes, inp's on the left side, inn's on the right |
+| | outp, outn | metal3, 1 um wide | top edge: the top ends of the output lanes, outp's on the left, outn's on the right |
+| | ibias | metal3, 1 um wide | top edge: the top end of its lane, on the left |
+| | vocm | metal4, 0.6 um wide | top edge |
+| | vdd | metal2, 2.4 um wide | left and right edges: both ends of the vdd rail (the top bar of the PMOS row's n+ ring, metal1 under metal2) |
+| | vss | metal1 | bottom edge: the bottom rail, the width of the vss frame |
+| olf_lna_fb (155.3 x 150.4 um) | inp, sum_p, oa_n, r2p1..r2p4 (side p) | metal2, 2 um wide | left edge: the left ends of side p's tracks, in the channels above and below the resistor row |
+| | inn, sum_n, oa_p, r2n1..r2n4 (side n) | metal2, 2 um wide | right edge: the right ends of side n's tracks (side n is side p turned 180 degrees) |
+| | vss | metal1 | left edge, on the row's centre line (the same metal1 runs out to the right edge too) |
+
+Each track of olf_lna_fb runs the whole row, so the later gain step's switches can reach every
+tap and summing node from either end. R2's taps r2p1..r2n4 are left open in olf_lna.
 
 ## 4. Operating conditions
 
@@ -70,66 +91,76 @@ Every figure in section 5 holds under these conditions; none was simulated outsi
 |---|---|---|
 | Supply vdd | 1.71 to 1.89 V | 1.8 V typical |
 | Temperature | -40 to 85 C | |
-| Process | the kit's tt, ss and ff, with its res_high_po and cap_mim_m3_1 moving together low or high | the corners in section 5 |
+| Process | the kit's tt, ss and ff, with its res_high_po and cap_mim_m3_1 moving together low or high | the corners in section 5; sf and fs only at the crossings of OleLineFront: design notes, sections 19 and 20 (schematics) |
 | VOCM | 0.9 V, from the ADC | ideal source in every bench; ramped with the supply from zero in the start-up benches |
 | Line | 100 ohm differential EMF, 50 ohm a side, ground-referenced | its 50 ohm is counted in the LNA's gain (R1 includes it) |
+| Line common mode | a 0.2 V pk tone at 50 kHz on both EMFs for the cm_tone row; its -55 dBc point at 0.306 V pk at the worst crossing | ground-referenced; only a 50 kHz tone was simulated |
+| Line unplugged | 2 pF from each input pin to ground | the loop_lna_open rows: the LNA's loops stay stable (section 5) |
 | Coupling capacitors | 100 nF a side, on the board | set the input high-pass (about 3 kHz) and the power-up time (section 8) |
 | ADC load, each side | 0.5 pF to ground (pin and routing), and 2 pF through 200 ohm to VOCM (the sampling capacitor and its switch) | a linear model: the sampling switch's charge kick is not simulated |
-| Output level | up to 1 Vpp differential at the ADC input | the level of the HD3 row |
+| Output level | up to 1 Vpp differential at the ADC input | the level of the HD3 and cm_tone rows |
 
 ## 5. Electrical characteristics
 
 Source of each figure:
 - **extracted core**: the whole chain, with the drawn LNA core (olf_ota_lna, olf_lna_fb) simulated
-  from its Magic extraction and the filters and the bias from their schematics. signoff's own
-  words for these rows are "met on the schematic", because two of the four leaf cells are
+  from its Magic extraction (the feedback network with its wires' resistance and capacitance, the
+  OTA with its wiring capacitance) and the filters and the bias from their schematics. signoff's
+  own words for these rows are "met on the schematic", because two of the four leaf cells are
   schematics.
 - **drawn cells**: a check on the drawn geometry.
 - **model**: the Verilog-A OTA model (section 7), fed at each corner by the bench `model` from
   the OTAs' own figures, in the chain with the same passives, line and ADC load.
-- **make datasheet**: the curve runs of section 6 (no row holds these figures).
+- **schematic**: every cell from its schematic, in a scratch configuration with the project's and
+  the locked rows (OleLineFront: design notes, section 20); the run is named in the row.
+- **make datasheet**: the curve runs of section 6, at commit 84aafb8 (no row holds these figures).
 
-The run, unless a row says otherwise: the CI run, `.ci/run` (the project's `make test`: `signoff
-run` of both configurations) on a clean clone of commit a7ce876, 2026-12-25, read from each run's
-report. Min and Max are the least and the greatest over the corners tt (tt, 1.8 V, 27 C),
+The run, unless a row says otherwise: the final CI run, `.ci/run` (the project's `make test`:
+`signoff run` of both configurations) on a clean clone of commit 6352ae8 with an empty HOME,
+2026-12-25, 6 min 55 s on 8 cores (38.1 CPU-minutes), read from each run's report and signoff's
+tables of them. Min and Max are the least and the greatest over the corners tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot (ff, 1.89 V, 85 C, passives low),
 slow_lowrc (ss, 1.89 V, -40 C, passives low) and fast_highrc (ff, 1.71 V, 85 C, passives high),
 at the temperatures and supplies each row adds; mismatch rows are over 40 fixed-seed samples at
-tt. Typ is the tt figure where that run gives it, else "-". "Worst at" is where the figure
-comes closest to its limit.
+tt. Typ is the tt figure where that run gives it, else "-": the run's reports give the worst, the
+least and the greatest of each row, and the tt figure only for rows held at tt. "Worst at" is
+where the figure comes closest to its limit.
 
 ### Transfer
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Worst at | Source |
 |---|---|---|---|---|---|---|---|---|
-| Gain, line EMF to ADC input | 100 kHz, .ac | 11.693 | 11.99 | 12.302 | 11.5 to 12.5 | dB | slow_lowrc | extracted core |
-| Gain, 100 kHz tone, transient | 100 mVpp differential EMF, every corner | 11.688 | 11.980 | 12.297 | 11.5 to 12.5 | dB | slow_lowrc | extracted core |
-| Gain under mismatch | 100 kHz, 40 samples, tt | 11.903 | - | 12.075 | 11.5 to 12.5 | dB | sample 1 | extracted core |
-| Gain right after a start from zero | 100 kHz tone at 2.05 ms, same run as the start-up | 11.688 | - | 12.299 | 11.5 to 12.5 | dB | slow_lowrc | extracted core |
-| Biquad -3 dB frequency | biquad output over biquad input, in the chain | 1.1041 | 1.427 | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc | extracted core |
-| Biquad -3 dB frequency, range crossings | -40 and 85 C, 1.71 and 1.89 V, at every corner | 1.1041 | - | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc, 85 C, 1.71 V | extracted core |
-| Biquad -3 dB frequency under mismatch | 40 samples, tt | 1.4207 | - | 1.4376 | 1.1 to 1.9 | MHz | sample 23 | extracted core |
-| Third harmonic | 1 Vpp differential output, 200 kHz | -84.753 | -80.0 | -74.668 | at most -55 | dBc | slow_cold | extracted core |
-| Third harmonic, worst over 50 kHz to 1 MHz | 1 Vpp differential output; tt, slow_cold, fast_hot | -83.8 | -77.9 | -69.6 | (no row) | dBc | slow_cold, 1 MHz | model (`make records`) |
-| Missing-tone power ratio | 28 tones, 138 kHz to 1.104 MHz, one left empty at 621 kHz, 0.98 Vpp out, crest factor 2.35; tt, slow_cold, fast_hot | 75.5 | 93.9 | 102.8 | (no row) | dB | slow_cold | model (`make records`); transistors 76.0 / 91.1 / 99.3 dB in the same runs |
-| Equalizer boost | equalizer output over its input, 1 MHz; tt, slow_cold, fast_hot | 5.49 | 6.23 | 6.72 | (no row) | dB | - | make datasheet |
-| Chain gain at 1 MHz | tt, slow_cold, fast_hot | 16.31 | 16.81 | 16.81 | (no row) | dB | - | make datasheet |
-| Input high-pass, -3 dB from the 100 kHz gain | 100 nF coupling; tt, slow_cold, fast_hot | 2.94 | 3.10 | 3.37 | (no row) | kHz | - | make datasheet |
-| Upper -3 dB, from the 100 kHz gain | whole chain; tt, slow_cold, fast_hot | 1.96 | 2.49 | 3.25 | (no row) | MHz | - | make datasheet |
+| Gain, line EMF to ADC input | 100 kHz, .ac | 11.678 | - | 12.273 | 11.5 to 12.5 | dB | slow_lowrc | extracted core |
+| Gain, 100 kHz tone, transient | 100 mVpp differential EMF, every corner | 11.673 | 11.961 | 12.27 | 11.5 to 12.5 | dB | slow_lowrc | extracted core |
+| Gain under mismatch | 100 kHz, 40 samples, tt | 11.909 | - | 12.035 | 11.5 to 12.5 | dB | sample 17 | extracted core |
+| Gain right after a start from zero | 100 kHz tone at 2.05 ms, same run as the start-up | 11.681 | - | 12.28 | 11.5 to 12.5 | dB | slow_lowrc | extracted core |
+| Biquad -3 dB frequency | biquad output over biquad input, in the chain | 1.1042 | - | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc | extracted core |
+| Biquad -3 dB frequency, range crossings | -40 and 85 C, 1.71 and 1.89 V, at every corner | 1.1042 | - | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc, 85 C, 1.71 V | extracted core |
+| Biquad -3 dB frequency under mismatch | 40 samples, tt | 1.4222 | - | 1.4299 | 1.1 to 1.9 | MHz | sample 20 | extracted core |
+| Third harmonic | 1 Vpp differential output, 200 kHz | -85.226 | - | -75.05 | at most -55 | dBc | slow_cold | extracted core |
+| Third harmonic, worst over 50 kHz to 1 MHz | 1 Vpp differential output; tt, slow_cold, fast_hot | -83.8 | -77.9 | -69.6 | (no row) | dBc | slow_cold, 1 MHz | model (`make records` at commit 5e3cfed, before the model's large-signal equations of OleLineFront: design notes, section 22, and the LNA's final sizes) |
+| Missing-tone power ratio | 28 tones, 138 kHz to 1.104 MHz, one left empty at 621 kHz, 0.98 Vpp out, crest factor 2.35; tt, slow_cold, fast_hot | 75.5 | 93.9 | 102.8 | (no row) | dB | slow_cold | model (`make records` at commit 5e3cfed, as above); transistors 76.0 / 91.1 / 99.3 dB in the same runs |
+| Equalizer boost | equalizer output over its input, 1 MHz; tt, slow_cold, fast_hot | 5.49 | 6.23 | 6.72 | (no row) | dB | - | make datasheet (84aafb8) |
+| Chain gain at 1 MHz | tt, slow_cold, fast_hot | 16.31 | 16.81 | 16.81 | (no row) | dB | - | make datasheet (84aafb8) |
+| Input high-pass, -3 dB from the 100 kHz gain | 100 nF coupling; tt, slow_cold, fast_hot | 2.94 | 3.10 | 3.37 | (no row) | kHz | - | make datasheet (84aafb8) |
+| Upper -3 dB, from the 100 kHz gain | whole chain; tt, slow_cold, fast_hot | 1.96 | 2.49 | 3.25 | (no row) | MHz | - | make datasheet (84aafb8) |
 
 The "make datasheet" rows are read off the curves of section 6 at tt / slow_cold / fast_hot:
 equalizer boost 6.23 / 6.72 / 5.49 dB; chain gain at 1 MHz 16.81 / 16.31 / 16.56 dB; input
 high-pass 3.10 / 2.94 / 3.37 kHz; upper -3 dB 2.49 / 1.96 / 3.25 MHz. The equalizer's lift at
-100 kHz, inside the gain figure, is 0.30 / 0.46 / 0.18 dB.
+100 kHz, inside the gain figure, is 0.30 / 0.46 / 0.18 dB. Those runs, at commit 84aafb8, came
+before the LNA's final sizes (Cf 8.1 pF a side, M8/M9 at L 0.18) and the filter OTA's wider bias
+diodes (OleLineFront: design notes, sections 19 and 20); the final run holds none of these rows.
 
 ### Noise and offset
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Worst at | Source |
 |---|---|---|---|---|---|---|---|---|
-| Input-referred noise density | 200 kHz, referred to the line's EMF, .noise; -40 and 85 C at every corner | 9.1442 | 9.53 (-40 C), 11.80 (85 C) | 12.168 | at most 15 | nV/rtHz | fast_highrc, 85 C | extracted core |
-| Input-referred noise density | 25 kHz / 1.104 MHz, tt, 27 C | - | 15.3 / 8.6 | - | (no row) | nV/rtHz | - | make datasheet |
-| Untrimmed input-referred offset, sigma | differential output DC over the passband gain, 40 samples, tt | - | 0.193 | - | at most 3 (stretch: at most 1.5) | mV | tt | extracted core |
-| CMRR | 100 kHz, CM source on the line, 40 samples, tt | 47.818 | - | 83.574 | at least 60 (stretch) | dB | sample 19 | extracted core: **missed**, section 9 |
+| Input-referred noise density | 200 kHz, referred to the line's EMF, .noise; -40 and 85 C at every corner | 9.1883 | - | 12.234 | at most 15 | nV/rtHz | fast_highrc, 85 C | extracted core |
+| Input-referred noise density | 25 kHz / 1.104 MHz, tt, 27 C | - | 15.3 / 8.6 | - | (no row) | nV/rtHz | - | make datasheet (84aafb8) |
+| Untrimmed input-referred offset, sigma | differential output DC over the passband gain, 40 samples, tt | - | 0.152 | - | at most 3 (stretch: at most 1.5) | mV | tt | extracted core |
+| CMRR | 100 kHz, CM source on the line, 40 samples, tt | 51.122 | - | 86.988 | at least 60 (stretch) | dB | sample 39 | extracted core: **missed**, 16 of 40 samples under 60, section 9 |
+| CMRR with no mismatch | 100 kHz, CM source on the line; the drawn core's own asymmetry, its wires included, every corner | 130.91 | - | 137.33 | at least 80 | dB | slow_cold | extracted core |
 
 The line's 50 ohm resistors and the ADC's switch resistance are noiseless in the noise bench:
 their noise is the line's and the ADC's. The offset is input-referred; at the ADC input it is
@@ -139,49 +170,67 @@ about four times as much (the passband gain, 3.98).
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Worst at | Source |
 |---|---|---|---|---|---|---|---|---|
-| Every OTA's input and output CM from VOCM | operating point reached by the start from zero | 9.2526 | - | 15.798 | at most 30 | mV | fast_hot | extracted core |
-| The same under mismatch | offset bench's operating point, 40 samples, tt | 7.0312 | - | 24.626 | at most 30 | mV | sample 17 | extracted core |
+| Every OTA's input and output CM from VOCM | operating point reached by the start from zero | 8.6946 | - | 14.72 | at most 30 | mV | fast_hot | extracted core |
+| The same under mismatch | offset bench's operating point, 40 samples, tt | 5.7256 | - | 27.92 | at most 30 | mV | sample 13 | extracted core |
+| Largest product under line common mode | 1 Vpp differential output at 200 kHz, a 0.2 V pk CM tone at 50 kHz on both EMFs; the sidebands at 200 kHz +- k x 50 kHz, the tones' harmonics, 50 kHz to 1.1 MHz | -71.748 | - | -64.446 | at most -55 | dBc | slow_cold | extracted core |
+| Line common-mode range | the CM tone on each EMF at which that product reaches -55 dBc, at the worst crossing | 0.306 | - | - | (no row) | V pk | sf, passives low, 1.71 V, -40 C | schematic: `signoff sim build/h_lna/sch.toml cm_tone --corner C --samples 0 --at acm=A`, A from 0.28 to 0.34 V, 2026-12-25 (about 0.313 V at sf, passives high) |
 | Bias start-up | from the supply's 90 % (ramp 0 to vdd in 10 us, every node at 0 V, chain attached) until every bias output is within 5 % of its final value | 0 | 0 | 0 | at most 20 | us | - | extracted core |
-| Bias output current at the start-up window's end | the least of the three, 60 us | 7.0449 | - | 14.133 | at least 5 | uA | slow_cold | extracted core |
-| Chain start-up from zero | line ground-referenced, supply ramped in 10 us; until every OTA's CMs and outputs and every bias current stay near the live operating point | 1061.8 | - | 1397.6 | at most 2000 | us | fast_highrc | extracted core |
-| Supply power | no signal, averaged over a transient window, tt only | - | 7.194 | - | at most 8 | mW | tt | extracted core |
+| Bias output current at the start-up window's end | the least of the three, 60 us | 7.0471 | - | 14.137 | at least 5 | uA | slow_cold | extracted core |
+| Chain start-up from zero | line ground-referenced, supply ramped in 10 us; until every OTA's CMs and outputs and every bias current stay near the live operating point | 1083.7 | - | 1417.9 | at most 2000 | us | fast_highrc | extracted core |
+| Supply power | no signal, averaged over a transient window, tt only | - | 7.211 | - | at most 8 | mW | tt | extracted core |
 
 A bias start-up of 0 us means that every output was within 5 % before the supply reached 90 %.
+The line common-mode range is a swept figure, not a row of the CI run: at the worst crossing the
+largest product read -56.78 / -55.43 / -55.07 / -54.71 / -53.96 / -52.32 dBc at 0.28 / 0.30 /
+0.305 / 0.31 / 0.32 / 0.34 V pk (OleLineFront: design notes, section 20).
 
 ### Stability (with the ADC load of section 4)
 
 | Parameter | Conditions | Min | Max | Limit | Unit | Worst at | Source |
 |---|---|---|---|---|---|---|---|
-| Phase margin, LNA differential loop | -40 and 85 C at every corner | 77.082 | 87.125 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
-| Phase margin, LNA differential loop at beta 1/3 (for the later gain step) | -40 and 85 C | 62.894 | 73.578 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
-| Phase margin, LNA OTA's CM loop | -40 and 85 C | 58.31 | 68.072 | at least 50 | deg | slow_lowrc, 85 C | extracted core |
-| Phase margin, equalizer differential loop | -40 and 85 C | 86.159 | 92.942 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
-| Phase margin, equalizer OTA's CM loop | -40 and 85 C | 74.164 | 80.554 | at least 50 | deg | slow_lowrc, -40 C | extracted core |
-| Phase margin, biquad differential loop | -40 and 85 C | 76.445 | 85.558 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
-| Phase margin, biquad OTA's CM loop | -40 and 85 C | 68.562 | 76.73 | at least 50 | deg | slow_lowrc, 85 C | extracted core |
-| Phase margin, LNA loops under mismatch | 40 samples, tt: differential / CM | 81.956 / 62.691 | 83.425 / 64.936 | at least 55 / 50 | deg | samples 34 / 14 | extracted core |
+| Phase margin, LNA differential loop | -40 and 85 C at every corner | 88.624 | 98.524 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, LNA differential loop at beta 1/3 (for the later gain step) | -40 and 85 C | 75.14 | 85.769 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, LNA OTA's CM loop | -40 and 85 C | 58.117 | 68.615 | at least 50 | deg | slow_lowrc, 85 C | extracted core |
+| Phase margin, LNA differential loop, line unplugged (pm_lna_dm_open) | 2 pF from each input pin to ground in place of the line; -40 and 85 C | 62.569 | 69.433 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, LNA OTA's CM loop, line unplugged (pm_lna_cm_open) | as above | 54.594 | 66.76 | at least 50 | deg | slow_lowrc, 85 C | extracted core |
+| Phase margin, equalizer differential loop | -40 and 85 C | 86.275 | 93.092 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, equalizer OTA's CM loop | -40 and 85 C | 67.564 | 75.749 | at least 50 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, biquad differential loop | -40 and 85 C | 76.342 | 85.504 | at least 55 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, biquad OTA's CM loop | -40 and 85 C | 61.738 | 71.752 | at least 50 | deg | slow_lowrc, -40 C | extracted core |
+| Phase margin, LNA loops under mismatch | 40 samples, tt: differential / CM | 93.195 / 62.891 | 94.634 / 65.221 | at least 55 / 50 | deg | samples 15 / 15 | extracted core |
+| Phase margin, LNA differential loop, the drawn core's own configuration | tt, slow_cold, fast_hot; -40 and 85 C | 90.383 | 96.967 | at least 55 | deg | fast_hot, -40 C | extracted core (its `signoff run`, olf_lna); open on a tool limit, section 9 |
 
 ### Model and area
 
 | Parameter | Conditions | Value | Limit | Unit | Source |
 |---|---|---|---|---|---|
-| Chain gain at 1 MHz, model against transistors | \|difference\|, every corner | 0.001 to 0.011 | at most 0.5 | dB | model |
-| Differential loops' unity-gain frequency, model against transistors | LNA / equalizer / biquad, every corner | 2.97 / 0.55 / 1.58 worst | at most 10 | % | model |
-| Differential loops' phase margin, \|model - transistors\| | LNA / equalizer / biquad, every corner | 1.56 / 0.92 / 1.62 worst | at most 5 | deg | model |
-| Input noise at 200 kHz, \|model - transistors\| | every corner | 0.0007 worst | at most 0.5 | dB | model |
-| HD3 at 200 kHz where the transistors' reaches -55 dBc (2.26 to 3.22 Vpp), model against -55 | every corner | 2.64 to 7.61 (met at fast_hot only) | at most 3 | dB | model: **missed**, section 9 |
-| Equalizer / biquad differential margin on the model | every corner | 86.9 / 77.7 worst (slow_lowrc) | at least 55 | deg | model |
-| Area, LNA OTA (olf_ota_lna) | drawn, 161.0 x 181.2 um | 29193 | - | um2 | drawn cells |
-| Area, LNA feedback network (olf_lna_fb) | drawn, 155.0 x 82.9 um | 12869 | - | um2 | drawn cells |
+| Chain gain at 1 MHz, model against transistors | \|difference\|, every corner | 0.00107 to 0.01451 (worst fast_highrc) | at most 0.5 | dB | model |
+| Differential loops' unity-gain frequency, model against transistors | LNA / equalizer / biquad, every corner | 5.567 (slow_lowrc) / 0.551 (tt) / 1.575 (fast_hot) worst | at most 10 | % | model |
+| Differential loops' phase margin, \|model - transistors\| | LNA / equalizer / biquad, every corner | 1.730 (fast_hot) / 0.884 (fast_highrc) / 1.604 (fast_highrc) worst | at most 5 | deg | model |
+| Input noise at 200 kHz, \|model - transistors\| | every corner | 0.00056 worst (slow_cold) | at most 0.5 | dB | model |
+| HD3 at 200 kHz on the model, at the level where the transistors' reaches -55 dBc: \|model's HD3 + 55 dBc\| | every corner | 0.008 to 9.30; over 3 dB at 2 of the 5 corners: fast_hot (9.30) and one that the run's reports do not name | at most 3 | dB | model: **missed**, section 9 |
+| Equalizer / biquad differential margin on the model | every corner | 87.0 / 77.5 worst (slow_lowrc) | at least 55 | deg | model |
+| Area, LNA OTA (olf_ota_lna) | drawn, 171.8 x 185.25 um | 31826 | - | um2 | drawn cells |
+| Area, LNA feedback network (olf_lna_fb) | drawn, 155.3 x 150.4 um | 23357 | - | um2 | drawn cells |
+| Each supply one piece of metal | olf_ota_lna's vdd and vss, olf_lna_fb's vss: pieces of li and metal1 to metal4 with their cuts, tap diffusion not counted | 1 / 1 / 1 | at most 1 | pieces | drawn cells |
+| Input pair's common centroid | distance between the area centroids of the gates on inp and on inn | 0 | at most 0.1 | um | drawn cells |
+| Feedback resistor row | R1 and R2 of both sides in one row / dummies at its ends / the sides' centroids apart | 1 row / 2 ends / 1 pitch | at most 1 / at least 2 / at most 1 | - | drawn cells |
 
-The filters and the bias are not drawn, so the IP's whole area is not known yet; the filters'
-MIM arrays (Cb, C1 and C2) take most of it. The drawn cells are DRC-clean (KLayout and Magic),
-LVS-matched, and pass the project's matching checks on the drawn geometry (the input pair's
-centroids 0 um apart; R1 and R2 of both sides interdigitated in one row with dummies at both ends).
+The area, supply and matching rows come from the drawn core's own `signoff run` (olf_lna) in the
+same CI run, whose DRC found no violation in either cell and whose LVS matched 42 devices and 8
+ports (olf_ota_lna) and 40 devices and 15 ports (olf_lna_fb); its extraction held 4852 fF of
+wiring capacitance in the OTA and 1583 fF with 540 wire resistors in the feedback network. The
+filters and the bias are not drawn, so the IP's whole area is not known yet; the filters' MIM
+arrays (Cb, C1 and C2) take most of it.
 
 The same rows at the 16 crossings of the ranges (ss and ff, passives low and high, 1.71 and
-1.89 V, -40 and 85 C), with every cell from its schematic, are all met (`make crossings` at
-commit a70d518; OleLineFront: the crossings).
+1.89 V, -40 and 85 C), with every cell from its schematic, were all met at commit a70d518
+(`make crossings`; OleLineFront: the crossings), on the cells as they were before the OTAs' bias
+diodes were widened and the LNA took its final sizes. The runs of those changes at the crossings,
+now with sf and fs as well, are in OleLineFront: design notes, sections 19 and 20 (schematics):
+the LNA's differential margin with the line unplugged 63.8 deg at its worst crossing, the
+cm_tone product -61.5 dBc at its worst crossing. OleLineFront: the crossings still holds the
+run of a70d518; it has not been regenerated since.
 
 ## 6. Typical curves
 
@@ -192,7 +241,10 @@ chain with the extracted LNA core and the filters and the bias from their schema
 Each run is `signoff sim build/datasheet/curves.toml BENCH --corner C --samples 0` (one core a
 run). The corners: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot
 (ff, 1.89 V, 85 C, passives low). The data are in doc/curves/ as CSV files, each saying on its
-first line how it was made; the caption under each plot says the same.
+first line how it was made; the caption under each plot says the same. These runs came before
+the OTAs' wider bias diodes and the LNA's final sizes (OleLineFront: design notes, sections 19
+and 20), so the curves are of an earlier netlist than section 5's figures; where a caption quotes
+section 5, it quotes the final CI run.
 
 ![Chain response](curve_chain.png)
 
@@ -219,12 +271,12 @@ grid of 50 points a decade (the ac bench's own finder gives 1.427 / 1.138 / 1.83
 *Figure 4. Input-referred noise density, referred to the line's differential EMF, 10 kHz to
 10 MHz, tt and 1.8 V at -40, 27 and 85 C. Bench curve_noise at tt with `--at temp=-40`, `27` and
 `85` (`make datasheet`, 2026-12-25). Temperature, not process, moves the noise most (the noise
-row's spread over all corners at 200 kHz is 9.1 to 12.2 nV/rtHz), so this plot holds the process
-at tt. At 200 kHz the curves read 9.53, 10.76 and 11.80 nV/rtHz, the CI run's tt figures at -40
-and 85 C. The rise toward 10 kHz is the OTAs' flicker noise: every block's share about doubles
-from 200 kHz to 10 kHz (a scratch one-point .noise of the same deck at tt, 27 C, split by block:
-LNA 7.3 to 15.1, equalizer 5.8 to 9.5, biquad 5.4 to 9.2 nV/rtHz input-referred). Above 2 MHz
-the chain's gain falls (Figure 1) faster than its output noise.*
+row's spread over all corners at 200 kHz is 9.2 to 12.2 nV/rtHz), so this plot holds the process
+at tt. At 200 kHz the curves read 9.53, 10.76 and 11.80 nV/rtHz, the tt figures at -40 and
+85 C of the CI run of commit a7ce876. The rise toward 10 kHz is the OTAs' flicker noise: every
+block's share about doubles from 200 kHz to 10 kHz (a scratch one-point .noise of the same deck at
+tt, 27 C, split by block: LNA 7.3 to 15.1, equalizer 5.8 to 9.5, biquad 5.4 to 9.2 nV/rtHz
+input-referred). Above 2 MHz the chain's gain falls (Figure 1) faster than its output noise.*
 
 ![Start-up](curve_startup.png)
 
@@ -234,23 +286,25 @@ three output currents (they lie on one another at each corner); below, the chain
 mode and the supply. Bench curve_startup at tt, slow_cold and fast_hot (`make datasheet`,
 2026-12-25). The bias is live before the supply's 90 % (9 us) and ends at 10.0 / 7.05 / 14.1 uA;
 the output common mode reaches 0.909 / 0.911 / 0.915 V by 10 us. The coupling capacitors take
-longer: the whole operating point settles in 1.06 to 1.40 ms (chain_start, section 5).*
+longer: the whole operating point settles in 1.08 to 1.42 ms (chain_start, section 5).*
 
 ![HD3 against output level](curve_hd3.png)
 
 *Figure 6. HD3 against the differential output level at the ADC input, 200 kHz, on the OTA model
 fed at tt, slow_cold and fast_hot (`make records` at commit 5e3cfed with the records' code then
 uncommitted, 2026-12-25; drawn by `make datasheet`). The model's HD3 is optimistic: at 2 Vpp it
-reads 1.9 to 3.8 dB under the transistors' (the bench model_hd3, CI run), more near clipping
-(section 9). The transistors' figure at 1 Vpp is in section 5: -80.0 dBc at tt, -74.7 dBc at
-worst (slow_cold). doc/records.md has the level-frequency tables, the missing-tone record and the
-model's speed against the transistors' (47 to 63 times faster on the multitone transient).*
+reads 1.9 to 3.8 dB under the transistors' (the bench model_hd3, CI run of commit a7ce876), more
+near clipping (section 9). The transistors' figure at 1 Vpp is in section 5: -75.05 dBc at worst
+(slow_cold), -85.2 dBc at best. OleLineFront: the long records on the OTA model has the
+level-frequency tables, the missing-tone record and the model's speed against the transistors'
+(47 to 63 times faster on the multitone transient).*
 
 ![Drawn LNA core](lna_core.png)
 
 *Figure 7. The drawn LNA core: the feedback network (olf_lna_fb) above the OTA (olf_ota_lna),
 whose input pair is a common-centroid quad under its two Miller-capacitor arrays. Drawn by
-`make png` (KLayout in batch, from the Magic scripts' GDS), committed at a70d518.*
+`make png` (KLayout in batch, from the Magic scripts' GDS), redrawn at commit c7f199b with the
+LNA core's final sizes.*
 
 ## 7. Using it
 
@@ -263,31 +317,43 @@ ADC model and chain wiring show a whole use.
 model/olf_ota.va is a Verilog-A model of the chain's OTA (both olf_ota_lna and olf_ota_flt, each
 with its own parameter set), for runs that are too long on transistors: distortion against level
 and frequency, multitone records. It is the two-stage Miller OTA written as its equations, with
-ddt() only (OpenVAF is continuous-time):
+ddt() only (OpenVAF is continuous-time); its header states each equation:
 
 - stage 1: the input pair's current gm1 vid/2, saturating as a tanh at the pair's own current
   (i1max), into node 1 (r1, c1); white and flicker input noise (vn, fc) as currents there;
 - the Miller capacitor cc in series with its nulling resistor rz, from node 1 to the output;
 - one further pole (tau3) at stage 2's input, for the OTA's poles beyond the second;
-- stage 2: class A, a transconductance gm2 into the output (r2 to VOCM, cl to ground); the most
-  it sinks is the sink device's quiescent current (isnk), the most it sources isrc, and each output
-  device loses its current in triode near its rail (vkn, vkp);
-- the input capacitance cin of each input, the output common mode held to vocm (gcm), the bias
-  pin as a conductance from vdd (gbias) and the quiescent supply current (idd).
+- stage 2, class A: the drive gm2 v(n2), with the common-mode correction in it, sets the source
+  device's current, limited at the source device's cut-off (the sink device's quiescent current
+  isnk) and at its full gate drive (isrc); the sink device carries isnk. Each output device loses
+  its current in triode near its rail (knees vkn and vkp, the source device's knee following its
+  current as (ip/isnk)^kv) and has its own output conductance (lamn, lamp), so the source device's
+  share of the output resistance r2 follows its current and leaves at cut-off; the outputs rest at
+  their measured level, vocm + vcmo; cl to ground;
+- the output common mode: its error, through one pole (tauc), enters each side's stage-2 drive
+  (gcm), so the CM correction passes through the output stage's limit as the transistors' does;
+- the input capacitance cin of each input, the bias pin as a conductance from vdd (gbias) and the
+  quiescent supply current (idd).
 
 `make model` compiles it (`openvaf model/olf_ota.va -o build/model/olf_ota.osdi`); a deck loads
 it with `pre_osdi build/model/olf_ota.osdi` in a .control section before the circuit. Its
-parameters are not fixed numbers: the benches `model` and `model_hd3` measure both OTAs at each corner (on the
-drawn LNA core's extraction and the filter OTA's schematic) and solves them
-(model/extract.tcl); `tclsh model/modelbench.tcl -only cells`, run as a signoff command bench
-(as `make records` does), writes the corner's model_cells.spice, whose subcircuits olf_ota_lna
-and olf_ota_flt replace the transistor cells port for port. What it holds to the transistors,
-at the five corners, is in section 5 (Model); what it does not:
+parameters are not fixed numbers: the benches `model` and `model_hd3` measure both OTAs at each
+corner (on the drawn LNA core's extraction and the filter OTA's schematic) and solve them
+(model/extract.tcl): each output device's knee, output conductance and current from a drain sweep,
+the source device's knee exponent from five gate voltages, gcm and tauc from the OTA's measured CM
+loop gain over 40 kHz to 4 MHz (OleLineFront: design notes, section 22). `tclsh
+model/modelbench.tcl -only cells`, run as a signoff command bench (as `make records` does), writes
+the corner's model_cells.spice, whose subcircuits olf_ota_lna and olf_ota_flt replace the
+transistor cells port for port. What it holds to the transistors, at the five corners, is in
+section 5 (Model); what it does not:
 
-- its HD3 reads 1.9 to 3.8 dB under the transistors' at 2 Vpp differential and 200 kHz, and up to
-  7.6 dB under them where the transistors' reaches -55 dBc (2.3 to 3.2 Vpp): near clipping the
-  transistors' common-mode loop, acting through the first stage of the class-A OTAs, clips them
-  earlier than the model, whose common-mode loop acts at the outputs;
+- its HD3 at 200 kHz, at the level where the transistors' reaches -55 dBc, lies 0.008 to 9.30 dB
+  from -55 dBc in the final CI run, more than 3 dB at fast_hot and one other corner. The design
+  notes' runs (OleLineFront: design notes, section 22, on the LNA's sizes before the final ones)
+  find the LNA's OTA model about 2 dB too linear at its own output at 2.0 to 2.8 Vpp (tt,
+  2.0 Vpp: -74.5 dBc on the model, -72.6 on the transistors), which the equalizer's lift at
+  600 kHz carries to the chain's output; near 3 Vpp the equalizer's OTA distorts most, its source
+  device reaching cut-off at 3.2 Vpp;
 - its large-signal terms were held to the transistors at 200 kHz only;
 - its noise is the input pair's, referred to the input; the bias cell's noise, which the model's
   bias pin does not pass on, is not in it;
@@ -302,7 +368,7 @@ line at ground. With the line's 50 ohm and R1 (503 ohm at tt) they make the inpu
 1/(2 pi x 100 nF x 553 ohm) = 2.9 kHz (hand figure), which the chain's curve shows at 2.9 to
 3.4 kHz (-3 dB from the 100 kHz gain, Figure 1). A larger capacitor lowers the corner and
 lengthens the power-up in proportion: the capacitors charge to 0.9 V through R2 + R1 + the line's
-50 ohm (about 2.7 kohm, 0.27 ms with 100 nF), and the chain's whole start took 1.06 to 1.40 ms with
+50 ohm (about 2.7 kohm, 0.27 ms with 100 nF), and the chain's whole start took 1.08 to 1.42 ms with
 100 nF. Only 100 nF was simulated. A mismatch between the two capacitors turns line common mode
 into a differential signal near the corner; it was not simulated (both are 100 nF in every bench).
 
@@ -320,7 +386,7 @@ were not simulated.
 ### The ADC load
 
 Every figure holds with the ADC model of section 4 on each output: 0.5 pF to ground and 2 pF
-through 200 ohm to VOCM. The biquad's OTA drives it, with 76.4 degrees of differential phase
+through 200 ohm to VOCM. The biquad's OTA drives it, with 76.3 degrees of differential phase
 margin at its worst corner. A heavier load was not simulated: hold the ADC's input to this model,
 or rerun the loop_bq bench with the real one. The model is linear; the sampling switch's charge
 kick back into the outputs was not simulated. Full scale is 1 Vpp differential (0.65 to 1.15 V a
@@ -330,14 +396,29 @@ side); the class-A output stages are sized for it at slow_cold.
 
 From zero, with the supply ramped in 10 us and the line ground-referenced, the bias starts before
 the supply's 90 % at every corner (startup, bias_live), and the chain reaches its live operating
-point within 1.06 to 1.40 ms (chain_start: every OTA's input CM, output CM and differential output
+point within 1.08 to 1.42 ms (chain_start: every OTA's input CM, output CM and differential output
 and every bias current near their operating-point values), within the 2 ms project limit; that
-operating point's CM lies within 15.8 mV of VOCM, and a 100 kHz tone right after it has
-11.69 to 12.30 dB of gain (chain_start_live, chain_start_gain). Each OTA's first stage has a small
+operating point's CM lies within 14.7 mV of VOCM, and a 100 kHz tone right after it has
+11.68 to 12.28 dB of gain (chain_start_live, chain_start_gain). Each OTA's first stage has a small
 always-on sink on its outputs, so that the chain leaves the all-low state in which every OTA's
 input pair starts off (design review F1). Allow 2 ms after the supply before using the ADC's
 data. The output common mode alone is at VOCM within about 10 us (Figure 5): it does not show
 that the chain is ready.
+
+### The line unplugged, and the line's common mode
+
+With the line unplugged (2 pF from each input pin to ground, the bench loop_lna_open) the LNA's
+feedback factor rises to 1 at low frequency; Cf (8.1 pF a side) keeps its differential loop at
+62.6 deg at the worst corner and its CM loop at 54.6 deg (section 5), and at 63.8 deg over the
+crossings (schematic; OleLineFront: design notes, section 20): the LNA stays stable with its
+inputs open.
+
+Line common mode reaches the LNA's summing nodes at about 0.8 of its amplitude and squeezes the
+input pair's drain-source voltage. With a 0.2 V pk common-mode tone at 50 kHz on both EMFs and
+1 Vpp differential at the output, the largest product is -64.4 dBc at the worst corner (cm_tone,
+slow_cold); at the worst crossing (sf, passives low, 1.71 V, -40 C; schematic) it reaches
+-55 dBc at 0.306 V pk on each EMF. Only a 50 kHz tone was simulated; mismatch between the
+coupling capacitors (above) turns the common mode into a differential signal as well.
 
 ### What the kit does not simulate
 
@@ -356,26 +437,35 @@ that the chain is ready.
 ### Offset and CMRR under mismatch
 
 Both come from the kit's statistical mismatch models, 40 fixed-seed samples at tt, on the chain
-with the extracted LNA core. The offset's sigma is 0.19 mV input-referred (0.77 mV at the ADC
+with the extracted LNA core. The offset's sigma is 0.15 mV input-referred (about 0.6 mV at the ADC
 input), well under both its limits. CMRR at 100 kHz, with a common-mode source on the line, is
-47.8 dB in the worst of the 40 samples, with 15 of the 40 under the stretch row's 60 dB; its
+51.1 dB in the worst of the 40 samples, with 16 of the 40 under the stretch row's 60 dB; its
 spread is 8 to 10 dB a sample, so the worst of 40 moves by several dB whenever the netlist
 changes the draws (section 9). What the samples do not hold: gradients across the die (the kit's
 mismatch is random device to device; the drawn LNA core's common-centroid pair and interdigitated
-resistors answer gradients there, the filters are not drawn yet); and the filters' MIM arrays,
+resistors answer gradients there, the filters are not drawn yet; with no mismatch the drawn
+core's own asymmetry, its wires included, leaves 130.9 dB of CMRR at its worst corner,
+cmrr_drawn); and the filters' MIM arrays,
 each of which takes one mismatch draw for the whole array (the units are in parallel, so that is
 the array total's spread; OleLineFront: design notes, section 14). The ADC sees the
 common-mode remainder too: its own rejection adds to this figure.
 
 ## 9. Limits not met, and what is not built yet
 
-From the project's pending list, each still run and printed:
+From the final CI run (commit 6352ae8, section 5), the rows it prints as not met or open, each
+still run and printed:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| cmrr (stretch) | at least 60 dB at 100 kHz, worst of 40 samples | 47.8 dB (tt, sample 19; 15 of 40 under 60) | missed; a stretch row, printed, gates nothing. 50.9 to 54.6 dB on earlier netlists: a sample's sigma of 8 to 10 dB |
-| pm_lna_dm in the drawn core's configuration (kind analog) | at least 55 deg, the LNA's differential loop on the extracted core, loaded by the chain | 77.5 deg worst (fast_hot, -40 C) on the extracted core | open on a tool limit: signoff's kind analog holds a row to the extraction only when every cell its bench lists is drawn, and the filters and the bias are not; the same figure is met in the chain's configuration at all five corners |
-| model_hd3 (project row, design review G1) | the model's HD3 at 200 kHz within 3 dB of -55 dBc, at the level where the transistors' reaches -55 dBc | 2.64 to 7.61 dB (met at fast_hot only; the model optimistic) | missed after nine recorded attempts (OleLineFront: design notes, section 16): near clipping the transistors' common-mode loop, acting through the first stage of the class-A OTAs, clips them earlier than the model. Use the model's HD3 near full scale as a lower bound |
+| cmrr (stretch) | at least 60 dB at 100 kHz, worst of 40 samples | 51.1 dB (tt, sample 39; 16 of 40 under 60) | missed; a stretch row, printed, gates nothing. 47.8 dB in the CI run of commit a7ce876 and 50.9 to 54.6 dB on earlier netlists: a sample's sigma of 8 to 10 dB |
+| pm_lna_dm in the drawn core's configuration (kind analog) | at least 55 deg, the LNA's differential loop on the extracted core, loaded by the chain | 90.4 deg worst (fast_hot, -40 C) on the extracted core, at tt, slow_cold and fast_hot | open on a tool limit: signoff's kind analog holds a row to the extraction only when every cell its bench lists is drawn, and the filters and the bias are not; the same figure is met in the chain's configuration at all five corners (88.6 deg worst, slow_lowrc, -40 C) |
+| model_hd3 (project row, design review G1) | the model's HD3 at 200 kHz within 3 dB of -55 dBc, at the level where the transistors' reaches -55 dBc | 0.008 to 9.30 dB; over 3 dB at 2 of the 5 corners, fast_hot (9.30 dB) and one that the run's reports do not name | missed after thirteen recorded attempts (OleLineFront: design notes, sections 16 and 22). The design notes' runs find the model too linear near clipping (the LNA's OTA model about 2 dB at its own output at 2.0 to 2.8 Vpp, lifted by the equalizer); use the model's HD3 near full scale as a lower bound |
 
-Also short of the plan, though under its limit: power, 7.19 mW at tt against the plan's 6.5 mW
-target (limit 8 mW).
+Not built yet, and so open in the same run: the LNA's programmable gain step (R2's taps, left
+open) and its control register olf_ctl, whose five rows (ctl_tb, ctl_reset, ctl_setup_slack,
+ctl_hold_slack, ctl_route) have no bench yet, and the logic's planted fault that waits for the
+register; the layout of the filters and the bias.
+
+Also short of the plan: power, 7.211 mW at tt against the plan's 6.5 mW target (under its 8 mW
+limit); and the drawn LNA core, 31826 + 23357 um2, over the plan's 200 x 200 um
+target in sum (OleLineFront: design notes, section 21).
