@@ -14,12 +14,12 @@
 * prod_khz, the tone's level vout_vpp and the record's own floor floor_dbc (the bins between the
 * 50 kHz grid, where no product falls).
 .include inc/chain.spice
-* Operating points: with the extracted LNA core, Newton's first try and both gmin-stepping schemes
-* fail and source stepping then finds the live point, after some 16 s of each of the three .op
-* runs' 22 s; with gmin stepping left out, source stepping finds the same point (six OTA inputs
-* and outputs checked, equal to the last digit printed) in 4 s at tt, and completes at all five
-* corners (scratch runs of this deck and signoff sim at each corner, 2026-12-25).
-.option gminsteps=0
+* Operating points: Newton starts near the live point (benches/inc/chain.spice); where that guess
+* is too far off (the fs crossings at -40 C) ngspice falls back on gmin, then source stepping. A
+* deck that left gmin stepping out (.option gminsteps=0, when only source stepping could find the
+* point) failed all three .op runs at fs, passives low, -40 C in `make crossings`, and its
+* transient then started from no operating point (a record floor of -65 dBc and a false -45 dBc
+* product; design notes, section 20).
 .param amp=0.05 ph=0 acm=0.2 phc=0
 * each side's EMF: the differential tone, in series with the common-mode tone
 Vsp emfp cmp dc 0 ac 0.5 sin(0 {amp} 200k 0 0 {ph})

@@ -168,6 +168,25 @@ proc ::records::deck {path title includes body control osdi} {
     spit $path [join $lines "\n"]\n
 }
 
+# The chain file CHAIN as the model chain takes it, written to PATH: its .nodeset lines left out (they
+# start Newton at the transistor OTAs' inner nodes, which the model's cells lack, and ngspice stops on a
+# .nodeset of a missing node whose value is an expression) and its relative .includes made absolute.
+proc ::records::model_chain {chain path} {
+    set folder [file dirname [file normalize $chain]]
+    set lines {}
+    foreach line [::meas::spice_lines $chain] {
+        if {[regexp -nocase {^\s*\.nodeset\s} $line]} continue
+        if {[regexp -nocase {^\s*\.inc\w*\s+['"]?([^'"\s]+)['"]?\s*$} $line -> name]} {
+            if {[file pathtype $name] ne "absolute"} { set name [file normalize [file join $folder $name]] }
+            if {![file readable $name]} { fail "$chain includes $name, which is not there" }
+            set line ".include \"$name\""
+        }
+        lappend lines $line
+    }
+    spit $path [join $lines "\n"]\n
+    return $path
+}
+
 # Read the .ac file: list of {f h_re h_im hc_re hc_im}, checked against the frequencies wanted.
 proc ::records::read_ac {path fs} {
     set d [::meas::read_wrdata $path]
@@ -228,7 +247,7 @@ proc ::records::main {} {
         if {![file readable $f]} { fail "$f is not there" }
     }
     check_model_cells $cells
-    set model_inc [list $header $cells $chain]
+    set model_inc [list $header $cells [model_chain $chain [file join $dir chain_model.spice]]]
     set trans_inc [list $header $netlist $chain]
     set pi [expr {acos(-1.0)}]
     set out {}
