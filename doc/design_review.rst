@@ -2,18 +2,20 @@ OleLineFront: the design review's table
 =======================================
 
 One line for each case the design review of the plan found (F1 to F9), the second review's case
-1, and the second stage's findings (G1 to G4 of its reviewer, R1 to R6 from reading and running
-the first landing). Each line gives the case, its severity (high: a binding row or the chain's
-function would fail; medium: a row, a check or a later part would be wrong or weaker than it
-reads; low: a slip of plan or bookkeeping), the fix or the reason there is none, the test or run
-that covers it, and its status.
+1, the second stage's findings (G1 to G4 of its reviewer, R1 to R6 from reading and running the
+first landing), and the third stage's (H1 to H9 from the review of the built chain, J1 to J5 from
+the review of the plan's later stages). Each line gives the case, its severity (high: a binding
+row or the chain's function would fail; medium: a row, a check or a later part would be wrong or
+weaker than it reads; low: a slip of plan or bookkeeping), the fix or the reason there is none,
+the test or run that covers it, and its status.
 
 "The CI run" is the `signoff run` of both configurations inside `.ci/run` on a clean clone of
-commit a7ce876 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and
-fast_highrc, with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and the
-filters and the bias from their schematics; its figures are in the README's table. "The
-crossings" is `make crossings` at commit a70d518 (doc/crossings.md: 16 crossings, every cell from
-its schematic).
+commit 6352ae8 (2026-12-25), at the corners tt, slow_cold, fast_hot, slow_lowrc and fast_highrc,
+with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and the filters and the
+bias from their schematics; its figures are in the README's table. Lines F1 to R6 were written
+from the CI run of a7ce876 and keep its figures unless a line says otherwise. "The crossings" is
+`make crossings` (doc/crossings.md: 32 crossings of ss, ff, sf and fs, every cell from its
+schematic); the lines H1 and H2 quote its run named there.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +186,112 @@ its schematic).
      - row offset_live, every one of 40 samples
      - closed: 24.6 mV worst of 40 samples on the extracted core (the CI run) (it first missed at 33.8 mV and led to halving the LNA OTA's CM degeneration,
        design notes, section 11)
+   * - H1
+     - The LNA is unstable with the line open (2 pF a pin): 45.1 to 52.6 deg at the sf, ss, fs and ff
+       crossings
+     - high
+     - Cf doubled (10 MIM units a side, 8.1 pF): the feedback factor's doublet moves under the
+       crossover; the input pair kept (halving it broke the model's two-pole fit); no pin capacitor
+       (design notes, section 20)
+     - bench loop_lna_open, rows pm_lna_dm_open (at least 55) and pm_lna_cm_open (at least 50) at
+       -40 and 85 C at every corner; loop_lna_open at the 32 crossings (`make crossings`)
+     - closed: pm_lna_dm_open 62.6 to 69.4 deg and pm_lna_cm_open 54.6 to 66.8 deg at the five corners (the CI run); at the 32 crossings 63.9 deg (ss, passives low, 1.71 V, -40 C) and 55.3 deg at worst (`make crossings` at 0d2410d)
+   * - H2
+     - The line's common mode eats the HD3 budget: -54.8 dBc at sf, passives high, 1.71 V, -40 C
+     - high
+     - M8/M9 at L 0.18 (from 0.25): the second stage's Vsg 0.1 V lower, the input pair 0.33 V of
+       vds (design notes, section 20); the pins' CM range in the datasheet
+     - bench cm_tone, row cm_tone (at most -55 dBc) at every corner; cm_tone at the crossings
+     - closed: cm_tone -71.7 to -64.4 dBc at the five corners (the CI run); at the 32 crossings -61.6 dBc at worst (sf, passives high, 1.71 V, -40 C; `make crossings` at 0d2410d); the pins' CM range 0.306 V pk on each EMF at the worst crossing (design notes, section 20)
+   * - H3
+     - The biquad's corner has no room for mismatch at the crossing ends (one of 40 samples under
+       1.1 MHz at fast_highrc)
+     - medium
+     - The corner trim of a later stage; the drawn filter OTA's parasitics to be taken into the
+       capacitors' values when it is drawn
+     - not built here: the rows bq_corner and bq_corner_mm hold the specification's corners and tt's
+       samples (1.1042 MHz at fast_highrc, 1.4222 to 1.4299 MHz over 40 samples at tt in the CI run)
+     - open (a later stage)
+   * - H4
+     - The LNA OTA's supply rings open in metal; M8/M9 on single vias over their current
+     - high
+     - Continuous rings, a vss frame and rails in metal; every strap and via group sized from the
+       kit's figures at 90 C, with a current table (design notes, section 21)
+     - bench supplies, rows supply_ota_vdd, supply_ota_vss, supply_fb_vss (at most 1 piece, tap
+       diffusion not counted; today's first drawing gives 4 and 13 in its known-answer tests); DRC and
+       LVS in olf_lna.toml
+     - closed: 1 piece for vdd and vss in the OTA and for vss in the network; the straps' worst ratio 0.57 of their capacity (design notes, section 21); DRC zero, LVS match (the CI run)
+   * - H5
+     - The feedback network's 0.5 um tracks add 26 ohm to R1 and unbalance the sides
+     - high
+     - 2 um tracks, side n side p turned (point-symmetric); olf_lna_fb extracted with parasitics = "rc"
+     - row cmrr_drawn (the cmrr bench with no mismatch, at least 80 dB) at every corner; gain on the
+       rc extraction
+     - closed: 130.9 to 137.3 dB at the five corners (the CI run; the first drawing's network with rc: 57.7 dB); gain 11.678 to 12.273 dB
+   * - H6
+     - No end dummies on the CMFB sense row and the device rows; M3/M4 46 um apart; pins as labels
+       inside the cell
+     - low
+     - Dummies at every row end and the sense row's; M3/M4 one interleaved diffusion (0.056 um
+       between their centroids); pins as shapes on the cell's edges
+     - DRC and LVS (LVS drops the dummies); the G3 rows; quad_swap caught
+     - closed: DRC zero, LVS match, the G3 rows met and quad_swap caught at 8.385 um (the CI run)
+   * - H7
+     - The model's large-signal equations bypass the class-A limit (model_hd3 2.6 to 7.6 dB
+       optimistic)
+     - medium
+     - The CM correction through stage 2's drive and one pole, fitted to the OTA's measured CM loop
+       gain; each output device's knee and output conductance from its own drain sweep; the source
+       device's share of r2 following its current (design notes, section 22)
+     - bench model_hd3, row model_hd3; the other model rows and flt_cc_row unchanged
+     - open: 0.008 / 1.74 / 9.30 / 2.86 / 4.92 dB at tt / slow_cold / fast_hot / slow_lowrc / fast_highrc against 3 (the CI run): met at three corners, listed in signoff/pending after thirteen recorded attempts; the other model rows met and flt_cc_row caught (22.3 to 32.2 deg)
+   * - H8
+     - CI does not fit a 2-core machine (36.7 min on 8 cores, 202 CPU-minutes)
+     - high
+     - Newton started near the live operating point in every chain and loop deck (the extracted
+       core's .op took 25 to 170 s of gmin and source stepping); coarser transient steps, each
+       checked against its old figure; the model benches' own cuts (design notes, section 18)
+     - the CI run's wall and CPU time (README)
+     - closed: 6 min 55 s on 8 cores and 38.1 CPU-minutes (the CI run; 36.7 min and 202 CPU-minutes before)
+   * - H9
+     - The plan's tool notes gave res_high_po's head a temperature coefficient
+     - low
+     - The plan's notes are corrected (its tool notes now say the head has none in the models that
+       signoff runs)
+     - the pending row plan_head_tc goes
+     - closed
+   * - J1
+     - An NMOS tap switch at VOCM is off at slow_cold (15.3 kohm)
+     - high
+     - For the gain step: an isolated p-well switch or steered input pairs
+     - not built: the gain step is a later stage (signoff/pending: gain_step)
+     - open (not built)
+   * - J2
+     - The 0 dB setting misses 55 deg with today's compensation
+     - high
+     - Compensation per setting, shown at every setting with the line and open
+     - not built: the gain step is a later stage; loop_lna_b3 holds beta 1/3 today (75.1 deg worst with Cf doubled, the CI run)
+     - open (not built)
+   * - J3
+     - The gain string's arithmetic was wrong
+     - medium
+     - Taps at 1, 1.725 and 2.621 units for 12, 6 and 0 dB; a change walks one step a clock
+     - not built: the gain step is a later stage
+     - open (not built)
+   * - J4
+     - Drawing the bias breaks its benches (they read devices by name), and its locked row alone
+       can't fail
+     - medium
+     - Bias outputs through 0 V sources at the SPICE level; olf_bias.toml carries bias_live and the
+       bias's fault
+     - not built: the bias is drawn in a later stage (its limits file is copied, included by no
+       configuration yet); the bench headroom also reads devices by name and so runs only in `make
+       crossings`, on schematics
+     - open (not built)
+   * - J5
+     - The gain-step transient does not fit CI
+     - medium
+     - A window of a clock burst and the loop's settling only; a CPU budget per bench
+     - not built: the control register and the gain_step bench are a later stage (signoff/pending:
+       ctl_* rows, olf_ctl)
+     - open (not built)

@@ -208,7 +208,7 @@ largest product read -56.78 / -55.43 / -55.07 / -54.71 / -53.96 / -52.32 dBc at 
 | Differential loops' unity-gain frequency, model against transistors | LNA / equalizer / biquad, every corner | 5.567 (slow_lowrc) / 0.551 (tt) / 1.575 (fast_hot) worst | at most 10 | % | model |
 | Differential loops' phase margin, \|model - transistors\| | LNA / equalizer / biquad, every corner | 1.730 (fast_hot) / 0.884 (fast_highrc) / 1.604 (fast_highrc) worst | at most 5 | deg | model |
 | Input noise at 200 kHz, \|model - transistors\| | every corner | 0.00056 worst (slow_cold) | at most 0.5 | dB | model |
-| HD3 at 200 kHz on the model, at the level where the transistors' reaches -55 dBc: \|model's HD3 + 55 dBc\| | every corner | 0.008 to 9.30; over 3 dB at 2 of the 5 corners: fast_hot (9.30) and one that the run's reports do not name | at most 3 | dB | model: **missed**, section 9 |
+| HD3 at 200 kHz on the model, at the level where the transistors' reaches -55 dBc: \|model's HD3 + 55 dBc\| | every corner | 0.008 to 9.30; over 3 dB at 2 of the 5 corners: fast_hot (9.30) and fast_highrc (4.92); tt 0.008, slow_cold 1.74, slow_lowrc 2.86 | at most 3 | dB | model: **missed**, section 9 |
 | Equalizer / biquad differential margin on the model | every corner | 87.0 / 77.5 worst (slow_lowrc) | at least 55 | deg | model |
 | Area, LNA OTA (olf_ota_lna) | drawn, 171.8 x 185.25 um | 31826 | - | um2 | drawn cells |
 | Area, LNA feedback network (olf_lna_fb) | drawn, 155.3 x 150.4 um | 23357 | - | um2 | drawn cells |
@@ -223,14 +223,13 @@ wiring capacitance in the OTA and 1583 fF with 540 wire resistors in the feedbac
 filters and the bias are not drawn, so the IP's whole area is not known yet; the filters' MIM
 arrays (Cb, C1 and C2) take most of it.
 
-The same rows at the 16 crossings of the ranges (ss and ff, passives low and high, 1.71 and
-1.89 V, -40 and 85 C), with every cell from its schematic, were all met at commit a70d518
-(`make crossings`; OleLineFront: the crossings), on the cells as they were before the OTAs' bias
-diodes were widened and the LNA took its final sizes. The runs of those changes at the crossings,
-now with sf and fs as well, are in OleLineFront: design notes, sections 19 and 20 (schematics):
-the LNA's differential margin with the line unplugged 63.8 deg at its worst crossing, the
-cm_tone product -61.5 dBc at its worst crossing. OleLineFront: the crossings still holds the
-run of a70d518; it has not been regenerated since.
+The same rows at the 32 crossings of the ranges (ss, ff, sf and fs, passives low and high, 1.71
+and 1.89 V, -40 and 85 C), with every cell from its schematic, are all met (`make crossings` at
+commit 0d2410d, 2026-12-25; OleLineFront: the crossings): the LNA's differential margin with the
+line unplugged 63.9 deg at its worst crossing (ss, passives low, 1.71 V, -40 C), the CM tone's
+product -61.6 dBc (sf, passives high, 1.71 V, -40 C), HD3 -74.7 dBc, the biquad's corner 1.1042
+to 1.8935 MHz, noise 12.20 nV/rtHz, and the least saturation margin of the bias's output legs
+62.7 mV and of the OTAs' CM sense pairs 100.7 mV.
 
 ## 6. Typical curves
 
@@ -459,7 +458,7 @@ still run and printed:
 |---|---|---|---|
 | cmrr (stretch) | at least 60 dB at 100 kHz, worst of 40 samples | 51.1 dB (tt, sample 39; 16 of 40 under 60) | missed; a stretch row, printed, gates nothing. 47.8 dB in the CI run of commit a7ce876 and 50.9 to 54.6 dB on earlier netlists: a sample's sigma of 8 to 10 dB |
 | pm_lna_dm in the drawn core's configuration (kind analog) | at least 55 deg, the LNA's differential loop on the extracted core, loaded by the chain | 90.4 deg worst (fast_hot, -40 C) on the extracted core, at tt, slow_cold and fast_hot | open on a tool limit: signoff's kind analog holds a row to the extraction only when every cell its bench lists is drawn, and the filters and the bias are not; the same figure is met in the chain's configuration at all five corners (88.6 deg worst, slow_lowrc, -40 C) |
-| model_hd3 (project row, design review G1) | the model's HD3 at 200 kHz within 3 dB of -55 dBc, at the level where the transistors' reaches -55 dBc | 0.008 to 9.30 dB; over 3 dB at 2 of the 5 corners, fast_hot (9.30 dB) and one that the run's reports do not name | missed after thirteen recorded attempts (OleLineFront: design notes, sections 16 and 22). The design notes' runs find the model too linear near clipping (the LNA's OTA model about 2 dB at its own output at 2.0 to 2.8 Vpp, lifted by the equalizer); use the model's HD3 near full scale as a lower bound |
+| model_hd3 (project row, design review G1) | the model's HD3 at 200 kHz within 3 dB of -55 dBc, at the level where the transistors' reaches -55 dBc | 0.008 to 9.30 dB; over 3 dB at 2 of the 5 corners, fast_hot (9.30 dB) and fast_highrc (4.92 dB); tt 0.008, slow_cold 1.74, slow_lowrc 2.86 dB | missed after thirteen recorded attempts (OleLineFront: design notes, sections 16 and 22). The design notes' runs find the model too linear near clipping (the LNA's OTA model about 2 dB at its own output at 2.0 to 2.8 Vpp, lifted by the equalizer); use the model's HD3 near full scale as a lower bound |
 
 Not built yet, and so open in the same run: the LNA's programmable gain step (R2's taps, left
 open) and its control register olf_ctl, whose five rows (ctl_tb, ctl_reset, ctl_setup_slack,

@@ -578,9 +578,14 @@ slow_lowrc / fast_highrc, against 3 dB. They continue section 16's attempts 1 to
       (6.5 to 10 dB optimistic), in an EKV-type law fitted to its current against gate voltage (3.2
       to 5.2 dB), its knee growing as the square root of its current on attempt 11 (tt 0.27,
       fast_hot 4.78).
-  With the LNA's new sizes (section 20) the kept model reads 4.74 dB at tt on the schematic
-  (`signoff sim signoff/olelinefront.toml model_hd3 --corner tt --schematic`, 2026-12-25); the CI
-  run's figures are in the README and signoff/pending.
+  With the LNA's final sizes (section 20) the CI run of commit 6352ae8 (extracted core) reads
+  0.008 / 1.74 / 9.30 / 2.86 / 4.92 dB: met at three corners. The LNA's M8/M9 at L 0.18 fit a knee
+  exponent of 1.21 at fast_hot (velocity saturation), where the model misses most. Two slips on the
+  way: the extraction's bound on that exponent (0 to 1) and the Verilog-A parameter's range refused
+  1.21, so the bench model gave no figure at fast_hot in two CI runs; both now allow 0 to 2. And a
+  model figure of 4.74 dB at tt, read in a scratch run before the last, came from a compiled model
+  left over from before the new equations (`signoff sim` does not rebuild it; `make model` does):
+  not a figure of this model.
 - **Cause left:** at 2.0 to 2.8 Vpp the LNA's OTA model is about 2 dB too linear at its own output
   (tt, 2.0 Vpp: -74.5 dBc on the model against -72.6 on the transistors), and the equalizer's lift
   at 600 kHz adds about 3.3 dB on the way to the chain's output. On the model at 2.0 Vpp the chain
