@@ -138,7 +138,8 @@ From the project's root:
   row at tt. `signoff sim` exits 1 when a row it ran is missed, and make then ends with
   `make: *** [Makefile:66: tt] Error 1`: the row lines above it name the row. At tt every row is met
   in the CI run of 6352ae8 (model_hd3, pending, reads 0.008 dB there; it misses at fast_hot and
-  fast_highrc).
+  fast_highrc), and `make` on a clean clone of that commit ended cleanly, in 1 min 10 s on 8 cores
+  shared with `make records`.
 - `make test` is what CI runs: the measurement procedures' known-answer tests
   (`tclsh tests/meas/all.tcl`), the plain decks (`make test-decks`: the bias cell at ss, as a user's
   own deck runs it), then `signoff run` on every configuration in signoff/: olelinefront.toml (the

@@ -460,9 +460,21 @@ corners and the 32 ss, ff, sf and fs crossings; 2026-12-25.
 - **The pins' common-mode range:** at the worst crossing (sf, passives low, 1.71 V, -40 C) the
   product reaches -55 dBc at 0.306 V pk on each EMF (`--at acm=` 0.28 / 0.30 / 0.305 / 0.31 /
   0.32 / 0.34 V: -56.78 / -55.43 / -55.07 / -54.71 / -53.96 / -52.32 dBc); at sf, passives high,
-  about 0.313 V; at 0.34 V six other corners stay at or under -56.2 dBc.
-- **cm_tone's operating points:** `.option gminsteps=0` in the deck: ngspice goes from Newton to
-  source stepping, and the three operating points took 4 s each instead of 22 s on the same point.
+  about 0.313 V; at 0.34 V six other corners stay at or under -56.2 dBc. Run again on the final
+  cells (the OTAs' bias diodes widened, section 19): -56.79 / -55.44 / -55.08 / -54.72 / -53.96
+  dBc at 0.28 / 0.30 / 0.305 / 0.31 / 0.32 V (`signoff sim build/crossings/crossings_sf.toml
+  cm_tone --corner sf_low_1v71_m40c --at acm=...`, 2026-12-25): the same 0.306 V pk.
+- **cm_tone's operating points.** First cut: `.option gminsteps=0` in the deck, so that ngspice
+  went from Newton straight to source stepping (4 s an operating point instead of 22 s, on the same
+  point, before the benches started Newton near the live point). Seen in `make crossings` at
+  6352ae8: cm_tone read -51.7 and -45.0 dBc at fs, passives low, -40 C (1.71 and 1.89 V), with the
+  record's own floor at -70 and -65 dBc instead of -130 to -140. Cause: there the starting guess is
+  too far off (slow PMOS and fast NMOS at -40 C), Newton failed, and with gmin stepping left out
+  source stepping failed too, in all three operating points; ngspice then ran the transient from
+  no operating point and its settling filled the record. Fix: gmin stepping kept (the guess makes
+  Newton converge directly at the CI corners): -70.3 and -67.8 dBc there, floors -140 and -139 dBc
+  (`signoff sim build/crossings/crossings_fs.toml cm_tone --corner fs_low_1v89_m40c,fs_low_1v71_m40c`,
+  2026-12-25), and every crossing met in `make crossings` at 0d2410d (-61.6 dBc at worst).
 
 ## 21. The LNA core's layout repaired (design review H4, H5, H6)
 
