@@ -1,8 +1,8 @@
 # OleLineFront: datasheet
 
 2026-12-25. The electrical characteristics come from the final CI run, of commit 6352ae8
-(section 5); the typical curves from `make datasheet` at commit 84aafb8, and the HD3 curve from
-`make records` (section 6), both on earlier netlists; every figure says which.
+(section 5); the typical curves from `make datasheet` at commit 2b31cfe, and the HD3 curve from
+`make records` (section 6), both on the final netlists; every figure says which.
 
 ## 1. What the IP is
 
@@ -113,7 +113,7 @@ Source of each figure:
   the OTAs' own figures, in the chain with the same passives, line and ADC load.
 - **schematic**: every cell from its schematic, in a scratch configuration with the project's and
   the locked rows (OleLineFront: design notes, section 20); the run is named in the row.
-- **make datasheet**: the curve runs of section 6, at commit 84aafb8 (no row holds these figures).
+- **make datasheet**: the curve runs of section 6, at commit 2b31cfe (no row holds these figures).
 
 The run, unless a row says otherwise: the final CI run, `.ci/run` (the project's `make test`:
 `signoff run` of both configurations) on a clean clone of commit 6352ae8 with an empty HOME,
@@ -140,24 +140,24 @@ where the figure comes closest to its limit.
 | Third harmonic | 1 Vpp differential output, 200 kHz | -85.226 | - | -75.05 | at most -55 | dBc | slow_cold | extracted core |
 | Third harmonic, worst over 50 kHz to 1 MHz | 1 Vpp differential output; tt, slow_cold, fast_hot | -83.8 | -77.9 | -69.6 | (no row) | dBc | slow_cold, 1 MHz | model (`make records` at commit 5e3cfed, before the model's large-signal equations of OleLineFront: design notes, section 22, and the LNA's final sizes) |
 | Missing-tone power ratio | 28 tones, 138 kHz to 1.104 MHz, one left empty at 621 kHz, 0.98 Vpp out, crest factor 2.35; tt, slow_cold, fast_hot | 75.5 | 93.9 | 102.8 | (no row) | dB | slow_cold | model (`make records` at commit 5e3cfed, as above); transistors 76.0 / 91.1 / 99.3 dB in the same runs |
-| Equalizer boost | equalizer output over its input, 1 MHz; tt, slow_cold, fast_hot | 5.49 | 6.23 | 6.72 | (no row) | dB | - | make datasheet (84aafb8) |
-| Chain gain at 1 MHz | tt, slow_cold, fast_hot | 16.31 | 16.81 | 16.81 | (no row) | dB | - | make datasheet (84aafb8) |
-| Input high-pass, -3 dB from the 100 kHz gain | 100 nF coupling; tt, slow_cold, fast_hot | 2.94 | 3.10 | 3.37 | (no row) | kHz | - | make datasheet (84aafb8) |
-| Upper -3 dB, from the 100 kHz gain | whole chain; tt, slow_cold, fast_hot | 1.96 | 2.49 | 3.25 | (no row) | MHz | - | make datasheet (84aafb8) |
+| Equalizer boost | equalizer output over its input, 1 MHz; tt, slow_cold, fast_hot | 5.49 | 6.23 | 6.72 | (no row) | dB | - | make datasheet (2b31cfe) |
+| Chain gain at 1 MHz | tt, slow_cold, fast_hot | 16.18 | 16.72 | 16.72 | (no row) | dB | - | make datasheet (2b31cfe) |
+| Input high-pass, -3 dB from the 100 kHz gain | 100 nF coupling; tt, slow_cold, fast_hot | 2.88 | 3.03 | 3.28 | (no row) | kHz | - | make datasheet (2b31cfe) |
+| Upper -3 dB, from the 100 kHz gain | whole chain; tt, slow_cold, fast_hot | 1.91 | 2.43 | 3.17 | (no row) | MHz | - | make datasheet (2b31cfe) |
 
-The "make datasheet" rows are read off the curves of section 6 at tt / slow_cold / fast_hot:
-equalizer boost 6.23 / 6.72 / 5.49 dB; chain gain at 1 MHz 16.81 / 16.31 / 16.56 dB; input
-high-pass 3.10 / 2.94 / 3.37 kHz; upper -3 dB 2.49 / 1.96 / 3.25 MHz. The equalizer's lift at
-100 kHz, inside the gain figure, is 0.30 / 0.46 / 0.18 dB. Those runs, at commit 84aafb8, came
-before the LNA's final sizes (Cf 8.1 pF a side, M8/M9 at L 0.18) and the filter OTA's wider bias
-diodes (OleLineFront: design notes, sections 19 and 20); the final run holds none of these rows.
+The "make datasheet" rows are read off the curves of section 6 at tt / slow_cold / fast_hot
+(interpolated in log frequency): equalizer boost 6.23 / 6.72 / 5.49 dB; chain gain at 1 MHz
+16.72 / 16.18 / 16.49 dB; input high-pass 3.03 / 2.88 / 3.28 kHz; upper -3 dB 2.43 / 1.91 /
+3.17 MHz. The equalizer's lift at 100 kHz, inside the gain figure, is 0.30 / 0.46 / 0.18 dB.
+Those runs are of the final netlists (commit 2b31cfe, which changes no circuit over the CI run's
+6352ae8); no row of the CI run holds these figures.
 
 ### Noise and offset
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Worst at | Source |
 |---|---|---|---|---|---|---|---|---|
 | Input-referred noise density | 200 kHz, referred to the line's EMF, .noise; -40 and 85 C at every corner | 9.1883 | - | 12.234 | at most 15 | nV/rtHz | fast_highrc, 85 C | extracted core |
-| Input-referred noise density | 25 kHz / 1.104 MHz, tt, 27 C | - | 15.3 / 8.6 | - | (no row) | nV/rtHz | - | make datasheet (84aafb8) |
+| Input-referred noise density | 25 kHz / 1.104 MHz, tt, 27 C | - | 15.3 / 8.7 | - | (no row) | nV/rtHz | - | make datasheet (2b31cfe) |
 | Untrimmed input-referred offset, sigma | differential output DC over the passband gain, 40 samples, tt | - | 0.152 | - | at most 3 (stretch: at most 1.5) | mV | tt | extracted core |
 | CMRR | 100 kHz, CM source on the line, 40 samples, tt | 51.122 | - | 86.988 | at least 60 (stretch) | dB | sample 39 | extracted core: **missed**, 16 of 40 samples under 60, section 9 |
 | CMRR with no mismatch | 100 kHz, CM source on the line; the drawn core's own asymmetry, its wires included, every corner | 130.91 | - | 137.33 | at least 80 | dB | slow_cold | extracted core |
@@ -233,16 +233,14 @@ to 1.8935 MHz, noise 12.20 nV/rtHz, and the least saturation margin of the bias'
 
 ## 6. Typical curves
 
-Figures 1 to 5 come from `make datasheet` on 2026-12-25 at commit 84aafb8: benches that only
+Figures 1 to 5 come from `make datasheet` on 2026-12-25 at commit 2b31cfe: benches that only
 write curve data, in a scratch configuration
 that keeps the project's cells and the drawn LNA core's layout keys, so that every curve is the
 chain with the extracted LNA core and the filters and the bias from their schematics, as in CI.
 Each run is `signoff sim build/datasheet/curves.toml BENCH --corner C --samples 0` (one core a
 run). The corners: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot
 (ff, 1.89 V, 85 C, passives low). The data are in doc/curves/ as CSV files, each saying on its
-first line how it was made; the caption under each plot says the same. These runs came before
-the OTAs' wider bias diodes and the LNA's final sizes (OleLineFront: design notes, sections 19
-and 20), so the curves are of an earlier netlist than section 5's figures; where a caption quotes
+first line how it was made; the caption under each plot says the same. Where a caption quotes
 section 5, it quotes the final CI run.
 
 ![Chain response](curve_chain.png)
@@ -271,11 +269,11 @@ grid of 50 points a decade (the ac bench's own finder gives 1.427 / 1.138 / 1.83
 10 MHz, tt and 1.8 V at -40, 27 and 85 C. Bench curve_noise at tt with `--at temp=-40`, `27` and
 `85` (`make datasheet`, 2026-12-25). Temperature, not process, moves the noise most (the noise
 row's spread over all corners at 200 kHz is 9.2 to 12.2 nV/rtHz), so this plot holds the process
-at tt. At 200 kHz the curves read 9.53, 10.76 and 11.80 nV/rtHz, the tt figures at -40 and
-85 C of the CI run of commit a7ce876. The rise toward 10 kHz is the OTAs' flicker noise: every
-block's share about doubles from 200 kHz to 10 kHz (a scratch one-point .noise of the same deck at
-tt, 27 C, split by block: LNA 7.3 to 15.1, equalizer 5.8 to 9.5, biquad 5.4 to 9.2 nV/rtHz
-input-referred). Above 2 MHz the chain's gain falls (Figure 1) faster than its output noise.*
+at tt. At 200 kHz the curves read 9.58, 10.82 and 11.86 nV/rtHz; the final CI run's tt figures
+at -40 and 85 C are 9.57 and 11.86. The rise toward 10 kHz is the OTAs' flicker noise: every
+block's share about doubles from 200 kHz to 10 kHz (a scratch one-point .noise of the deck of the
+time at tt, 27 C, split by block, before the LNA's final sizes: LNA 7.3 to 15.1, equalizer 5.8 to
+9.5, biquad 5.4 to 9.2 nV/rtHz input-referred). Above 2 MHz the chain's gain falls (Figure 1) faster than its output noise.*
 
 ![Start-up](curve_startup.png)
 
@@ -284,7 +282,7 @@ and VOCM ramped from 0 V in 10 us, the line attached and ground-referenced. Abov
 three output currents (they lie on one another at each corner); below, the chain's output common
 mode and the supply. Bench curve_startup at tt, slow_cold and fast_hot (`make datasheet`,
 2026-12-25). The bias is live before the supply's 90 % (9 us) and ends at 10.0 / 7.05 / 14.1 uA;
-the output common mode reaches 0.909 / 0.911 / 0.915 V by 10 us. The coupling capacitors take
+the output common mode reaches 0.910 / 0.913 / 0.916 V by 10 us. The coupling capacitors take
 longer: the whole operating point settles in 1.08 to 1.42 ms (chain_start, section 5).*
 
 ![HD3 against output level](curve_hd3.png)
