@@ -170,8 +170,8 @@ From the project's root:
   model/records.tcl) at tt, slow_cold and fast_hot, each a `signoff sim` of a scratch configuration
   under build/records/: HD3 against output level (0.25 to 2 Vpp) and frequency (50 kHz to 1 MHz)
   and a 28-tone missing-tone record on the model chain, and the multitone's run time on the model
-  chain against the transistor chain. It writes doc/records.md and doc/records/*.csv (about 45
-  minutes). `make records RECORDS_CELLS=FILE` runs on a hand-written model_cells.spice in place of
+  chain against the transistor chain. It writes doc/records.md and doc/records/*.csv (55 min
+  at commit 6352ae8 with the machine shared, most of it the transistor chain's multitone). `make records RECORDS_CELLS=FILE` runs on a hand-written model_cells.spice in place of
   model/modelbench.tcl's.
 - `make datasheet`, outside CI: the datasheet's typical curves. Benches that only write curve data
   run on the chain with the extracted LNA core at tt, slow_cold and fast_hot (the noise at tt, -40,

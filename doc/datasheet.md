@@ -138,8 +138,8 @@ where the figure comes closest to its limit.
 | Biquad -3 dB frequency, range crossings | -40 and 85 C, 1.71 and 1.89 V, at every corner | 1.1042 | - | 1.8935 | 1.1 to 1.9 | MHz | fast_highrc, 85 C, 1.71 V | extracted core |
 | Biquad -3 dB frequency under mismatch | 40 samples, tt | 1.4222 | - | 1.4299 | 1.1 to 1.9 | MHz | sample 20 | extracted core |
 | Third harmonic | 1 Vpp differential output, 200 kHz | -85.226 | - | -75.05 | at most -55 | dBc | slow_cold | extracted core |
-| Third harmonic, worst over 50 kHz to 1 MHz | 1 Vpp differential output; tt, slow_cold, fast_hot | -83.8 | -77.9 | -69.6 | (no row) | dBc | slow_cold, 1 MHz | model (`make records` at commit 5e3cfed, before the model's large-signal equations of OleLineFront: design notes, section 22, and the LNA's final sizes) |
-| Missing-tone power ratio | 28 tones, 138 kHz to 1.104 MHz, one left empty at 621 kHz, 0.98 Vpp out, crest factor 2.35; tt, slow_cold, fast_hot | 75.5 | 93.9 | 102.8 | (no row) | dB | slow_cold | model (`make records` at commit 5e3cfed, as above); transistors 76.0 / 91.1 / 99.3 dB in the same runs |
+| Third harmonic, worst over 50 kHz to 1 MHz | 1 Vpp differential output; tt, slow_cold, fast_hot | -76.5 | -76.5 | -70.1 | (no row) | dBc | slow_cold, 1 MHz | model (`make records` at commit 6352ae8 with the records' model-chain fix then uncommitted, committed as 0d2410d) |
+| Missing-tone power ratio | 28 tones, 138 kHz to 1.104 MHz, one left empty at 621 kHz, 0.98 Vpp out, crest factor 2.35; tt, slow_cold, fast_hot | 76.1 | 116.6 | 116.6 | (no row) | dB | slow_cold | model (`make records`, as above); transistors 93.5 / 79.8 / 92.5 dB at tt / slow_cold / fast_hot in the same runs |
 | Equalizer boost | equalizer output over its input, 1 MHz; tt, slow_cold, fast_hot | 5.49 | 6.23 | 6.72 | (no row) | dB | - | make datasheet (2b31cfe) |
 | Chain gain at 1 MHz | tt, slow_cold, fast_hot | 16.18 | 16.72 | 16.72 | (no row) | dB | - | make datasheet (2b31cfe) |
 | Input high-pass, -3 dB from the 100 kHz gain | 100 nF coupling; tt, slow_cold, fast_hot | 2.88 | 3.03 | 3.28 | (no row) | kHz | - | make datasheet (2b31cfe) |
@@ -288,13 +288,14 @@ longer: the whole operating point settles in 1.08 to 1.42 ms (chain_start, secti
 ![HD3 against output level](curve_hd3.png)
 
 *Figure 6. HD3 against the differential output level at the ADC input, 200 kHz, on the OTA model
-fed at tt, slow_cold and fast_hot (`make records` at commit 5e3cfed with the records' code then
-uncommitted, 2026-12-25; drawn by `make datasheet`). The model's HD3 is optimistic: at 2 Vpp it
-reads 1.9 to 3.8 dB under the transistors' (the bench model_hd3, CI run of commit a7ce876), more
-near clipping (section 9). The transistors' figure at 1 Vpp is in section 5: -75.05 dBc at worst
-(slow_cold), -85.2 dBc at best. OleLineFront: the long records on the OTA model has the
-level-frequency tables, the missing-tone record and the model's speed against the transistors'
-(47 to 63 times faster on the multitone transient).*
+fed at tt, slow_cold and fast_hot (`make records` at commit 6352ae8 with the records' model-chain
+fix then uncommitted, committed as 0d2410d, 2026-12-25; drawn by `make datasheet`). The model is a
+record, not a row: at 1 Vpp it reads -76.5 / -74.3 / -75.6 dBc at 200 kHz (tt / slow_cold /
+fast_hot), against the transistors' -80.5 dBc at tt and -75.05 dBc at worst (slow_cold) in section 5;
+near clipping it holds to the transistors' within 3 dB at three of five corners only (model_hd3,
+section 9). OleLineFront: the long records on the OTA model has the level-frequency tables, the
+missing-tone record and the model's speed against the transistors' (21 to 30 times faster on the
+multitone transient, with the machine shared).*
 
 ![Drawn LNA core](lna_core.png)
 

@@ -622,3 +622,11 @@ slow_lowrc / fast_highrc, against 3 dB. They continue section 16's attempts 1 to
   wherever a deck puts that OTA); the staircase at 2 periods a level and 50 ns gave the same HD3
   within 0.05 dB as 4 periods at 10 ns (tt). The model chain's decks leave the benches' own
   starting points out (they name the transistor OTAs' inner nodes).
+- **The records run again** on the final cells and model (`make records` at 6352ae8 with the records'
+  model-chain fix then uncommitted, 55 min with the machine shared; doc/records.md). The first try
+  stopped at every corner: the records' model chain included benches/inc/chain.spice with the
+  transistor OTAs' starting points, whose expression values on nodes the model lacks stop ngspice;
+  model/records.tcl now writes a copy of the chain file without them (known-answer tests in
+  tests/meas/records.test). HD3 at 1 Vpp, worst over 50 kHz to 1 MHz: -76.5 / -70.1 / -75.6 dBc
+  at tt / slow_cold / fast_hot; missing-tone ratio 116.6 / 76.1 / 86.3 dB on the model against
+  93.5 / 79.8 / 92.5 dB on the transistors in the same runs.
