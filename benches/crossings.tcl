@@ -101,19 +101,17 @@ foreach process {ss ff sf fs} {
 
 if {$configs_only} { puts "wrote [glob $out/crossings_*.toml]"; exit 0 }
 
-# Run: one corner at a time, every bench at once (`signoff sim CONFIG BENCH... --corner C`, signoff
-# spreading the benches over the cores). Keep what signoff printed: its row lines, each put with the
-# bench that its figure names, and the benches' figures.
+# Run: every bench at once at a crossing (`signoff sim CONFIG BENCH... --corner C`), four crossings at
+# a time, two cores each, each run in its own folder with its log kept. Keep what signoff printed: its
+# row lines, each put with the bench that its figure names (the four files hold the same rows), and
+# the benches' figures.
 set figure_of {}
-foreach c {ss} {
-    foreach block [blocks [slurp $out/crossings_$c.toml]] {
-        if {[string trim [lindex $block 0]] ne {[[spec]]}} continue
-        if {[regexp {name\s*=\s*"([^"]+)"} [join $block] -> name] && [regexp {figure\s*=\s*"([^".]+)\.} [join $block] -> bench]} {
-            dict set figure_of $name $bench
-        }
+foreach block [blocks [slurp $out/crossings_ss.toml]] {
+    if {[string trim [lindex $block 0]] ne {[[spec]]}} continue
+    if {[regexp {name\s*=\s*"([^"]+)"} [join $block] -> name] && [regexp {figure\s*=\s*"([^".]+)\.} [join $block] -> bench]} {
+        dict set figure_of $name $bench
     }
 }
-# Four crossings at a time, two cores each; each run in its own folder, its log kept.
 set jobs 4
 set cmds {}
 foreach c $corners {
