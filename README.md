@@ -145,7 +145,10 @@ From the project's root:
   own deck runs it), then `signoff run` on every configuration in signoff/: olelinefront.toml (the
   chain, kind models) and olf_lna.toml (the drawn LNA core, kind analog).
   CI's budget is 120 CPU-minutes (user + sys) and 30 minutes on 8 cores. The CI run of 6352ae8
-  on a clean clone took 6 min 55 s on 8 cores and 38.1 CPU-minutes in all: olelinefront.toml about
+  on a clean clone took 6 min 55 s on 8 cores and 38.1 CPU-minutes in all; the same benches on a
+  clean clone of 7fb4874 (no circuit or bench change that CI runs but cm_tone's solver option) took
+  9 min 58 s and 54.5 CPU-minutes on the same machine an hour later, every check slower by about the
+  same share. Of the first run: olelinefront.toml about
   35.5 CPU-minutes (its benches at five corners and 40 samples, and its two planted faults, 104 s
   of wall), olf_lna.toml 1.8 (DRC, LVS, extraction, the loop at three corners, the geometry checks
   and quad_swap; timed alone on the same clone), the known-answer tests and decks 0.3, the builds
