@@ -147,12 +147,13 @@ From the project's root:
   CI's budget is 120 CPU-minutes (user + sys) and 30 minutes on 8 cores. The CI run of 6352ae8
   on a clean clone took 6 min 55 s on 8 cores and 38.1 CPU-minutes in all; the same benches on a
   clean clone of 7fb4874 (no circuit or bench change that CI runs but cm_tone's solver option) took
-  9 min 58 s and 54.5 CPU-minutes on the same machine an hour later, every check slower by about the
-  same share. Of the first run: olelinefront.toml about
+  9 min 58 s and 54.5 CPU-minutes on the same machine an hour later, and of 2e81109 (README only
+  over 7fb4874) 10 min 41 s and 59.5 CPU-minutes, every check slower by about the same share. Of
+  the first run: olelinefront.toml about
   35.5 CPU-minutes (its benches at five corners and 40 samples, and its two planted faults, 104 s
   of wall), olf_lna.toml 1.8 (DRC, LVS, extraction, the loop at three corners, the geometry checks
   and quad_swap; timed alone on the same clone), the known-answer tests and decks 0.3, the builds
-  the rest. On a 2-core machine that is about 20 minutes of wall. The benches' time went into
+  the rest. On a 2-core machine that is about 20 to 30 minutes of wall. The benches' time went into
   their operating points: each chain and loop deck starts Newton near the live point
   (benches/inc/chain.spice, benches/inc/start/; design notes, section 18).
 - `make layout` writes build/layout/CELL.gds, the flat extraction CELL_flat.ext and the flat dump
