@@ -7,6 +7,10 @@
 #   ::meas::column DATA COL        one column as a list; COL is a 1-based index or a column name.
 #   ::meas::spice_lines FILE       a SPICE netlist's lines, continuation lines ('+') joined to the
 #                                  line before.
+#   ::meas::no_nodesets LINES      LINES (as spice_lines gives them) without their .nodeset lines: the
+#                                  benches' starting points name the transistor OTAs' inner nodes,
+#                                  which the OTA model's cells lack, and ngspice stops on a .nodeset
+#                                  of a missing node whose value is an expression.
 #   ::meas::resample T X T0 TW M   X(T) linearly interpolated onto M evenly spaced points of the window
 #                                  [T0, T0 + TW) (T non-decreasing; the window inside it).
 #   ::meas::window T X F T0 N MIN MAX   the samples of N whole periods of F from T0 for a DFT: checks
@@ -52,6 +56,10 @@ proc ::meas::spice_lines {path} {
     }
     close $stream
     return $lines
+}
+
+proc ::meas::no_nodesets {lines} {
+    return [lsearch -all -inline -not -regexp $lines {(?i)^\s*\.nodeset\s}]
 }
 
 proc ::meas::read_wrdata {file} {

@@ -167,13 +167,6 @@ proc ::mb::expand {lines folder {depth 0}} {
     return $out
 }
 
-# LINES without their .nodeset lines: the benches' starting points name the transistor OTAs' inner
-# nodes (benches/inc/chain.spice), which the model's cells do not have, and ngspice stops on a
-# .nodeset of a missing node whose value is an expression. The model chain's .op needs none.
-proc ::mb::no_nodesets {lines} {
-    return [lsearch -all -inline -not -regexp $lines {(?i)^\s*\.nodeset\s}]
-}
-
 # The hierarchical paths (x1.x2...) of every instance of subcircuit CELL in a netlist's lines.
 proc ::mb::instances {lines cell} {
     # each subcircuit's instances {name subckt}, and the top level's under ""
@@ -434,7 +427,7 @@ proc ::mb::deck {name deck cells model} {
     if {$model} { lappend lines ".control" "pre_osdi $osdi" ".endc" }
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] $cells]\""
     set body [deck_body $deck]
-    if {$model} { set body [no_nodesets [expand $body [pwd]]] }
+    if {$model} { set body [::meas::no_nodesets [expand $body [pwd]]] }
     if {!$model} { set lines [concat $lines [nodesets [expand [concat [::meas::spice_lines $cells] $body] [pwd]]]] }
     write_file $name.sp [concat $lines $body]
     return [ngspice $name.sp $name.log]
@@ -465,7 +458,7 @@ proc ::mb::staircase {name cells model} {
     if {$model} { lappend head ".control" "pre_osdi $osdi" ".endc" }
     lappend head ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"[file join [pwd] $cells]\""
     set chain [list ".include \"[file join $::root benches inc chain.spice]\""]
-    if {$model} { set chain [no_nodesets [expand $chain [pwd]]] }
+    if {$model} { set chain [::meas::no_nodesets [expand $chain [pwd]]] }
     if {!$model} { set head [concat $head [nodesets [expand [concat [::meas::spice_lines $cells] $chain] [pwd]]]] }
     # the amplitude's steps: level i ends at e_i
     set amp [lindex $levels 0]

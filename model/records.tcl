@@ -168,14 +168,12 @@ proc ::records::deck {path title includes body control osdi} {
     spit $path [join $lines "\n"]\n
 }
 
-# The chain file CHAIN as the model chain takes it, written to PATH: its .nodeset lines left out (they
-# start Newton at the transistor OTAs' inner nodes, which the model's cells lack, and ngspice stops on a
-# .nodeset of a missing node whose value is an expression) and its relative .includes made absolute.
+# The chain file CHAIN as the model chain takes it, written to PATH: its .nodeset lines left out
+# (::meas::no_nodesets says why) and its relative .includes made absolute.
 proc ::records::model_chain {chain path} {
     set folder [file dirname [file normalize $chain]]
     set lines {}
-    foreach line [::meas::spice_lines $chain] {
-        if {[regexp -nocase {^\s*\.nodeset\s} $line]} continue
+    foreach line [::meas::no_nodesets [::meas::spice_lines $chain]] {
         if {[regexp -nocase {^\s*\.inc\w*\s+['"]?([^'"\s]+)['"]?\s*$} $line -> name]} {
             if {[file pathtype $name] ne "absolute"} { set name [file normalize [file join $folder $name]] }
             if {![file readable $name]} { fail "$chain includes $name, which is not there" }

@@ -335,11 +335,11 @@ test modelbench-noise-bad "a density of zero fails" -body {
 
 finish
 
-# model/modelbench.tcl's filter of the benches' starting points out of the model chain's decks
+# meas/wrdata.tcl's filter of the benches' starting points out of the model chain's decks (modelbench, records)
 test modelbench-no-nodesets "every .nodeset line goes, whatever its case; the rest stays in order" -body {
-    ::mb::no_nodesets [list "* title" ".nodeset v(a)=0.9 v(b)={vdd-1.0}" "R1 a b 1k" "  .NODESET v(c)=0.2" ".nodesetx keep" "Vb b 0 1"]
+    ::meas::no_nodesets [list "* title" ".nodeset v(a)=0.9 v(b)={vdd-1.0}" "R1 a b 1k" "  .NODESET v(c)=0.2" ".nodesetx keep" "Vb b 0 1"]
 } -result [list "* title" "R1 a b 1k" ".nodesetx keep" "Vb b 0 1"]
 
 test modelbench-no-nodesets-none "lines with no .nodeset come back unchanged" -body {
-    ::mb::no_nodesets [list "R1 a b 1k" ".op"]
+    ::meas::no_nodesets [list "R1 a b 1k" ".op"]
 } -result [list "R1 a b 1k" ".op"]
