@@ -37,13 +37,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # build/layout/CELL.gds (run in build/layout, with the kit's magicrc); layout/flat_ext.tcl then
 # writes the flat extraction build/layout/CELL_flat.ext that meas/matching.tcl reads, and the flat
 # dump build/layout/CELL_flat.cif that meas/supply.tcl reads.
-DRAWN   := olf_ota_lna olf_lna_fb
+# (every layout/CELL.tcl but the shared procs and the flat extraction is a drawn cell)
+DRAWN   := $(filter-out draw flat_ext,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_flat.ext)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "Error: layout/$*.tcl wrote no $@"; exit 1; }
