@@ -26,7 +26,7 @@ Xadc outp outn vocm olf_tb_adc
 .control
 set wr_singlescale
 set wr_vecnames
-save emfp emfn outp outn xtop.lna_op xtop.lna_on xtop.eq_op xtop.eq_on xtop.xlna.sum_p xtop.xlna.sum_n xtop.xeq.sum_p xtop.xeq.sum_n xtop.xbq.sum_p xtop.xbq.sum_n @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+save emfp emfn outp outn xtop.lna_op xtop.lna_on xtop.eq_op xtop.eq_on xtop.xlna.sum_p xtop.xlna.sum_n xtop.xeq.sum_p xtop.xeq.sum_n xtop.xbq.sum_p xtop.xbq.sum_n v.xtop.vib_lna#branch v.xtop.vib_eq#branch v.xtop.vib_bq#branch
 op
 let lna_icm = (v(xtop.xlna.sum_p)+v(xtop.xlna.sum_n))/2
 let lna_ocm = (v(xtop.lna_op)+v(xtop.lna_on))/2
@@ -37,9 +37,9 @@ let eq_od = v(xtop.eq_op)-v(xtop.eq_on)
 let bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2
 let bq_ocm = (v(outp)+v(outn))/2
 let bq_od = v(outp)-v(outn)
-let ib1 = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
-let ib2 = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
-let ib3 = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+let ib1 = i(v.xtop.vib_lna)
+let ib2 = i(v.xtop.vib_eq)
+let ib3 = i(v.xtop.vib_bq)
 let cmerr = vector(6)
 let cmerr[0] = abs(lna_icm-0.9)
 let cmerr[1] = abs(lna_ocm-0.9)
@@ -59,9 +59,9 @@ let e_eq_od = v(xtop.eq_op)-v(xtop.eq_on) - op1.eq_od
 let e_bq_icm = (v(xtop.xbq.sum_p)+v(xtop.xbq.sum_n))/2 - op1.bq_icm
 let e_bq_ocm = (v(outp)+v(outn))/2 - op1.bq_ocm
 let e_bq_od = v(outp)-v(outn) - op1.bq_od
-let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
-let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
-let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+let ib_lna = i(v.xtop.vib_lna)
+let ib_eq = i(v.xtop.vib_eq)
+let ib_bq = i(v.xtop.vib_bq)
 let r_ib_lna = ib_lna/op1.ib1 - 1
 let r_ib_eq = ib_eq/op1.ib2 - 1
 let r_ib_bq = ib_bq/op1.ib3 - 1

@@ -1,7 +1,8 @@
 * OleLineFront bench startup: the constant-gm bias's start-up, with the whole chain attached
 * Every node starts at 0 V (uic); the supply and VOCM ramp from 0 in 10 us; the line is
-* ground-referenced, as in use. Only the bias's three output currents are saved (the drain current
-* of each output cascode Mco, which the OTA's PMOS diode takes). The window is 60 us: the bias
+* ground-referenced, as in use. Only the bias's three output currents are saved, each read in its
+* 0 V source at olf_top's level (Vib_lna, Vib_eq, Vib_bq: the same on the schematic and the drawn
+* bias, design review J4), the current that the OTA's PMOS diode gives. The window is 60 us: the bias
 * settles within microseconds, while the chain's coupling capacitors take milliseconds (that is
 * the chain_start bench). startup.txt holds the three currents against time; the post step
 * (meas/settle.tcl) gives t_start_us, from the supply's 90 % (9 us) until every current stays
@@ -21,11 +22,11 @@ Xadc outp outn vocm olf_tb_adc
 .control
 set wr_singlescale
 set wr_vecnames
-save @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+save v.xtop.vib_lna#branch v.xtop.vib_eq#branch v.xtop.vib_bq#branch
 tran 0.1u 60u 0 0.1u uic
-let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
-let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
-let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+let ib_lna = i(v.xtop.vib_lna)
+let ib_eq = i(v.xtop.vib_eq)
+let ib_bq = i(v.xtop.vib_bq)
 wrdata startup.txt ib_lna ib_eq ib_bq
 meas tran ie_lna find ib_lna at=60u
 meas tran ie_eq find ib_eq at=60u

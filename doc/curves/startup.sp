@@ -1,7 +1,7 @@
 * OleLineFront datasheet curves: start-up from zero, the startup bench's window (60 us)
 * As benches/startup.sp: every node at 0 V (uic), the supply and VOCM ramped from 0 in 10 us, the line
 * ground-referenced, the whole chain attached. Writes startup.txt against time: the bias's three
-* output currents (the drain current of each output cascode Mco, which the OTA's PMOS diode takes),
+* output currents (each in its 0 V source at olf_top's level, which the OTA's PMOS diode feeds),
 * the chain's output common mode (the ADC input's), and the supply.
 * Prints ib_end_ua, the least of the three currents at the window's end in uA (the bias_live row's
 * figure), so that signoff has a figure.
@@ -18,11 +18,11 @@ Xadc outp outn vocm olf_tb_adc
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd outp outn @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+save vdd outp outn v.xtop.vib_lna#branch v.xtop.vib_eq#branch v.xtop.vib_bq#branch
 tran 0.05u 60u 0 0.05u uic
-let ib_lna = @m.xtop.xbias.xmco_lna.msky130_fd_pr__nfet_01v8[id]
-let ib_eq = @m.xtop.xbias.xmco_eq.msky130_fd_pr__nfet_01v8[id]
-let ib_bq = @m.xtop.xbias.xmco_bq.msky130_fd_pr__nfet_01v8[id]
+let ib_lna = i(v.xtop.vib_lna)
+let ib_eq = i(v.xtop.vib_eq)
+let ib_bq = i(v.xtop.vib_bq)
 let out_cm = (v(outp)+v(outn))/2
 let supply = v(vdd)
 wrdata startup.txt ib_lna ib_eq ib_bq out_cm supply
