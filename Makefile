@@ -4,7 +4,7 @@
 #                   on every configuration in signoff/ (what CI runs)
 #   make layout     the drawn cells' GDS and flat extractions in build/layout/
 #   make crossings  each block's shortest bench at the 32 crossings of the ranges (outside CI): doc/crossings.md
-#   make png        doc/lna_core.png, the drawn LNA core (KLayout in batch)
+#   make png        doc/lna_core.png and doc/flt_bias.png, the drawn cells (KLayout in batch)
 #   make model      compiles the Verilog-A OTA model (model/olf_ota.va) with OpenVAF into build/model/
 #   make records    the long records on the OTA model (outside CI): doc/records.md, doc/records/*.csv
 #   make datasheet  the datasheet's typical curves (outside CI): doc/curves/*.csv and doc/curve_*.png
@@ -88,7 +88,8 @@ signoff: netlists layout model
 crossings: netlists
 	tclsh benches/crossings.tcl
 
-# The drawn core as a picture for the datasheet: a generated file, committed with its generator.
+# The drawn cells as pictures for the datasheet (doc/lna_core.png, doc/flt_bias.png): generated
+# files, committed with their generator.
 png: layout
 	$(PYTHON_EXE) layout/core_png.py
 
@@ -102,7 +103,8 @@ records: netlists layout model
 
 # The datasheet's typical curves, outside CI: benches that only write curve data, on the chain with the
 # extracted LNA core, in a scratch configuration under build/datasheet/ (tt, slow_cold, fast_hot; the noise
-# at tt, -40, 27 and 85 C); CSVs in doc/curves/, drawn by gnuplot into doc/curve_*.png. The HD3 plot reads
+# at tt, -40, 27 and 85 C, and at fast_highrc; the supply rejection at tt, with no mismatch and with three
+# mismatch samples); CSVs in doc/curves/, drawn by gnuplot into doc/curve_*.png. The HD3 plot reads
 # doc/records/hd3_level.csv (`make records`) and fails when it is missing. `tclsh doc/curves/curves.tcl
 # -plots` draws again from the committed CSVs, simulating nothing.
 datasheet: netlists layout

@@ -15,10 +15,11 @@
 * moves with the MOS corner (+-5.5 nm) down to +-0.2 % (+-0.8 % at W=1.41): that was the ss/ff
 * difference at equal passives. Over the crossings (res low, ss, -40 C to res high, ff, 85 C) the unit
 * spreads 1.346:1 (the former 1.411:1), and with the MIM's +12.2/-11.6 % (area and edge) the RC product
-* 1.708:1 against the window's 1.727:1; the OTA adds 0.4 %. C1 and C2 (scaled by 0.989) centre the
-* crossings' extremes on the window's geometric centre, 1.446 MHz: the ac bench gives 1.104 MHz (ff,
-* passives high, 85 C) to 1.893 MHz (ss, passives low, -40 C), and 1.427 MHz at tt (make crossings and
-* signoff sim, 2026-12-25). The margin is 0.4 % at each end: little is left for any further spread.
+* 1.708:1 against the window's 1.727:1; the OTA adds 0.4 %. C1 and C2 (scaled by 0.989, then their
+* lengths by 1.00075 for the drawn filter OTA's extraction) centre the extremes on the window's
+* geometric centre, 1.446 MHz: the ac bench on the four drawn leaves' extractions gives 1.1037 MHz
+* (fast_highrc) to 1.8932 MHz (slow_lowrc) and 1.4263 MHz at tt (signoff sim ac, 2026-12-25). The
+* margin is 0.34 % and 0.36 % at the two ends: little is left for any further spread.
 * The small R3 keeps the summing node's impedance low against the OTA's input pole, and R1 = R2 = 4 k
 * load the equalizer's output lightly.
 * Inverting inside: inp reaches the OTA's inn side (ma, sum_n), the OTA's outp (oa_p) feeds back to it;
@@ -53,8 +54,8 @@ XR2a_3 r2a_2 r2a_3 vss olf_bq_ru
 XR2a_4 r2a_3 ma vss olf_bq_ru
 * R3a: 1 unit, R3: sets w0 with C1 and C2
 XR3a_1 ma sum_n vss olf_bq_ru
-* C2a: 16 units of 30 x 26.5 um, 25.70 pF at tt; C2: with C1 sets Q = 0.65, and with C1 centres the corner; bottom plate on the output
-XC2a sum_n oa_p sky130_fd_pr__cap_mim_m3_1 W=30 L=26.5 mult=16 m=16
+* C2a: 16 units of 30 x 26.52 um, 25.72 pF at tt; C2: with C1 sets Q = 0.65, and with C1 centres the corner; bottom plate on the output
+XC2a sum_n oa_p sky130_fd_pr__cap_mim_m3_1 W=30 L=26.52 mult=16 m=16
 * side b: the mirror image
 * R1b: 4 units in series, R1 = R2: unity DC gain
 XR1b_1 inn r1b_1 vss olf_bq_ru
@@ -68,10 +69,10 @@ XR2b_3 r2b_2 r2b_3 vss olf_bq_ru
 XR2b_4 r2b_3 mb vss olf_bq_ru
 * R3b: 1 unit, R3: sets w0 with C1 and C2
 XR3b_1 mb sum_p vss olf_bq_ru
-* C2b: 16 units of 30 x 26.5 um, 25.70 pF at tt; C2
-XC2b sum_p oa_n sky130_fd_pr__cap_mim_m3_1 W=30 L=26.5 mult=16 m=16
-* C1: 30 units of 30 x 26.81 um, 48.77 pF at tt; C1, one differential MIM between the middle nodes: half the area of two caps to ground
-XC1 ma mb sky130_fd_pr__cap_mim_m3_1 W=30 L=26.81 mult=30 m=30
+* C2b: 16 units of 30 x 26.52 um, 25.72 pF at tt; C2
+XC2b sum_p oa_n sky130_fd_pr__cap_mim_m3_1 W=30 L=26.52 mult=16 m=16
+* C1: 30 units of 30 x 26.83 um, 48.81 pF at tt; C1, one differential MIM between the middle nodes: half the area of two caps to ground
+XC1 ma mb sky130_fd_pr__cap_mim_m3_1 W=30 L=26.83 mult=30 m=30
 .ends olf_bq_fb
 
 .subckt olf_bq inp inn outp outn vocm ibias vdd vss

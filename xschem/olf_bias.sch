@@ -87,19 +87,21 @@ C {lab_pin.sym} 1420 600 0 1 {name=l28 lab=vss}
 T {Mcb W=0.6 L=2: diode at 5 uA; vcas 0.95 V (tt)
 puts the units' drains 0.09 to 0.10 V above
 Vdsat at every corner} 1450 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 900 0 0 {name=Rs1 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 900 0 0 {name=Rs1 W=1.5 L=9.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 870 0 1 {name=l29 lab=ns}
 C {lab_pin.sym} 20 930 0 1 {name=l30 lab=nr1}
 C {lab_pin.sym} 0 900 0 0 {name=l31 lab=vss}
-T {Rs = Rs1..Rs3, 3 x res_high_po W=1.41 L=8.9 in
+T {Rs = Rs1..Rs3, 3 x res_high_po W=1.5 L=9.54 in
 series, 7.0 kohm at tt: sets 10.0 uA at tt (ns
-70 mV). Units, so the cell can share the OTA
-resistor row} 70 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 1200 0 0 {name=Rs2 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+70 mV). W=1.5, off the kit's fixed widths, so the
+extraction keeps the generic (noisy) model; L=9.54
+holds the value of the former W=1.41 L=8.9. Units,
+drawn in one row with a dummy at each end} 70 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 20 1200 0 0 {name=Rs2 W=1.5 L=9.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l32 lab=nr1}
 C {lab_pin.sym} 20 1230 0 1 {name=l33 lab=nr2}
 C {lab_pin.sym} 0 1200 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 20 1500 0 0 {name=Rs3 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 1500 0 0 {name=Rs3 W=1.5 L=9.54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1470 0 1 {name=l35 lab=nr2}
 C {lab_pin.sym} 20 1530 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 0 1500 0 0 {name=l37 lab=vss}
@@ -225,37 +227,6 @@ T {Minj W=0.42 L=4: with x high it sinks about 11
 uA from pbias and turns the PMOS mirror on; at
 the operating point its gate is at 15 to 21 mV
 (pA)} 4950 280 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=Cw_nbias m=1 value=30f}
-C {lab_pin.sym} 0 1770 0 1 {name=l78 lab=nbias}
-C {lab_pin.sym} 0 1830 0 1 {name=l79 lab=vss}
-T {Cw_nbias 30f: estimated wire load, nbias across
-the core and the three output sinks} 50 1780 0 0 0.2 0.2 {}
-C {capa.sym} 700 1800 0 0 {name=Cw_pbias m=1 value=20f}
-C {lab_pin.sym} 700 1770 0 1 {name=l80 lab=pbias}
-C {lab_pin.sym} 700 1830 0 1 {name=l81 lab=vdd}
-T {Cw_pbias 20f: estimated wire load, pbias gate
-line (to vdd)} 750 1780 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1800 0 0 {name=Cw_vcas m=1 value=30f}
-C {lab_pin.sym} 1400 1770 0 1 {name=l82 lab=vcas}
-C {lab_pin.sym} 1400 1830 0 1 {name=l83 lab=vss}
-T {Cw_vcas 30f: estimated wire load, vcas to the
-four cascodes} 1450 1780 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1800 0 0 {name=Cw_x m=1 value=5f}
-C {lab_pin.sym} 2100 1770 0 1 {name=l84 lab=x}
-C {lab_pin.sym} 2100 1830 0 1 {name=l85 lab=vss}
-T {Cw_x 5f: estimated wire load, start-up node x} 2150 1780 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1800 0 0 {name=Cw_ib_lna m=1 value=50f}
-C {lab_pin.sym} 2800 1770 0 1 {name=l86 lab=ib_lna}
-C {lab_pin.sym} 2800 1830 0 1 {name=l87 lab=vss}
-T {Cw_ib_lna/eq/bq 50f each: estimated wire load of
-the line from the bias to each OTA; all Cw_ are
-removed when the cell is drawn} 2850 1780 0 0 0.2 0.2 {}
-C {capa.sym} 3500 1800 0 0 {name=Cw_ib_eq m=1 value=50f}
-C {lab_pin.sym} 3500 1770 0 1 {name=l88 lab=ib_eq}
-C {lab_pin.sym} 3500 1830 0 1 {name=l89 lab=vss}
-C {capa.sym} 4200 1800 0 0 {name=Cw_ib_bq m=1 value=50f}
-C {lab_pin.sym} 4200 1770 0 1 {name=l90 lab=ib_bq}
-C {lab_pin.sym} 4200 1830 0 1 {name=l91 lab=vss}
 T {olf_bias: beta-multiplier constant-gm reference. M1 (1 unit) and M2 (4 units) share nbias; Rs degenerates M2; M3/M4 close the loop.} -400 -1000 0 0 0.2 0.2 {}
 T {Mc1 and Mcb make M1 a wide-swing cascode mirror: each output is a unit sink Mo with a cascode Mco, sinking 10 uA at tt from the OTA's PMOS diode.} -400 -970 0 0 0.2 0.2 {}
 T {Start-up leg Mpu1-Mpu2/Mpd/Minj: x is high only while nbias is below Mpd's threshold; Minj then pulls pbias low. Once started, x is at 15 to 21 mV and the leg draws only Mpu's 0.20-0.36 uA.} -400 -940 0 0 0.2 0.2 {}

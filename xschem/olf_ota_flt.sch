@@ -139,16 +139,16 @@ C {lab_pin.sym} 480 800 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 520 830 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 520 800 0 1 {name=l56 lab=vss}
 T {class-A sink, as M6p} 560 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=RZp W=5.73 L=6.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=RZp W=5 L=5.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 770 0 1 {name=l57 lab=d1p}
 C {lab_pin.sym} 1000 830 0 1 {name=l58 lab=zp}
 C {lab_pin.sym} 980 800 0 0 {name=l59 lab=vss}
-T {nulling resistor W=5.73 L=6.8, 458 ohm, about 2/gm2: LHP zero above the crossover} 1060 840 0 0 0.2 0.2 {}
+T {nulling resistor W=5 L=5.78, 458 ohm, about 2/gm2: LHP zero above the crossover. W off the kit's fixed 5.73 (a noiseless model when extracted), L for the same 458 ohm} 1060 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=CCp model=cap_mim_m3_1 W=29 L=25 MF=6 spiceprefix=X}
 C {lab_pin.sym} 1500 770 0 1 {name=l60 lab=zp}
 C {lab_pin.sym} 1500 830 0 1 {name=l61 lab=outp}
 T {Miller Cc, 6 MIM units of 29 x 25 um, 8.8 pF: GBW gm1/(2 pi Cc) about 60 MHz at tt} 1560 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=RZn W=5.73 L=6.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=RZn W=5 L=5.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 770 0 1 {name=l62 lab=d1n}
 C {lab_pin.sym} 2000 830 0 1 {name=l63 lab=zn}
 C {lab_pin.sym} 1980 800 0 0 {name=l64 lab=vss}
@@ -157,20 +157,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 800 0 0 {name=CCn model=cap_mim_m3_1 W=29
 C {lab_pin.sym} 2500 770 0 1 {name=l65 lab=zn}
 C {lab_pin.sym} 2500 830 0 1 {name=l66 lab=outn}
 T {Miller Cc, as CCp} 2560 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RCMp W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RCMp1 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l67 lab=outp}
-C {lab_pin.sym} 0 1230 0 1 {name=l68 lab=cms}
+C {lab_pin.sym} 0 1230 0 1 {name=l68 lab=cmp1}
 C {lab_pin.sym} -20 1200 0 0 {name=l69 lab=vss}
-T {CM sense W=0.69 L=84, 40 k: 7 percent of the heaviest load} 60 1240 0 0 0.2 0.2 {}
+T {CM sense, four units of W=0.75 L=22 in series (RCMp1..4), 40 k: 7 percent of the heaviest load. W off the kit's fixed 0.69 (a noiseless model when extracted), L for the same 40 k with four heads; units for the drawn row} 60 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=CCMp model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 1 {name=l70 lab=cms}
 C {lab_pin.sym} 500 1230 0 1 {name=l71 lab=outp}
 T {0.52 pF MIM across RCMp: cancels the sense pole at the error pair's gate} 560 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=RCMn W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=RCMn1 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1170 0 1 {name=l72 lab=outn}
-C {lab_pin.sym} 1000 1230 0 1 {name=l73 lab=cms}
+C {lab_pin.sym} 1000 1230 0 1 {name=l73 lab=cmn1}
 C {lab_pin.sym} 980 1200 0 0 {name=l74 lab=vss}
-T {CM sense, as RCMp} 1060 1240 0 0 0.2 0.2 {}
+T {CM sense, RCMn1..4 as RCMp1..4} 1060 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CCMn model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1170 0 1 {name=l75 lab=cms}
 C {lab_pin.sym} 1500 1230 0 1 {name=l76 lab=outn}
@@ -193,11 +193,11 @@ C {lab_pin.sym} 2480 1200 0 0 {name=l82 lab=vocm}
 C {lab_pin.sym} 2520 1230 0 1 {name=l83 lab=sc2}
 C {lab_pin.sym} 2520 1200 0 1 {name=l84 lab=vss}
 T {CM error pair, reference side at vocm} 2560 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RDC W=1.41 L=16.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RDC W=1.5 L=17.73 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l85 lab=sc1}
 C {lab_pin.sym} 0 1630 0 1 {name=l86 lab=sc2}
 C {lab_pin.sym} -20 1600 0 0 {name=l87 lab=vss}
-T {CM pair degeneration W=1.41 L=16.6, 4.1 k: CM loop transconductance quartered, CM crossover under the vcmfb pole} 60 1640 0 0 0.2 0.2 {}
+T {CM pair degeneration W=1.5 L=17.73, 4.1 k: CM loop transconductance quartered, CM crossover under the vcmfb pole. W off the kit's fixed 1.41 (a noiseless model when extracted), L for the same 4.1 k} 60 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MTC1 L=1 W=52.5 nf=21 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,31 +234,33 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l101 lab=dc2}
 C {lab_pin.sym} 2020 1630 0 1 {name=l102 lab=dc2}
 C {lab_pin.sym} 2020 1600 0 1 {name=l103 lab=vdd}
 T {reference-side diode, as MC3} 2060 1640 0 0 0.2 0.2 {}
-C {capa.sym} 2500 1600 0 0 {name=Cw_d1p m=1 value=10f}
-C {lab_pin.sym} 2500 1570 0 1 {name=l104 lab=d1p}
-C {lab_pin.sym} 2500 1630 0 1 {name=l105 lab=vss}
-T {wire load estimate, first-stage output, removed when drawn} 2560 1640 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=Cw_d1n m=1 value=10f}
-C {lab_pin.sym} 0 1970 0 1 {name=l106 lab=d1n}
-C {lab_pin.sym} 0 2030 0 1 {name=l107 lab=vss}
-T {wire load estimate, removed when drawn} 60 2040 0 0 0.2 0.2 {}
-C {capa.sym} 500 2000 0 0 {name=Cw_outp m=1 value=20f}
-C {lab_pin.sym} 500 1970 0 1 {name=l108 lab=outp}
-C {lab_pin.sym} 500 2030 0 1 {name=l109 lab=vss}
-T {wire load estimate, output, removed when drawn} 560 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2000 0 0 {name=Cw_outn m=1 value=20f}
-C {lab_pin.sym} 1000 1970 0 1 {name=l110 lab=outn}
-C {lab_pin.sym} 1000 2030 0 1 {name=l111 lab=vss}
-T {wire load estimate, removed when drawn} 1060 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1500 2000 0 0 {name=Cw_cms m=1 value=5f}
-C {lab_pin.sym} 1500 1970 0 1 {name=l112 lab=cms}
-C {lab_pin.sym} 1500 2030 0 1 {name=l113 lab=vss}
-T {wire load estimate, removed when drawn} 1560 2040 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2000 0 0 {name=Cw_vcmfb m=1 value=10f}
-C {lab_pin.sym} 2000 1970 0 1 {name=l114 lab=vcmfb}
-C {lab_pin.sym} 2000 2030 0 1 {name=l115 lab=vss}
-T {wire load estimate, removed when drawn} 2060 2040 0 0 0.2 0.2 {}
-C {capa.sym} 2500 2000 0 0 {name=Cw_tail m=1 value=5f}
-C {lab_pin.sym} 2500 1970 0 1 {name=l116 lab=tail}
-C {lab_pin.sym} 2500 2030 0 1 {name=l117 lab=vss}
-T {wire load estimate, removed when drawn} 2560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCMp2 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1970 0 1 {name=l200 lab=cmp1}
+C {lab_pin.sym} 0 2030 0 1 {name=l201 lab=cmp2}
+C {lab_pin.sym} -20 2000 0 0 {name=l202 lab=vss}
+T {CM sense unit, as RCMp1} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 2000 0 0 {name=RCMp3 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1970 0 1 {name=l203 lab=cmp2}
+C {lab_pin.sym} 500 2030 0 1 {name=l204 lab=cmp3}
+C {lab_pin.sym} 480 2000 0 0 {name=l205 lab=vss}
+T {as RCMp1} 560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 2000 0 0 {name=RCMp4 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1970 0 1 {name=l206 lab=cmp3}
+C {lab_pin.sym} 1000 2030 0 1 {name=l207 lab=cms}
+C {lab_pin.sym} 980 2000 0 0 {name=l208 lab=vss}
+T {as RCMp1} 1060 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 2000 0 0 {name=RCMn2 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1970 0 1 {name=l209 lab=cmn1}
+C {lab_pin.sym} 1500 2030 0 1 {name=l210 lab=cmn2}
+C {lab_pin.sym} 1480 2000 0 0 {name=l211 lab=vss}
+T {as RCMp1} 1560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RCMn3 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1970 0 1 {name=l212 lab=cmn2}
+C {lab_pin.sym} 2000 2030 0 1 {name=l213 lab=cmn3}
+C {lab_pin.sym} 1980 2000 0 0 {name=l214 lab=vss}
+T {as RCMp1} 2060 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 2000 0 0 {name=RCMn4 W=0.75 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2500 1970 0 1 {name=l215 lab=cmn3}
+C {lab_pin.sym} 2500 2030 0 1 {name=l216 lab=cms}
+C {lab_pin.sym} 2480 2000 0 0 {name=l217 lab=vss}
+T {as RCMp1} 2560 2040 0 0 0.2 0.2 {}
