@@ -5,21 +5,27 @@
 #
 # 1. Writes build/datasheet/curves.toml, a scratch configuration (pattern: benches/crossings.tcl):
 #    kind, kit, [models] and the three corners of the locked limits (signoff/olelinefront.limits.toml);
-#    [library], the drawn LNA core's [[cell]] layout keys and [spice] of signoff/olelinefront.toml, so
-#    that every curve comes from the chain with the extracted core, as CI's rows do; and three benches
-#    of its own (doc/curves/ac.sp, noise.sp, startup.sp) that only write curve data and print one
-#    figure each. It holds no row and judges nothing.
+#    [library], the drawn cells' [[cell]] layout keys, [spice] and the two corners of its own of
+#    signoff/olelinefront.toml, so that every curve comes from the chain with the drawn cells
+#    extracted, as CI's rows do (each CSV's first line names which); and four benches of its own
+#    (doc/curves/ac.sp, noise.sp, startup.sp, psr.sp) that only write curve data and print a figure
+#    or a few. It holds no row and judges nothing.
 # 2. Runs them one bench at a time, at most two signoff runs at once, each on one core:
-#      signoff sim build/datasheet/curves.toml BENCH --corner C --samples 0 -j 1 --out build/datasheet/run/JOB
+#      signoff sim build/datasheet/curves.toml BENCH --corner C --samples S -j 1 --out build/datasheet/run/JOB
 #    curve_ac and curve_startup at tt, slow_cold and fast_hot; curve_noise at tt with --at temp=-40, 27
 #    and 85 (noise follows temperature more than process: the noise row's spread at 200 kHz, 9.1 to
-#    12.2 nV/rtHz, is mostly its -40 and 85 C).
+#    12.2 nV/rtHz, is mostly its -40 and 85 C), and at fast_highrc (85 C), the noise row's worst
+#    corner; curve_psr at tt with no mismatch (S = 0) and with 3 mismatch samples (S = 3: a nameless
+#    row, signoff's fixed seeds 1 to 3). S is 0 for every other run.
 # 3. Writes small CSVs in doc/curves/ (first line: how and when each was generated): chain_response,
 #    eq_boost, bq_response (dB against frequency, a column a corner), noise (nV/rtHz against
-#    frequency, a column a temperature), startup (us; a group of columns a corner, resampled to 0.25 us).
+#    frequency, a column a temperature or corner), startup (us; a group of columns a corner,
+#    resampled to 0.25 us), psr (dB of the tone on vdd against frequency: output CM and differential,
+#    with no mismatch and a pair of columns a sample).
 # 4. Draws them with gnuplot (doc/curves/*.gp, gnuplot's png terminal, 640 x 400) into doc/curve_*.png,
 #    each captioned with its CSV's first line; a PNG over 40 kB fails. (pngcairo's antialiased lines
-#    gave 42 to 47 kB on the same plots; the png terminal gives 28 to 38 kB, but draws no dash types.)
+#    gave 42 to 47 kB on the same plots; the png terminal with a colour map gives 10 to 15 kB, but
+#    draws no dash types: doc/curves/style.gp.)
 # 5. Last, HD3 against output level at 200 kHz from doc/records/hd3_level.csv (written by `make
 #    records`, the OTA model's records): when that file is missing or lacks a corner's 200 kHz rows,
 #    this step fails with a message, after the other plots are drawn.
@@ -48,10 +54,11 @@ namespace import ::scratch::*
 # The scratch configuration: what to keep of each file, by the block's head ("" is the top level).
 proc config_text {} {
     global project limits
-    set keep [dict create $limits {{} {[models]} {[[corner]]}} $project {{[library]} {[[cell]]} {[spice]}}]
+    set keep [dict create $limits {{} {[models]} {[[corner]]}} $project {{[library]} {[[cell]]} {[spice]} {[[corner]]}}]
     set text "# Scratch configuration written by doc/curves/curves.tcl (make datasheet): the datasheet's curves.\n"
-    append text "# Kind, kit and corners from $limits; cells, the drawn LNA core's layout keys and the\n"
-    append text "# simulator options from $project. Benches that only write curve data; no row.\n"
+    append text "# Kind, kit and corners from $limits; cells, the drawn cells' layout keys, the\n"
+    append text "# simulator options and the project's own corners from $project. Benches that only write\n"
+    append text "# curve data; no row.\n"
     foreach path [list $limits $project] {
         foreach block [blocks [regsub -all -line {^\s*#.*\n} [slurp $path] {}]] {
             set head [string trim [lindex $block 0]]
@@ -61,24 +68,57 @@ proc config_text {} {
             append text [join $block "\n"] "\n"
         }
     }
-    foreach {bench deck} {curve_ac ac.sp curve_noise noise.sp curve_startup startup.sp} {
+    foreach {bench deck} {curve_ac ac.sp curve_noise noise.sp curve_startup startup.sp curve_psr psr.sp} {
         append text "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"doc/curves/$deck\"\n"
     }
     return $text
 }
 
+# The project's leaf cells, and the layout of each drawn one: {cells {cell gds ...}}.
+proc leaves {} {
+    global project
+    set cells {}; set drawn [dict create]
+    foreach block [blocks [regsub -all -line {^\s*#.*\n} [slurp $project] {}]] {
+        set text [join $block "\n"]
+        set head [string trim [lindex $block 0]]
+        if {$head eq {[library]} && [regexp {(?n)^\s*cells\s*=\s*\[(.*)\]} $text -> list]} {
+            set cells [regexp -all -inline {[A-Za-z0-9_]+} $list]
+        }
+        if {$head eq {[[cell]]} && [regexp {(?n)^\s*name\s*=\s*"([^"]+)"} $text -> name]
+            && [regexp {(?n)^\s*layout\s*=\s*"([^"]+)"} $text -> gds]} {
+            dict set drawn $name $gds
+        }
+    }
+    if {![llength $cells]} { die "$project: no \[library\] cells" }
+    return [list $cells $drawn]
+}
+
+# What the curves simulate, for the captions: which leaves come from their layout.
+proc netlists {} {
+    lassign [leaves] cells drawn
+    set plain [lmap c $cells {expr {[dict exists $drawn $c] ? [continue] : $c}}]
+    if {![dict size $drawn]} { return "the chain with every cell from its schematic" }
+    if {![llength $plain]} { return "the chain with every leaf cell extracted from its layout ([words [dict keys $drawn]])" }
+    return "the chain with [words [dict keys $drawn]] extracted from their layouts, [words $plain] from their schematics"
+}
+proc words {list} {
+    if {[llength $list] < 2} { return [join $list] }
+    return "[join [lrange $list 0 end-1] {, }] and [lindex $list end]"
+}
+
 # The commit the sources stand at, and whether they hold uncommitted changes.
 proc provenance {} {
     if {[catch {string trim [exec git rev-parse --short HEAD]} commit]} { return "outside git" }
-    set dirty [exec git status --porcelain -- spice xschem layout benches meas signoff doc/curves/curves.tcl doc/curves/ac.sp doc/curves/noise.sp doc/curves/startup.sp]
+    set dirty [exec git status --porcelain -- spice xschem layout benches meas signoff doc/curves/curves.tcl doc/curves/ac.sp doc/curves/noise.sp doc/curves/startup.sp doc/curves/psr.sp]
     return "commit $commit[expr {[string length $dirty] ? { with uncommitted changes to the sources} : {}}]"
 }
 
-# ---- 2. the runs: a job is {name bench corner at}; at most two signoff runs at once
+# ---- 2. the runs: a job is {name bench corner at ?samples?}; at most two signoff runs at once
 proc launch {job} {
     global config out
-    lassign $job name bench corner at
-    set cmd [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out/run/$name]
+    lassign $job name bench corner at samples
+    if {$samples eq ""} { set samples 0 }
+    set cmd [list signoff sim $config $bench --corner $corner --samples $samples -j 1 --out $out/run/$name]
     if {$at ne ""} { lappend cmd --at $at }
     puts "== [join $cmd]"
     set ch [open |[concat $cmd [list 2>@1]] r]
@@ -109,20 +149,42 @@ proc run_jobs {jobs} {
 # One job's data: its log kept, its exit code and printed figure checked, its wrdata file read.
 proc job_data {name bench figure file} {
     global out
-    spit $out/run/$name.log $::log($name)
-    set figures ""
-    foreach line [split $::log($name) "\n"] {
-        if {[regexp "^$bench \[^:\]*: (.*)$" $line -> f]} { set figures $f }
-    }
-    if {$::code($name) || ![regexp "(^|, )$figure=(\\S+?)(,|$)" $figures -> - value]} {
-        puts $::log($name)
-        die "signoff sim of $bench ($name) [expr {$::code($name) ? {exited non-zero} : {printed no $figure}}]; its log is $out/run/$name.log"
-    }
+    set value [job_checked $name $bench $figure]
     set dirs [glob -nocomplain -type d $out/run/$name/spec/$bench/*]
     if {[llength $dirs] != 1} { die "$name: expected one run folder under $out/run/$name/spec/$bench, found [llength $dirs]" }
     if {[catch {::meas::read_wrdata [lindex $dirs 0]/$file} data]} { die "$name: $data" }
     puts "   $name: $figure = $value"
     return [list $data $value]
+}
+
+# A mismatch job's data: the same checks, then one wrdata file a sample (folders C_sample_K), by K.
+proc job_samples {name bench figure file corner count} {
+    global out
+    set value [job_checked $name $bench $figure]
+    set sets {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set dir $out/run/$name/spec/$bench/${corner}_sample_$k
+        if {![file isdirectory $dir]} { die "$name: no run folder $dir for sample $k of $count" }
+        if {[catch {::meas::read_wrdata $dir/$file} data]} { die "$name: $data" }
+        lappend sets $data
+    }
+    puts "   $name: $figure = $value ($count samples)"
+    return $sets
+}
+
+# The log kept; the exit code and the figure's line checked (a sample run prints its range: LO..HI).
+proc job_checked {name bench figure} {
+    global out
+    spit $out/run/$name.log $::log($name)
+    set figures ""
+    foreach line [split $::log($name) "\n"] {
+        if {[regexp "^$bench \[^:\]*: (.*)$" $line -> f]} { set figures $f }
+    }
+    if {$::code($name) || ![regexp "(^|, )$figure=(\[-+0-9.e]+(?:\\.\\.\[-+0-9.e]+)?)(,|\\(|$)" $figures -> - value]} {
+        puts $::log($name)
+        die "signoff sim of $bench ($name) [expr {$::code($name) ? {exited non-zero} : {printed no $figure}}]; its log is $out/run/$name.log"
+    }
+    return $value
 }
 
 # The same abscissa in every set (the same analysis at every corner).
@@ -188,7 +250,7 @@ proc csv_comment {path} {
 if {[auto_execok gnuplot] eq ""} { die "gnuplot is not on PATH (Debian's gnuplot-nox)" }
 
 if {!$plots_only} {
-    foreach f [list build/xschem/olf_ota_flt.spice build/layout/olf_ota_lna.gds build/layout/olf_lna_fb.gds] {
+    foreach f [concat [lmap c [lindex [leaves] 0] {string cat build/xschem/ $c .spice}] [dict values [lindex [leaves] 1]]] {
         if {![file exists $f]} { die "$f is missing: run `make netlists layout` first" }
     }
     file mkdir $out/run
@@ -196,10 +258,11 @@ if {!$plots_only} {
     puts "wrote $config"
     set prov [provenance]
     # the first comment line of each CSV, and its plot's caption
-    proc made {bench corners {temps ""}} {
+    proc made {bench corners {temps ""} {more ""}} {
         set cmd "signoff sim $::config $bench --corner [expr {[llength $corners] > 1 ? {C} : $corners}] --samples 0"
         if {[llength $temps]} { append cmd " --at temp=T, a run for each T in [join $temps {, }] C" } else { append cmd ", a run for each C in [join $corners {, }]" }
-        return "Generated by `make datasheet` (doc/curves/curves.tcl) on $::today at $::prov: $cmd; the chain with the drawn LNA core extracted, the filters and the bias from their schematics."
+        append cmd $more
+        return "Generated by `make datasheet` (doc/curves/curves.tcl) on $::today at $::prov: $cmd; [netlists]."
     }
 
     # ac: chain, equalizer, biquad
@@ -222,21 +285,24 @@ if {!$plots_only} {
             [concat freq_hz [lmap c $corners {string cat $c _db}]] $rows
     }
 
-    # noise: tt at three temperatures
-    run_jobs [lmap t $temps {list noise.tt.$t curve_noise tt temp=$t}]
+    # noise: tt at three temperatures, and the noise row's worst corner (fast_highrc, its own 85 C)
+    run_jobs [concat [lmap t $temps {list noise.tt.$t curve_noise tt temp=$t}] [list {noise.fast_highrc curve_noise fast_highrc ""}]]
     set sets {}
     foreach t $temps {
         lassign [job_data noise.tt.$t curve_noise vn_100k_nv noise.txt] d v
         lappend sets $d
     }
+    lassign [job_data noise.fast_highrc curve_noise vn_100k_nv noise.txt] d v
+    lappend sets $d
     set fs [same_axis curve_noise $sets frequency]
     set cols [lmap d $sets {::meas::column $d vn_nv}]
     set rows {}
     for {set i 0} {$i < [llength $fs]} {incr i} {
         lappend rows [concat [lindex $fs $i] [lmap c $cols {lindex $c $i}]]
     }
-    write_csv $here/noise.csv [list [made curve_noise tt $temps] "Input-referred noise density, referred to the line's differential EMF, in nV/rtHz, a column a temperature (tt, 1.8 V)."] \
-        [concat freq_hz [lmap t $temps {string cat vn_tt_ [string map {- m} $t] c_nv}]] $rows
+    write_csv $here/noise.csv [list [made curve_noise tt $temps ", and --corner fast_highrc --samples 0"] \
+                                    "Input-referred noise density, referred to the line's differential EMF, in nV/rtHz, a column a temperature (tt, 1.8 V), then fast_highrc."] \
+        [concat freq_hz [lmap t $temps {string cat vn_tt_ [string map {- m} $t] c_nv}] vn_fast_highrc_85c_nv] $rows
 
     # start-up: every corner, resampled onto 0.25 us
     run_jobs [lmap c $corners {list startup.$c curve_startup $c ""}]
@@ -256,6 +322,29 @@ if {!$plots_only} {
     for {set i 0} {$i < [llength $grid]} {incr i} { lappend rows [lmap c $cols {lindex $c $i}] }
     write_csv $here/startup.csv [list [made curve_startup $corners] "Supply and VOCM ramped from 0 V in 10 us; bias output currents in uA, the chain's output common mode and the supply in V, resampled every 0.25 us."] \
         $header $rows
+
+    # supply rejection: tt with no mismatch, and with signoff's first mismatch samples (seeds 1 to N)
+    set psr_samples 3
+    run_jobs [list {psr.tt curve_psr tt "" 0} [list psr.tt.mm curve_psr tt "" $psr_samples]]
+    lassign [job_data psr.tt curve_psr psr_cm_1meg_db psr.txt] d v
+    set sets [concat [list $d] [job_samples psr.tt.mm curve_psr psr_dm_1meg_db psr.txt tt $psr_samples]]
+    set fs [same_axis curve_psr $sets frequency]
+    set tags [list ""]
+    for {set k 1} {$k <= $psr_samples} {incr k} { lappend tags _s$k }
+    set header freq_hz; set cols {}
+    foreach d $sets tag $tags {
+        foreach col {cm dm} {
+            lappend header $col${tag}_db
+            lappend cols [::meas::column $d ${col}_db]
+        }
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $fs]} {incr i} {
+        lappend rows [concat [lindex $fs $i] [lmap c $cols {lindex $c $i}]]
+    }
+    write_csv $here/psr.csv [list "Generated by `make datasheet` (doc/curves/curves.tcl) on $::today at $::prov: signoff sim $::config curve_psr --corner tt --samples 0, and again with --samples $psr_samples (signoff's fixed mismatch seeds 1 to $psr_samples); [netlists]." \
+                                  "A 1 V ac tone on vdd, the line's EMFs quiet, VOCM ideal: the output common mode (cm) and the differential output (dm) at the ADC input, in dB of the tone; with no mismatch, then _sK for mismatch sample K."] \
+        $header $rows
 }
 
 # ---- 4. the plots, each captioned with its CSV's first line (the run it came from)
@@ -265,6 +354,7 @@ foreach {gp csv png} {
     bq.gp      bq_response    curve_bq
     noise.gp   noise          curve_noise
     startup.gp startup        curve_startup
+    psr.gp     psr            curve_psr
 } {
     if {![file exists $here/$csv.csv]} { die "$here/$csv.csv is missing: run `make datasheet` (without -plots) first" }
     draw $here/$gp $here/$csv.csv doc/$png.png [csv_comment $here/$csv.csv]

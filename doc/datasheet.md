@@ -158,13 +158,21 @@ Those runs are of the final netlists (commit 2b31cfe, which changes no circuit o
 |---|---|---|---|---|---|---|---|---|
 | Input-referred noise density | 200 kHz, referred to the line's EMF, .noise; -40 and 85 C at every corner | 9.1883 | - | 12.234 | at most 15 | nV/rtHz | fast_highrc, 85 C | extracted core |
 | Input-referred noise density | 25 kHz / 1.104 MHz, tt, 27 C | - | 15.3 / 8.7 | - | (no row) | nV/rtHz | - | make datasheet (2b31cfe) |
+| Input-referred noise density, worst over the downstream band | 138 kHz to 1.104 MHz, the worst at 138 kHz (the band's low edge); at the noise row's worst corner, fast_highrc, 85 C (-40 C: 10.52) | - | - | 13.001 | (no row) | nV/rtHz | fast_highrc, 85 C, 138 kHz | extracted core: `signoff sim signoff/olelinefront.toml noise --corner fast_highrc`, 2026-12-25, the cells of commit 52d9e0d |
+| Input-referred noise density, 138 kHz | tt, -40 / 85 C | 10.149 | - | 12.515 | (no row) | nV/rtHz | tt, 85 C | extracted core: `signoff sim signoff/olelinefront.toml noise --corner tt`, 2026-12-25, the working tree of commit ece9570 |
 | Untrimmed input-referred offset, sigma | differential output DC over the passband gain, 40 samples, tt | - | 0.152 | - | at most 3 (stretch: at most 1.5) | mV | tt | extracted core |
 | CMRR | 100 kHz, CM source on the line, 40 samples, tt | 51.122 | - | 86.988 | at least 60 (stretch) | dB | sample 39 | extracted core: **missed**, 16 of 40 samples under 60, section 9 |
 | CMRR with no mismatch | 100 kHz, CM source on the line; the drawn core's own asymmetry, its wires included, every corner | 130.91 | - | 137.33 | at least 80 | dB | slow_cold | extracted core |
 
 The line's 50 ohm resistors and the ADC's switch resistance are noiseless in the noise bench:
-their noise is the line's and the ADC's. The offset is input-referred; at the ADC input it is
-about four times as much (the passband gain, 3.98).
+their noise is the line's and the ADC's. Over the downstream band (138 kHz to 1.104 MHz) the
+density is highest at the band's low edge in every run here (the noise bench at tt and
+fast_highrc, -40 and 85 C; Figure 4), where the OTAs' flicker noise still adds to the white: the
+worst is 13.0 nV/rtHz, at fast_highrc, 85 C. Below the band it rises further, and at fast_highrc,
+85 C it passes 15 nV/rtHz under about 50 kHz (17.2 at 25 kHz, same run), mostly the filter OTAs'
+NMOS input pairs (W 960, L 2) in flicker (design review K2): outside the band the chip receives,
+and under the noise row's 15 nV/rtHz at 200 kHz. The offset is input-referred; at the ADC input
+it is about four times as much (the passband gain, 3.98).
 
 ### Common mode, power-up, power
 
@@ -183,6 +191,30 @@ A bias start-up of 0 us means that every output was within 5 % before the supply
 The line common-mode range is a swept figure, not a row of the CI run: at the worst crossing the
 largest product read -56.78 / -55.43 / -55.07 / -54.71 / -53.96 / -52.32 dBc at 0.28 / 0.30 /
 0.305 / 0.31 / 0.32 / 0.34 V pk (OleLineFront: design notes, section 20).
+
+### Supply rejection
+
+A 1 V ac tone on vdd, the line's EMFs quiet and VOCM ideal; the output common mode and the
+differential output at the ADC input, in dB of the tone (the rejection is its negative). Bench
+curve_psr of `make datasheet` (Figure 8), at tt on 2026-12-25, on the working tree of commit
+ece9570: `signoff sim build/datasheet/curves.toml curve_psr --corner tt --samples 0`, and again
+with `--samples 3` (signoff's fixed mismatch seeds 1 to 3).
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Worst at | Source |
+|---|---|---|---|---|---|---|---|---|
+| Supply to output common mode | 100 kHz / 1 MHz, tt, no mismatch | - | -38.52 / -18.54 | - | (no row) | dB | - | make datasheet, `--samples 0` |
+| Supply to output common mode under mismatch | 100 kHz / 1 MHz, 3 samples, tt | -38.82 / -18.84 | - | -38.54 / -18.55 | (no row) | dB | sample 3 | make datasheet, `--samples 3` |
+| Supply to differential output | 100 kHz / 1 MHz, tt, no mismatch | - | -107.6 / -82.70 | - | (no row) | dB | - | make datasheet, `--samples 0` |
+| Supply to differential output under mismatch | 100 kHz / 1 MHz, 3 samples, tt | -107.8 / -77.71 | - | -79.59 / -55.19 | (no row) | dB | sample 1 | make datasheet, `--samples 3` |
+
+No requirement covers the supply (design review K3); these figures are here so that the ADC's side
+can be judged. A supply tone reaches the ADC input mostly as common mode, rising about 20 dB a
+decade: -56.0 dB at 10 kHz, -38.5 dB at 100 kHz, -18.5 dB at 1 MHz and -12.5 dB at 2 MHz, nearly
+the same in every sample; the ADC's own common-mode rejection and the board's supply filtering
+must carry it. Differentially, with no mismatch, only the drawn LNA core's own asymmetry makes any
+(-107.6 dB at 100 kHz); mismatch makes -55.2 to -77.7 dB at 1 MHz in the three samples (per
+sample -55.2 / -77.7 / -72.3 dB, and -79.6 / -92.0 / -107.8 dB at 100 kHz). Three samples show
+the spread, not its tail: read their worst as typical, not as a bound.
 
 ### Stability (with the ADC load of section 4)
 
@@ -233,15 +265,17 @@ to 1.8935 MHz, noise 12.20 nV/rtHz, and the least saturation margin of the bias'
 
 ## 6. Typical curves
 
-Figures 1 to 5 come from `make datasheet` on 2026-12-25 at commit 2b31cfe: benches that only
+Figures 1 to 3 and 5 come from `make datasheet` on 2026-12-25 at commit 2b31cfe, Figures 4 and 8
+from `make datasheet` on 2026-12-25 on the working tree of commit ece9570: benches that only
 write curve data, in a scratch configuration
 that keeps the project's cells and the drawn LNA core's layout keys, so that every curve is the
 chain with the extracted LNA core and the filters and the bias from their schematics, as in CI.
 Each run is `signoff sim build/datasheet/curves.toml BENCH --corner C --samples 0` (one core a
-run). The corners: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot
-(ff, 1.89 V, 85 C, passives low). The data are in doc/curves/ as CSV files, each saying on its
-first line how it was made; the caption under each plot says the same. Where a caption quotes
-section 5, it quotes the final CI run.
+run; the supply curve's mismatch runs `--samples 3`). The corners: tt (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot (ff, 1.89 V, 85 C, passives low), and for
+the noise fast_highrc (ff, 1.71 V, 85 C, passives high). The data are in doc/curves/ as CSV
+files, each saying on its first line how it was made; the caption under each plot says the same.
+Where a caption quotes section 5, it quotes the final CI run.
 
 ![Chain response](curve_chain.png)
 
@@ -266,14 +300,19 @@ grid of 50 points a decade (the ac bench's own finder gives 1.427 / 1.138 / 1.83
 ![Input-referred noise](curve_noise.png)
 
 *Figure 4. Input-referred noise density, referred to the line's differential EMF, 10 kHz to
-10 MHz, tt and 1.8 V at -40, 27 and 85 C. Bench curve_noise at tt with `--at temp=-40`, `27` and
-`85` (`make datasheet`, 2026-12-25). Temperature, not process, moves the noise most (the noise
-row's spread over all corners at 200 kHz is 9.2 to 12.2 nV/rtHz), so this plot holds the process
-at tt. At 200 kHz the curves read 9.58, 10.82 and 11.86 nV/rtHz; the final CI run's tt figures
-at -40 and 85 C are 9.57 and 11.86. The rise toward 10 kHz is the OTAs' flicker noise: every
-block's share about doubles from 200 kHz to 10 kHz (a scratch one-point .noise of the deck of the
-time at tt, 27 C, split by block, before the LNA's final sizes: LNA 7.3 to 15.1, equalizer 5.8 to
-9.5, biquad 5.4 to 9.2 nV/rtHz input-referred). Above 2 MHz the chain's gain falls (Figure 1) faster than its output noise.*
+10 MHz: tt and 1.8 V at -40, 27 and 85 C, and fast_highrc at 85 C, the noise row's worst corner;
+the grey lines bound the downstream band, 138 kHz to 1.104 MHz. Bench curve_noise at tt with
+`--at temp=-40`, `27` and `85`, and at fast_highrc (`make datasheet`, 2026-12-25). Temperature
+moves the noise more than process (the noise row's spread over all corners at 200 kHz is 9.2 to
+12.2 nV/rtHz). At 200 kHz the curves read 9.58, 10.82, 11.86 and 12.24 nV/rtHz; the final CI
+run's figures at tt, -40 and 85 C, are 9.57 and 11.86, and its worst, 12.234 at fast_highrc,
+85 C. In the band each curve is highest at its low edge: 10.11 / 11.39 / 12.48 / 12.95 nV/rtHz
+at the grid's 141 kHz (the noise bench's exact 138 kHz at fast_highrc, 85 C: 13.00, section 5),
+falling to their least, 7.6 / 8.7 / 9.6 / 10.3 nV/rtHz, between 0.7 and 1 MHz. The rise toward
+10 kHz is the OTAs' flicker noise: every block's share about doubles from 200 kHz to 10 kHz (a
+scratch one-point .noise of the deck of the time at tt, 27 C, split by block, before the LNA's
+final sizes: LNA 7.3 to 15.1, equalizer 5.8 to 9.5, biquad 5.4 to 9.2 nV/rtHz input-referred).
+Above 2 MHz the chain's gain falls (Figure 1) faster than its output noise.*
 
 ![Start-up](curve_startup.png)
 
@@ -303,6 +342,17 @@ multitone transient, with the machine shared).*
 whose input pair is a common-centroid quad under its two Miller-capacitor arrays. Drawn by
 `make png` (KLayout in batch, from the Magic scripts' GDS), redrawn at commit c7f199b with the
 LNA core's final sizes.*
+
+![Supply rejection](curve_psr.png)
+
+*Figure 8. The supply's reach to the ADC input: a 1 V ac tone on vdd, 10 kHz to 2 MHz at tt, the
+line's EMFs quiet and VOCM ideal; the output common mode and the differential output in dB of the
+tone, with no mismatch (thick) and in three mismatch samples (thin). Bench curve_psr at tt,
+`--samples 0` and `--samples 3` (`make datasheet`, 2026-12-25; section 5, Supply rejection). The
+output common mode follows the supply more closely as frequency rises (-38.5 dB at 100 kHz,
+-18.5 dB at 1 MHz), the same in every sample. With no mismatch the differential output is 128 dB
+under the tone at 10 kHz and 81 dB at 2 MHz; the mismatch samples lift it to -92 to -105 dB at
+10 kHz and to -54.0 dB at worst (sample 1, at 2 MHz; -55.2 dB at 1 MHz).*
 
 ## 7. Using it
 
@@ -367,8 +417,31 @@ line at ground. With the line's 50 ohm and R1 (503 ohm at tt) they make the inpu
 3.4 kHz (-3 dB from the 100 kHz gain, Figure 1). A larger capacitor lowers the corner and
 lengthens the power-up in proportion: the capacitors charge to 0.9 V through R2 + R1 + the line's
 50 ohm (about 2.7 kohm, 0.27 ms with 100 nF), and the chain's whole start took 1.08 to 1.42 ms with
-100 nF. Only 100 nF was simulated. A mismatch between the two capacitors turns line common mode
-into a differential signal near the corner; it was not simulated (both are 100 nF in every bench).
+100 nF. Only 100 nF was simulated as the pair's value: with larger capacitors, run chain_start
+again against its 2 ms.
+
+Match the pair within 5 % (C0G or film). The LNA's common-mode input impedance is R1 + R2 a side
+(about 2.7 kohm), far above the capacitors' (31.8 ohm at 50 kHz), so the line's common mode drives
+the same current through both, and the capacitors' difference turns it into a differential input
+at the pins, which the chain then gains like the signal (R2/R1, about 3.9). By hand, a 0.2 V pk
+common-mode tone at 50 kHz drives 74 uA a side; 100 and 90 nF differ by 3.5 ohm there, so the
+pins see 0.26 mV differential and the output about 1.0 mV, -53.7 dBc of a 1 Vpp tone. The
+transistors agree (cm_tone with the pair in place of the equal 100 nF, 1 Vpp at 200 kHz and the
+0.2 V pk tone at 50 kHz on both EMFs; runs of 2026-12-25 on the cells of commit 52d9e0d):
+
+| Coupling pair | Largest product | Worst at | Run |
+|---|---|---|---|
+| 100 and 100 nF | -69.1 dBc at tt (a sideband, 250 kHz); -64.4 dBc at worst in the final CI run | slow_cold | row cm_tone (section 5); tt: `signoff sim signoff/olelinefront.toml cm_tone --corner tt` |
+| 100 and 95 nF (5 % apart) | -60.3 dBc at tt; -61.2 / -59.4 / -59.0 / -61.5 dBc at slow_cold / fast_hot / slow_lowrc / fast_highrc | slow_lowrc, -59.0 | row cm_tone_5pct, at every corner: `signoff sim signoff/olelinefront.toml cm_tone_5pct --corner C` |
+| 100 and 90 nF (10 % apart) | -53.8 dBc at tt, over the -55 dBc limit (design review K1: -54.6 at slow_cold, -55.0 at fast_highrc) | tt | `signoff sim signoff/olelinefront.toml cm_tone --corner tt --at line_cn=90n` |
+
+With the pair apart, the largest product is the common-mode tone itself, at 50 kHz, on the
+differential output. A pair 10 % apart, which ordinary +-10 % X7R parts can be before their drift
+with DC bias, temperature and age, costs the line-CM row; 5 % keeps 4 dB of room at the worst
+corner. C0G and film parts come at 5 % or better and barely move with bias or temperature. A
+common mode at a lower frequency costs more: by the same hand estimate the capacitors' difference
+grows as 1/f down to the input high-pass, about 14 dB more at 10 kHz (outside the downstream
+band). Only 50 kHz was simulated.
 
 ### VOCM
 

@@ -630,3 +630,112 @@ slow_lowrc / fast_highrc, against 3 dB. They continue section 16's attempts 1 to
   tests/meas/records.test). HD3 at 1 Vpp, worst over 50 kHz to 1 MHz: -76.5 / -70.1 / -75.6 dBc
   at tt / slow_cold / fast_hot; missing-tone ratio 116.6 / 76.1 / 86.3 dB on the model against
   93.5 / 79.8 / 92.5 dB on the transistors in the same runs.
+
+## 23. The filter OTA and the bias drawn (stage 5; design review J4)
+
+Runs: `make layout` (Magic 8.3, the kit's generators), `signoff run signoff/olf_flt.toml`,
+`signoff/olf_bias.toml` and `signoff/olf_lna.toml` on the working tree of commit 6339559
+(2026-12-25): SIGNOFF PASS, all three; `signoff sim signoff/olelinefront.toml ac --corner C
+--samples 0` for the biquad's corner.
+- **Shared procs.** The LNA OTA's drawing procs (boxes, vias, via groups, straps, tap bars, rings,
+  labels, device cells, fingers, gate bars) moved to layout/draw.tcl, which olf_ota_lna.tcl,
+  olf_ota_flt.tcl and olf_bias.tcl source; the LNA OTA's flat extraction and flat dump came out
+  identical, byte for byte but for the dump's date line. olf_lna_fb keeps its own four procs.
+- **olf_ota_flt**, 153.0 x 166.6 um (25,490 um2): two sink rows (M6p, M6n crossed); the quad ring
+  with the tail row and the input pair as an ABBA over BAAB quad of 16 units (12 fingers of W 10,
+  L 2), CCp and CCn (2 x 3 MIM units of 29 x 25 a side) over it; three PMOS rows, each with M3p/M3n
+  interleaved in its middle (48, 32 and 16 fingers) and M5, MC3/MC4 and MPB0/MPB1 beside them; the
+  CMFB band (the sense row D P N N P RDC P N N P D in a p+ ring, MC1/MTC1 and MC2/MTC2 beside it,
+  CCMp/CCMn above, RZp/RZn in rings outside). 741 MOS fingers (44 of them dummies), 13 resistor
+  units, 14 MIMs. Pair centroid 0 um (row pair_centroid); vdd and vss one piece each.
+- **olf_bias**, 54.8 x 47.3 um (2,592 um2): a unit row D M2 M2 Mo_lna M1 Mo_eq Mo_bq M2 M2 D (W 16
+  L 4 units, the nbias mirror interdigitated), a cascode row D Mco_lna Mc1 Mco_eq Mco_bq D with
+  Mcb, Minj over Mpd and Rs as D Rs1 Rs2 Rs3 D; in one n-well D M3 M4 Mb M4 M3 D (W 8 L 2 units) and
+  the pull-up stack Mpu1..5; 23 devices as 28 units and 8 dummies; the outputs' lanes end on the top
+  edge.
+- **Schematics changed with the drawing:** every estimated wire load (Cw_*) is gone from both (a
+  drawn cell's extraction gives its own; they would fail LVS). Every res_high_po left the kit's
+  fixed widths, which Magic extracts as the fixed-width models that ngspice runs noiseless (design
+  review G4), each at a length that keeps its value with the model's head terms: the filter OTA's
+  RZ W 5.73 L 6.8 to W 5 L 5.78 (457.9 to 458.3 ohm), RDC W 1.41 L 16.6 to W 1.5 L 17.73 (4101.0 to
+  4100.6 ohm), RCM one W 0.69 L 84 unit to four W 0.75 L 22 in series a side (40.09 kohm both, the
+  same heads on the schematic and the layout); the bias's Rs W 1.41 L 8.9 to W 1.5 L 9.54 (2327.6
+  ohm both; outputs -0.003 % at tt). No MOS size changed.
+- **Failures met while drawing (Magic DRC, LVS):**
+  - capm.11 (MIM to other metal3, 1.34 um): the filter OTA's cms metal3 line ran 0.4 um above the
+    CCM MIMs (10 errors). CCM moved down 0.5 um and the line kept 1.4 um over the capm.
+  - li.3, licon.2, mcon.2 where the PMOS rows' rails met the n+ ring's sides (32 errors): the rails
+    run the ring's full width with their contacts 0.6 um in from the ends; the bias's p+ bar between
+    its rows likewise (its contacts 0.5 um in, as `ring` keeps its side bars').
+  - met1.6 at M5's gate bars: the LNA's M8 pattern (top pads on odd fingers, bottom on even) does
+    not hold at L 0.3, where the generator's end pads were left as lone metal1: both bars span every
+    finger. met1.2 at MPB0's diode: its gate bar runs to the last strip.
+  - The bias's two end dummies had one name, so each row's left dummy was placed on its right one
+    (Magic refused the copy; LVS drops dummies, so it would not have shown): names Dl and Dr.
+  - The planted fault's one-row Miller array failed LVS: the top plates' metal4 stubs started under
+    the generator's column joiner, which at one row ends 0.06 um under the metal3, so the plates
+    floated. The stubs now start from the generator's own metal4 edge, read from the drawn cell.
+- **Currents (design review H4's rule, the kit's figures at 90 C).** The filter OTA's from a .op of
+  its schematic at fast_hot (ff, passives low, 1.89 V, 85 C; 2.00 mA from vdd; M5 and M6 0.64 mA
+  each, MT 0.52, M3 0.27), metal counted at 1 mA/um: worst ratios 0.65 (MT's drain strap, 0.52 mA
+  on 0.8 um of metal2), 0.50 (the vdd rail's metal1, 1.0 mA a side on 2.0 um), 0.40 (M5's source
+  and drain straps, 1.6 um of metal2), 0.34 (the bottom rail, 2.02 mA on 3.0 um of metal1 and 3.0
+  of metal2); via groups at most 0.22 of their cuts' capacity (M5's drains to their lane, 0.64 mA
+  on 6 via2 cuts). The
+  bias carries 14.1 uA an output and 78 uA in all at fast_hot: minimum widths and single cuts, at
+  most 0.27 mA/um (its vss ring's 0.29 um metal1) and 5 % of a via1 cut. Each script prints its
+  strap and via-group lines in its log (build/layout/CELL.log).
+- **Bias currents on both views (J4).** The benches read the bias's outputs through 0 V sources at
+  olf_top's level (Vib_lna, Vib_eq, Vib_bq), not from the bias's devices, which the extraction
+  renames. Only the bench headroom, a bench of `make crossings` on schematics, still probes devices
+  by name. The extracted bias against its schematic (plain start-up decks, the kit's nominal
+  passives): 9.9999 / 8.2975 / 11.3878 uA against 10.0045 / 8.3312 / 11.3637 at tt / ss, -40 C,
+  1.71 V / ff, 85 C, 1.89 V. signoff run of olf_bias.toml: startup 0 us, bias_live 7.02 uA worst
+  (slow_cold), the fault bias_startup_leg caught.
+- **The circuit faults in both views.** flt_cc_row sets CCp/CCn to MF=2 in the schematic and the
+  Miller array to one row (CC_NY 1) in the layout script; bias_startup_leg moves Minj's drain to
+  nbias in the schematic and Minj's drain stub from the pbias lane to the nbias lane beside it in
+  the script. Each was applied in a scratch copy: DRC zero and LVS matched there, the dead bias
+  stayed at 11 / 1.3 / 45 pA at tt / ss / ff. KLayout's DRC was not run on the patched copies.
+- **The biquad's corner re-centred (H3's interim fix).** On the four extractions the corner's ends
+  came to 1.10455 MHz (fast_highrc) and 1.89458 MHz (slow_lowrc), 0.41 % and 0.29 % inside the
+  window (schematic filter OTA with wire loads: 1.1042 and 1.8935). C1's and C2's unit lengths went
+  up by 0.075 % (26.81 to 26.83 um, 26.5 to 26.52 um): 1.1037 / 1.8932 MHz, 0.34 % and 0.36 %, and
+  1.4263 MHz at tt. The gain's ends moved under 0.001 dB (11.679 and 12.274 dB), so the
+  equalizer's capacitors stay.
+- **Not checked:** the filter OTA's sense row's order (D P N N P RDC P N N P D, read once from the
+  flat extraction when drawn) has no row: meas/matching.tcl's row mode takes a cell whose
+  resistors are one row, and this cell also holds RZp and RZn. Antennas were not checked on either
+  new cell.
+
+## 24. The board's coupling pair, the band's noise, the supply (design review K1, K2, K3)
+
+Runs: `signoff sim signoff/olelinefront.toml cm_tone_5pct --corner C` and `cm_tone --corner tt
+--at line_cn=90n` on the cells of commit 52d9e0d (schematic filter OTA and bias), `noise --corner
+fast_highrc`, and `make datasheet`'s curve_psr (2026-12-25).
+- **K1.** The line model takes its coupling pair as parameters (line_cp, line_cn, 100 nF each by
+  default; a deck that sets either again after the include wins). The bench cm_tone_5pct is
+  cm_tone with side n at 95 nF, held by the project row cm_tone_5pct (at most -55 dBc) at every
+  corner: -60.3 / -61.2 / -59.4 / -59.0 / -61.5 dBc at tt / slow_cold / fast_hot / slow_lowrc /
+  fast_highrc. The 10 % pair reproduces the review's -53.8 dBc at tt (-53.81). The datasheet asks
+  for the pair within 5 % (C0G or film).
+  - Seen: with the pair apart the record's floor rises from -134 to about -91 dBc (5 %) and -84 dBc
+    (10 %): cm_tone sets the CM tone's start phase from side p alone, so side n starts off its
+    steady state and a decaying differential term remains. It stays 30 dB under the product (at
+    most about 0.3 dB on the figure); not changed.
+- **K2.** The noise bench also prints vn_138k_nv, the downstream band's low edge: 13.00 nV/rtHz at
+  fast_highrc, 85 C (10.52 at -40 C), the band's worst (the curve falls to about 10.3 near
+  0.75 MHz and reads 10.6 at 1.104 MHz). The datasheet's noise curve reaches 10 kHz and adds
+  fast_highrc, 85 C.
+- **K3.** curve_psr (a 1 V ac tone on vdd, 10 kHz to 2 MHz, tt, no mismatch and 3 fixed-seed
+  samples) in `make datasheet`, outside CI; the datasheet gives both rejections. No row.
+- **Failures met:**
+  - The noise plot with a fourth curve and the band's lines came to 44 to 45 kB in gnuplot's png
+    terminal, over the curves' 40 kB bound (24-bit colour): `notruecolor` (a colour map) in
+    doc/curves/style.gp gives 10 to 15 kB for every plot; the four-line caption moved up from 0.075
+    to 0.1 of the height so that it is not clipped.
+  - The supply bench read its figures off the `ac dec 20` grid, which lands at 100.1 kHz and
+    1.002 MHz: it reads them with `meas ac ... find ... at=`, as the ac bench does.
+  - doc/curves/curves.tcl's figure check expected one number, but `signoff sim` prints a range for
+    sample runs (LO..HI): one check takes both forms and refuses "none"; the samples' data are read
+    from their C_sample_K folders.
