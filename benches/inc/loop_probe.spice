@@ -11,9 +11,9 @@
 * placed by meas/loopbench.tcl: T = -v(cms)/v(cms_inj).
 .param vi=1 ii=0 cmi=0
 Vip xp oa_p dc 0 ac {vi/2}
-Vin xn oa_n dc 0 ac {-vi/2}
+Vin xn oa_n dc 0 ac {vi/2} 180
 Iip 0 xp dc 0 ac {ii/2}
-Iin 0 xn dc 0 ac {-ii/2}
+Iin 0 xn dc 0 ac {ii/2} 180
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,11 +27,14 @@ print op_ocm_err_mv
 if op_ocm_err_mv > 50
   echo "Error: the loop's operating point is not the live one: the OTA's output CM sits $&op_ocm_err_mv mV from VOCM"
 end
+* one circuit for the three runs: each injection turned on and off by its sources' AC magnitude
+* (a reset would load and solve the whole circuit again, about a third of the run's time)
 ac dec 40 1k 2g
 let tv = -(v(oa_p)-v(oa_n))/(v(xp)-v(xn))
-alterparam vi=0
-alterparam ii=1
-reset
+alter @Vip[acmag] = 0
+alter @Vin[acmag] = 0
+alter @Iip[acmag] = 0.5
+alter @Iin[acmag] = 0.5
 ac dec 40 1k 2g
 let iy = (i(Vip)-i(Vin))/2
 let ti = iy/(0.5-iy)
@@ -40,9 +43,9 @@ let tdm = (tva*ti-1)/(tva+ti+2)
 let tdm_re = real(tdm)
 let tdm_im = imag(tdm)
 wrdata loop_dm.txt tdm_re tdm_im
-alterparam ii=0
-alterparam cmi=1
-reset
+alter @Iip[acmag] = 0
+alter @Iin[acmag] = 0
+alter @v.xota.vcmprobe[acmag] = 1
 ac dec 40 1k 2g
 let tcm = -v(xota.cms)/v(xota.cms_inj)
 let tcm_re = real(tcm)
