@@ -3,8 +3,9 @@ OleLineFront: the design review's table
 
 One line for each case the design review of the plan found (F1 to F9), the second review's case
 1, the second stage's findings (G1 to G4 of its reviewer, R1 to R6 from reading and running the
-first landing), and the third stage's (H1 to H9 from the review of the built chain, J1 to J5 from
-the review of the plan's later stages). Each line gives the case, its severity (high: a binding
+first landing), the third stage's (H1 to H9 from the review of the built chain, J1 to J5 from
+the review of the plan's later stages) and the fourth stage's (K1 to K5, from the review of the
+robust chain). Each line gives the case, its severity (high: a binding
 row or the chain's function would fail; medium: a row, a check or a later part would be wrong or
 weaker than it reads; low: a slip of plan or bookkeeping), the fix or the reason there is none,
 the test or run that covers it, and its status.
@@ -15,7 +16,10 @@ with the LNA core (olf_ota_lna, olf_lna_fb) simulated from its extraction and th
 bias from their schematics; its figures are in the README's table. Lines F1 to R6 were written
 from the CI run of a7ce876 and keep its figures unless a line says otherwise. "The crossings" is
 `make crossings` (doc/crossings.md: 32 crossings of ss, ff, sf and fs, every cell from its
-schematic); the lines H1 and H2 quote its run named there.
+schematic); the lines H1 and H2 quote its run named there. "The drawn run" is the `signoff run` of
+the four configurations inside `.ci/run` on a clean clone of commit e7e0bc3 (2026-12-25), with all
+four leaves (olf_ota_lna, olf_lna_fb, olf_ota_flt, olf_bias) simulated from their extractions; the
+lines H3, J4 and K1 to K5 quote it, and its figures are in the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +214,9 @@ schematic); the lines H1 and H2 quote its run named there.
      - The corner trim of a later stage; the drawn filter OTA's parasitics to be taken into the
        capacitors' values when it is drawn
      - not built here: the rows bq_corner and bq_corner_mm hold the specification's corners and tt's
-       samples (1.1042 MHz at fast_highrc, 1.4222 to 1.4299 MHz over 40 samples at tt in the CI run)
+       samples (1.1042 MHz at fast_highrc, 1.4222 to 1.4299 MHz over 40 samples at tt in the CI run);
+       with the filter OTA drawn, C1 and C2 re-centred on its extraction: 1.1037 to 1.8932 MHz, and
+       1.4198 to 1.4333 MHz over the 40 samples, in the drawn run (design notes, section 23)
      - open (a later stage)
    * - H4
      - The LNA OTA's supply rings open in metal; M8/M9 on single vias over their current
@@ -284,10 +290,11 @@ schematic); the lines H1 and H2 quote its run named there.
      - medium
      - Bias outputs through 0 V sources at the SPICE level; olf_bias.toml carries bias_live and the
        bias's fault
-     - not built: the bias is drawn in a later stage (its limits file is copied, included by no
-       configuration yet); the bench headroom also reads devices by name and so runs only in `make
-       crossings`, on schematics
-     - open (not built)
+     - the benches startup and chain_start read the bias's currents in 0 V sources at olf_top's
+       level (Vib_lna, Vib_eq, Vib_bq); olf_bias.toml holds the locked startup row, bias_live (7.02
+       uA worst, slow_cold) and the fault bias_startup_leg, caught, in the drawn run; the bench
+       headroom still reads devices by name and so runs only in `make crossings`, on schematics
+     - closed
    * - J5
      - The gain-step transient does not fit CI
      - medium
@@ -295,3 +302,42 @@ schematic); the lines H1 and H2 quote its run named there.
      - not built: the control register and the gain_step bench are a later stage (signoff/pending:
        ctl_* rows, olf_ctl)
      - open (not built)
+   * - K1
+     - Ordinary board capacitors break the line-CM row: the coupling pair 10 % apart gives -53.8 dBc
+       in cm_tone at tt
+     - medium
+     - The datasheet asks for the pair matched within 5 % (C0G or film) and gives what 10 % costs;
+       cm_tone runs a second case with the pair 5 % apart
+     - row cm_tone_5pct (bench cm_tone_5pct, 100 and 95 nF) at every corner: -58.999 dBc worst
+       (slow_lowrc) in the drawn run; the 10 % pair reads -53.81 dBc at tt (`signoff sim
+       signoff/olelinefront.toml cm_tone --corner tt --at line_cn=90n`, design notes, section 24)
+     - closed
+   * - K2
+     - Noise above 15 nV/rtHz under 50 kHz (flicker of the filter OTAs' pairs)
+     - low
+     - Not a fault: outside the downstream band (138 kHz to 1.104 MHz); the datasheet gives the band's
+       worst and the curve down to 10 kHz; the flicker is the lever of the noise goal (stage 7c)
+     - the noise bench prints vn_138k_nv: 12.995 nV/rtHz worst (fast_highrc, 85 C) in the drawn run;
+       the datasheet's noise curve from `make datasheet`
+     - closed (datasheet)
+   * - K3
+     - The output common mode follows the supply at 1 MHz
+     - low
+     - No requirement is broken; the datasheet gives both rejections
+     - bench curve_psr in `make datasheet` (outside CI, tt, no mismatch and 3 fixed-seed samples);
+       no row
+     - closed (datasheet)
+   * - K4
+     - The drawn network's taps are not the plan's (5.68 and -0.39 dB with ideal switches)
+     - medium
+     - The gain step's string is new: taps from the equation, drawn, checked by rows at each setting
+     - not built: the gain step is a later stage (signoff/pending: gain_step)
+     - open (not built)
+   * - K5
+     - The chain's configuration can't reach SIGNOFF PASS while model_hd3 is missed
+     - medium
+     - model_hd3 stays pending until the specification is built, then a model whose output devices
+       follow their measured current surface, or the kit's own output devices (stage 7)
+     - model_hd3 0.127 to 8.85 dB against 3 in the drawn run (fast_hot 8.85, fast_highrc 4.72);
+       the three drawn blocks' configurations reach SIGNOFF PASS
+     - open (pending)

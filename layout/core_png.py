@@ -50,4 +50,4 @@ def picture(name, cells, stack, width, height):
 
 
 picture("lna_core", ("olf_ota_lna", "olf_lna_fb"), True, 640, 1000)
-picture("flt_bias", ("olf_ota_flt", "olf_bias"), False, 800, 640)
+picture("flt_bias", ("olf_ota_flt", "olf_bias"), False, 640, 512)
