@@ -155,3 +155,61 @@ proc gatebar {cx cy nf p hw gp side {x1 ""} {x2 ""}} {
     }
 }
 
+# ---------------------------------------------------------------- the OTAs' rows and quads
+# (olf_ota_lna and olf_ota_flt: their NMOS rows hang from rails between the vss frame's sides at
+# +-XF, and their input quads take each unit's gate to a track)
+# the quad's gate channels: a gate bar reaches its near track on metal2 straight up or down,
+# its far track by a metal1 jumper under the near one
+proc direct {x ybar ytrack} {
+    v1 $x $ybar
+    r m2 [expr {$x-0.2}] [expr {min($ybar,$ytrack)-0.19}] [expr {$x+0.2}] [expr {max($ybar,$ytrack)+0.19}]
+}
+proc jumper {x ybar ytrack} {
+    r m1 [expr {$x-0.2}] [expr {min($ybar,$ytrack)-0.2}] [expr {$x+0.2}] [expr {max($ybar,$ytrack)+0.2}]
+    v1 $x $ytrack
+}
+# a row's rail under its diffusion: p+ tap, metal1 of width rw up to yc - 2.85, metal2 over it,
+# joined by via1 groups along it; frame to frame
+proc rail {yc rw name} {
+    global XF
+    set y2 [expr {$yc - 2.85}]
+    set y1 [expr {$y2 - $rw}]
+    set ym [expr {($y1 + $y2)/2.0}]
+    tapbar p [expr {-$XF-1.0}] [expr {$ym-0.3}] [expr {$XF+1.0}] [expr {$ym+0.3}] 1 0.3 $rw
+    r m2 [expr {-$XF}] $y1 $XF $y2
+    set n [expr {int(floor(2*$XF/12.0))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [expr {-$XF + 0.8 + $i*(2*$XF - 1.6)/$n}]
+        vias 1 $name [expr {$x-0.6}] [expr {$y1+0.15}] [expr {$x+0.6}] [expr {$y2-0.15}]
+    }
+    strap $name m1 $rw
+    strap $name m2 $rw
+}
+# source strips (odd) of a device of nf fingers at pitch p on a row down to its rail
+proc sources_down {cx nf yc p} {
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        set x [sx $cx $nf $p $k]
+        r m1 [expr {$x-0.115}] [expr {$yc-2.95}] [expr {$x+0.115}] [expr {$yc-2.4}]
+    }
+}
+
+# ---------------------------------------------------------------- write and check
+# The GDS is written before Magic's DRC runs: in Magic 8.3.629 a `drc check` first makes
+# `gds write` leave out the RPM layer (86/20), and every high-poly resistor then reads back as
+# res_generic_po. Prints the cell's size and Magic's DRC count in the top cell, then quits.
+proc finish {top} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "%s: %.2f x %.2f um" $top [magic::i2u [expr {$x2-$x1}]] [magic::i2u [expr {$y2-$y1}]]]
+    gds write $top
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        incr n [llength $boxes]
+        puts "  drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {format %.2f [magic::i2u $v]}]"
+    }
+    puts "$top: Magic DRC (full rules), errors in the top cell: $n"
+    quit -noprompt
+}

@@ -359,20 +359,4 @@ foreach n {xu1 xu2 xu3 xu4} k {0 1 2 3} {
 }
 
 # ---------------------------------------------------------------- write and check
-# The GDS is written before Magic's DRC runs: in Magic 8.3.629 a `drc check` first makes
-# `gds write` leave out the RPM layer (86/20), and every high-poly resistor then reads back as
-# res_generic_po.
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "olf_bias: %.2f x %.2f um" [magic::i2u [expr {$x2-$x1}]] [magic::i2u [expr {$y2-$y1}]]]
-gds write $top
-drc style drc(full)
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-    incr n [llength $boxes]
-    puts "  drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {format %.2f [magic::i2u $v]}]"
-}
-puts "olf_bias: Magic DRC (full rules), errors in the top cell: $n"
-quit -noprompt
+finish $top

@@ -266,17 +266,8 @@ foreach cx $qx {
         }
     }
 }
-# gate channels. The near track is metal2 straight from the gate bar; the far one is reached
-# under it by a metal1 jumper. T: inp near, inn far. M: inn near 1b, inp near 2a. B: inn near,
-# inp far. (Only metal1 and metal2 inside the quad: the Cc MIMs lie over it.)
-proc direct {x ybar ytrack} {
-    v1 $x $ybar
-    r m2 [expr {$x-0.2}] [expr {min($ybar,$ytrack)-0.19}] [expr {$x+0.2}] [expr {max($ybar,$ytrack)+0.19}]
-}
-proc jumper {x ybar ytrack} {
-    r m1 [expr {$x-0.2}] [expr {min($ybar,$ytrack)-0.2}] [expr {$x+0.2}] [expr {max($ybar,$ytrack)+0.2}]
-    v1 $x $ytrack
-}
+# gate channels (direct and jumper, layout/draw.tcl). T: inp near, inn far. M: inn near 1b, inp
+# near 2a. B: inn near, inp far. (Only metal1 and metal2 inside the quad: the Cc MIMs lie over it.)
 foreach row $subrows {
     lassign $row name yc side ya yb_ ybar near ynear yfar joff
     foreach cx $qx s [dict get $patterns $name] {
@@ -342,30 +333,6 @@ foreach s {-1 1} {
     tapbar p [expr {$xc-0.3}] [expr {$ybot+0.3}] [expr {$xc+0.3}] [expr {$yb+0.6}] 1 0.5 2.0
 }
 strap frame m1 2.0
-# a row's rail under its diffusion: p+ tap, metal1 of width rw up to yc - 2.85, metal2 over it,
-# joined by via1 groups along it; frame to frame
-proc rail {yc rw name} {
-    global XF
-    set y2 [expr {$yc - 2.85}]
-    set y1 [expr {$y2 - $rw}]
-    set ym [expr {($y1 + $y2)/2.0}]
-    tapbar p [expr {-$XF-1.0}] [expr {$ym-0.3}] [expr {$XF+1.0}] [expr {$ym+0.3}] 1 0.3 $rw
-    r m2 [expr {-$XF}] $y1 $XF $y2
-    set n [expr {int(floor(2*$XF/12.0))}]
-    for {set i 0} {$i <= $n} {incr i} {
-        set x [expr {-$XF + 0.8 + $i*(2*$XF - 1.6)/$n}]
-        vias 1 $name [expr {$x-0.6}] [expr {$y1+0.15}] [expr {$x+0.6}] [expr {$y2-0.15}]
-    }
-    strap $name m1 $rw
-    strap $name m2 $rw
-}
-# source strips (odd) of devices on a row down to its rail
-proc sources_down {cx nf yc p} {
-    for {set k 1} {$k <= $nf} {incr k 2} {
-        set x [sx $cx $nf $p $k]
-        r m1 [expr {$x-0.115}] [expr {$yc-2.95}] [expr {$x+0.115}] [expr {$yc-2.4}]
-    }
-}
 # class-A sinks, SINK_NF fingers a unit, two units a device, crossed over two rows: M6p (outp)
 # drains run left to the outp lane on the row's upper strap, M6n (outn) drains right on the
 # lower; vbn fed to the gate bar from the vbn lane
@@ -806,20 +773,4 @@ lab zp metal4 [expr {-$xrz-0.3}] [expr {$yp+2.0}] [expr {-$xrz+0.3}] [expr {$yp+
 lab zn metal4 [expr {$xrz-0.3}] [expr {$yp+2.0}] [expr {$xrz+0.3}] [expr {$yp+3.0}]
 
 # ---------------------------------------------------------------- write and check
-# The GDS is written before Magic's DRC runs: in Magic 8.3.629 a `drc check` first makes
-# `gds write` leave out the RPM layer (86/20), and every high-poly resistor then reads back as
-# res_generic_po.
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "olf_ota_flt: %.2f x %.2f um" [magic::i2u [expr {$x2-$x1}]] [magic::i2u [expr {$y2-$y1}]]]
-gds write $top
-drc style drc(full)
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-    incr n [llength $boxes]
-    puts "  drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {format %.2f [magic::i2u $v]}]"
-}
-puts "olf_ota_flt: Magic DRC (full rules), errors in the top cell: $n"
-quit -noprompt
+finish $top

@@ -231,18 +231,9 @@ foreach cx $qx {
         }
     }
 }
-# gate channels. The near track is metal2 straight from the gate bar; the far one is reached
-# under it by a metal1 jumper. T: inp near, inn far. M: inn near 1b, inp near 2a. B: inn near,
-# inp far. Each side so has four direct and four jumped connections. (Only metal1 and metal2
-# inside the quad: the Cc MIMs lie over it.)
-proc direct {x ybar ytrack} {
-    v1 $x $ybar
-    r m2 [expr {$x-0.2}] [expr {min($ybar,$ytrack)-0.19}] [expr {$x+0.2}] [expr {max($ybar,$ytrack)+0.19}]
-}
-proc jumper {x ybar ytrack} {
-    r m1 [expr {$x-0.2}] [expr {min($ybar,$ytrack)-0.2}] [expr {$x+0.2}] [expr {max($ybar,$ytrack)+0.2}]
-    v1 $x $ytrack
-}
+# gate channels (direct and jumper, layout/draw.tcl). T: inp near, inn far. M: inn near 1b, inp
+# near 2a. B: inn near, inp far. Each side so has four direct and four jumped connections. (Only
+# metal1 and metal2 inside the quad: the Cc MIMs lie over it.)
 foreach row $subrows {
     lassign $row name yc side ya yb_ ybar near ynear yfar joff
     foreach cx $qx s [dict get $patterns $name] {
@@ -312,31 +303,6 @@ foreach s {-1 1} {
     tapbar p [expr {$xc-0.3}] [expr {$ybot+0.3}] [expr {$xc+0.3}] [expr {$yb+0.6}] 1 0.5 2.0
 }
 strap frame m1 2.0
-# a row's rail under its diffusion: p+ tap, metal1 of width rw up to yc - 2.85, metal2 over it,
-# joined by via1 groups along it; frame to frame
-proc rail {yc rw name} {
-    global XF
-    set y2 [expr {$yc - 2.85}]
-    set y1 [expr {$y2 - $rw}]
-    set ym [expr {($y1 + $y2)/2.0}]
-    tapbar p [expr {-$XF-1.0}] [expr {$ym-0.3}] [expr {$XF+1.0}] [expr {$ym+0.3}] 1 0.3 $rw
-    r m2 [expr {-$XF}] $y1 $XF $y2
-    set n [expr {int(floor(2*$XF/12.0))}]
-    for {set i 0} {$i <= $n} {incr i} {
-        set x [expr {-$XF + 0.8 + $i*(2*$XF - 1.6)/$n}]
-        vias 1 $name [expr {$x-0.6}] [expr {$y1+0.15}] [expr {$x+0.6}] [expr {$y2-0.15}]
-    }
-    strap $name m1 $rw
-    strap $name m2 $rw
-}
-# source strips (odd) of devices on a row down to its rail
-proc sources_down {cx nf yc} {
-    global pp
-    for {set k 1} {$k <= $nf} {incr k 2} {
-        set x [sx $cx $nf $pp $k]
-        r m1 [expr {$x-0.115}] [expr {$yc-2.95}] [expr {$x+0.115}] [expr {$yc-2.4}]
-    }
-}
 # second-stage sinks, SINK_NF fingers a unit, two units a device, crossed over two rows: M10
 # (outp) drains run left to the outp lane on the row's upper strap, M11 (outn) drains right on
 # the lower; nb fed to the gate bar from the nb lane
@@ -344,7 +310,7 @@ foreach {yc dirs} [list $yc1 [list [expr {-$xs}] l $xs r] $yc0 [list [expr {-$xs
     rail $yc [expr {$yc == $yc0 ? 3.0 : 1.6}] [expr {$yc == $yc0 ? "rail_bottom" : "rail_sinks"}]
     foreach {cx dir} $dirs {
         put ns $cx $yc
-        sources_down $cx $SINK_NF $yc
+        sources_down $cx $SINK_NF $yc $pp
         if {$dir eq "l"} {
             set y [expr {$yc+1}]
             r m2 [expr {$L_outp-0.5}] [expr {$y-0.5}] [expr {[sx $cx $SINK_NF $pp $SINK_NF]+0.2}] [expr {$y+0.5}]
@@ -371,7 +337,7 @@ foreach {yc dirs} [list $yc1 [list [expr {-$xs}] l $xs r] $yc0 [list [expr {-$xs
 rail $yc2 1.6 rail_tail
 foreach {cell cx nf} [list n1 [expr {-$xms}] 1  nt [expr {-$xmt}] $TAIL_NF  n2 0 2  nt $xmt $TAIL_NF  n1 $xms 1] {
     put $cell $cx $yc2
-    sources_down $cx $nf $yc2
+    sources_down $cx $nf $yc2 $pp
 }
 gatebar [expr {-$xms}] $yc2 1 $pp 2.5 0.275 t [expr {[gx [expr {-$xms}] 1 $pp 0]-0.48}] [expr {[gx $xms 1 $pp 0]+0.48}]
 foreach cx [list [expr {-$xmt}] $xmt] {
@@ -756,20 +722,4 @@ lab x1p metal3 [expr {$L_x1p-0.5}] [expr {$yc1a-2}] [expr {$L_x1p+0.5}] [expr {$
 lab x1n metal3 [expr {$L_x1n-0.5}] [expr {$yc1a-2}] [expr {$L_x1n+0.5}] [expr {$yc1a+2}]
 
 # ---------------------------------------------------------------- write and check
-# The GDS is written before Magic's DRC runs: in Magic 8.3.629 a `drc check` first makes
-# `gds write` leave out the RPM layer (86/20), and every high-poly resistor then reads back as
-# res_generic_po.
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "olf_ota_lna: %.2f x %.2f um" [magic::i2u [expr {$x2-$x1}]] [magic::i2u [expr {$y2-$y1}]]]
-gds write $top
-drc style drc(full)
-drc check
-drc catchup
-set n 0
-foreach {why boxes} [drc listall why] {
-    incr n [llength $boxes]
-    puts "  drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {format %.2f [magic::i2u $v]}]"
-}
-puts "olf_ota_lna: Magic DRC (full rules), errors in the top cell: $n"
-quit -noprompt
+finish $top
