@@ -157,18 +157,21 @@ From the project's root:
   own deck runs it), then `signoff run` on every configuration in signoff/: olelinefront.toml (the
   chain, kind models), and the drawn blocks' own, kind analog: olf_bias.toml (the bias's start-up),
   olf_flt.toml (the biquad's loop on the drawn filter OTA) and olf_lna.toml (the LNA core).
-  CI's budget is 120 CPU-minutes (user + sys) and 30 minutes on 8 cores. The CI run of 6352ae8
-  on a clean clone took 6 min 55 s on 8 cores and 38.1 CPU-minutes in all; the same benches on a
-  clean clone of 7fb4874 (no circuit or bench change that CI runs but cm_tone's solver option) took
-  9 min 58 s and 54.5 CPU-minutes on the same machine an hour later, and of 2e81109 (README only
-  over 7fb4874) 10 min 41 s and 59.5 CPU-minutes, every check slower by about the same share. Of
-  the first run: olelinefront.toml about
-  35.5 CPU-minutes (its benches at five corners and 40 samples, and its two planted faults, 104 s
-  of wall), olf_lna.toml 1.8 (DRC, LVS, extraction, the loop at three corners, the geometry checks
-  and quad_swap; timed alone on the same clone), the known-answer tests and decks 0.3, the builds
-  the rest. On a 2-core machine that is about 20 to 30 minutes of wall. The benches' time went into
-  their operating points: each chain and loop deck starts Newton near the live point
-  (benches/inc/chain.spice, benches/inc/start/; design notes, section 18).
+  CI's budget is 120 CPU-minutes (user + sys) and 30 minutes on 8 cores. The CI run of aba6333 on
+  a clean clone (2026-12-25, empty HOME) took 16 min 51 s on 8 cores and 105.8 CPU-minutes in all
+  (e7e0bc3, before the loop benches lost their resets: 16 min 45 s and 107.1). Each
+  configuration's share, timed alone on the same clone afterwards: olf_bias.toml 4.9 CPU-minutes
+  (DRC, LVS and extraction of the four cells, the start-up at three corners and its planted fault),
+  olf_flt.toml 3.4 and olf_lna.toml 3.3 (the same checks, their loop at three corners and two
+  temperatures, the geometry checks, and quad_swap in olf_lna), the known-answer tests and decks
+  0.3, the builds 0.2 (timed on a fresh clone); olelinefront.toml the rest, about 94 (its benches at five corners and
+  40 samples, and the planted fault flt_cc_row, 124 s of wall). With every leaf drawn the chain's
+  share doubled (35.5 CPU-minutes in the CI run of 6352ae8, with the filters and the bias from their
+  schematics): the extraction keeps every finger a device, 768 in the filter OTA, which the chain
+  holds twice, and 898 in the LNA's OTA, against 26 in the filter OTA's schematic (design notes,
+  section 25). On a 2-core machine that is about 55 minutes of wall. Earlier runs of one commit on
+  this machine varied by up to half in CPU time with the machine's load (38.1 to 59.5 CPU-minutes
+  for 6352ae8 to 2e81109).
 - `make layout` writes build/layout/CELL.gds, the flat extraction CELL_flat.ext and the flat dump
   CELL_flat.cif (which meas/supply.tcl reads) of each drawn cell (every layout/CELL.tcl but the
   shared procs); `make png` draws doc/lna_core.png and doc/flt_bias.png from them.

@@ -739,3 +739,44 @@ fast_highrc`, and `make datasheet`'s curve_psr (2026-12-25).
   - doc/curves/curves.tcl's figure check expected one number, but `signoff sim` prints a range for
     sample runs (LO..HI): one check takes both forms and refuses "none"; the samples' data are read
     from their C_sample_K folders.
+
+## 25. Every chain row on the layout, and CI's time
+
+Runs: `.ci/run` on clean clones of e7e0bc3 and aba6333 (2026-12-25, empty HOME), green; the three
+drawn blocks' configurations SIGNOFF PASS, the chain's SIGNOFF OPEN with only pending rows open.
+- **The binding rows on the layout against the last run with the filters and the bias from their
+  schematics** (the CI run of 6352ae8), worst over the five corners (and 40 samples where asked):
+
+  | row | 6352ae8 (LNA core drawn) | e7e0bc3 (every leaf drawn) | limit |
+  |---|---|---|---|
+  | gain (ac) | 11.678 dB, slow_lowrc | 11.679 dB, slow_lowrc | 11.5 to 12.5 |
+  | bq_corner | 1.1042 / 1.8935 MHz | 1.1037 / 1.8932 MHz | 1.1 to 1.9 |
+  | noise, 200 kHz | 12.234 nV/rtHz | 12.228 nV/rtHz | 15 |
+  | offset sigma | 0.152 mV | 0.191 mV | 3 |
+  | pm_lna_dm / pm_lna_cm | 88.62 / 58.12 deg | 88.57 / 58.09 deg | 55 / 50 |
+  | pm_eq_dm / pm_eq_cm | 86.28 / 67.56 deg | 84.44 / 66.40 deg | 55 / 50 |
+  | pm_bq_dm / pm_bq_cm | 76.34 / 61.74 deg | 74.96 / 60.68 deg | 55 / 50 |
+  | hd3 | -75.05 dBc | -74.63 dBc | -55 |
+  | power, tt | 7.211 mW | 7.208 mW | 8 |
+  | function (tran gain) | 11.673 dB | 11.673 dB | 11.5 to 12.5 |
+  | startup | 0 us | 0 us | 20 |
+  | model (1 MHz) | 0.0145 dB | 0.0133 dB | 0.5 |
+
+  The filter OTA's wiring costs its loops 1 to 2 degrees; the offset's sigma moved with the new
+  mismatch draws (each finger of the extraction draws its own).
+- **`make crossings`** at 033eb5d runs the 32 crossings on the schematics (headroom probes the
+  schematics' device names): every row met, the biquad's corner 1.1033 to 1.8921 MHz, the gain
+  11.674 to 12.302 dB. The schematics no longer carry the wire-load estimates, and the corner there
+  sits 0.03 % under the extraction's at the low end.
+- **CI's time.** 16 min 51 s on 8 cores and 105.8 CPU-minutes for aba6333 (107.1 for e7e0bc3),
+  against 35 to 60 CPU-minutes before. Cause: the extraction keeps every MOS finger a device, so
+  the chain holds 898 (the LNA's OTA) + 2 x 768 (the filter OTA) + 36 (the bias) devices where the
+  schematics held 26 an OTA; each deck's load and operating point takes several times as long (a
+  loop run 23 s, an ac or offset sample 8 s; `make crossings` on schematics takes 6 CPU-minutes for
+  352 bench runs). The olelinefront configuration takes about 94 CPU-minutes, the three drawn
+  blocks' 11.6. Taken out: each loop bench's two resets (the three injections now switch by their
+  sources' AC magnitude in one loaded circuit, same figures to the last digit): 46 to 39 CPU-s a
+  loop run at tt. Tried and not kept: 20 points a decade in the loop benches in place of 40 (39 to
+  36 CPU-s a run). Left as levers: the filter OTA's class-A sinks and tail drawn as 10 um fingers
+  in place of 5 um (about 130 fewer devices an instance), KLU in the decks but the noise bench's
+  (42 against 46 CPU-s on a loop run with the resets), and the faults' reruns.
