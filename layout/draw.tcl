@@ -193,6 +193,144 @@ proc sources_down {cx nf yc p} {
     }
 }
 
+# the output stage's sinks: SINK_NF fingers (pitch p) a unit, two units a device, crossed over
+# the rows at yc1 and yc0 (the lower one on the bottom rail): the outp device's drains run left to
+# the outp lane on the row's upper strap, the outn device's right on the lower; the gate bar fed
+# from the lane at lb (the OTA's NMOS bias net); a dummy at each row end
+proc sinks {p lb} {
+    global yc0 yc1 xs xds XF SINK_NF L_outp L_outn
+    set pp $p
+    foreach {yc dirs} [list $yc1 [list [expr {-$xs}] l $xs r] $yc0 [list [expr {-$xs}] r $xs l]] {
+        rail $yc [expr {$yc == $yc0 ? 3.0 : 1.6}] [expr {$yc == $yc0 ? "rail_bottom" : "rail_sinks"}]
+        foreach {cx dir} $dirs {
+            put ns $cx $yc
+            sources_down $cx $SINK_NF $yc $pp
+            if {$dir eq "l"} {
+                set y [expr {$yc+1}]
+                r m2 [expr {$L_outp-0.5}] [expr {$y-0.5}] [expr {[sx $cx $SINK_NF $pp $SINK_NF]+0.2}] [expr {$y+0.5}]
+                vias 2 sink_outp [expr {$L_outp-0.4}] [expr {$y-0.4}] [expr {$L_outp+0.4}] [expr {$y+0.4}]
+            } else {
+                set y [expr {$yc-1}]
+                r m2 [expr {[sx $cx $SINK_NF $pp 0]-0.2}] [expr {$y-0.5}] [expr {$L_outn+0.5}] [expr {$y+0.5}]
+                vias 2 sink_outn [expr {$L_outn-0.4}] [expr {$y-0.4}] [expr {$L_outn+0.4}] [expr {$y+0.4}]
+            }
+            for {set k 0} {$k <= $SINK_NF} {incr k 2} { v1 [sx $cx $SINK_NF $pp $k] $y }
+        }
+        strap sink_drain m2 1.0
+        gatebar [expr {-$xs}] $yc $SINK_NF $pp 2.5 0.275 t [expr {[gx [expr {-$xs}] $SINK_NF $pp 0]-0.48}] \
+            [expr {[gx $xs $SINK_NF $pp [expr {$SINK_NF-1}]]+0.48}]
+        set xf [gx $xs $SINK_NF $pp [expr {$SINK_NF-1}]]
+        v1 $xf [expr {$yc+2.89}]
+        r m2 [expr {$xf-0.2}] [expr {$yc+2.69}] [expr {$lb+0.5}] [expr {$yc+3.09}]
+        v2 $lb [expr {$yc+2.89}]
+        dummy n2 [expr {-$xds}] $yc [expr {-$XF-0.5}] [expr {$yc-3.0}] [expr {-$xds}] $yc
+        dummy n2 $xds $yc $xds [expr {$yc-3.0}] [expr {$XF+0.5}] $yc
+    }
+}
+
+# ---------------------------------------------------------------- the OTAs' input quad
+# The pair's 16 units (PAIR_NF fingers of pitch p each, columns at qx) in four sub-rows centred on
+# yc1a, yc1b, -yc1b and -yc1a, with their tail rails, gate channels, tracks, and the row ends'
+# dummies; patterns, each sub-row's units as A or B, from the caller; dA and dB the first stage's drain nets of sides A (inp) and B (inn), whose lanes are
+# L_dA and L_dB. Sets yT1 and yT2, the outer tracks' offsets, for the lanes' lower ends.
+proc quad {p dA dB} {
+    global qx patterns PAIR_NF hw ytd yrail qend xdq XF L_inp L_inn yc1a yc1b yT1 yT2
+    upvar #0 L_$dA lA L_$dB lB
+    # Sub-rows, top to bottom: 1a and 1b (A B B A), 2a and 2b (B A A B); device columns at qx.
+    # Tail rails between 1a and 1b and between 2a and 2b take the source strips (odd) of both;
+    # the gate channels: T above 1a, M between 1b and 2a, B below 2b.
+    # Each sub-row's pattern (the caller's patterns: A, inp and dA; B, inn and dB) alone decides
+    # each unit's drain strap and gate track: the quad's common centroid.
+    # each sub-row: centre, gate side, the drain straps' y for A and for B, then its gate channel:
+    # the gate bar's y, the near track's net and y, the far track's y, and the jumpers' x offset
+    set subrows [list \
+        [list 1a $yc1a t [expr {$yc1a+$hw/2}] [expr {$yc1a-$hw/2}] [expr {$ytd+0.39}] inp [expr {$ytd+1.45}] [expr {$ytd+2.65}] 0] \
+        [list 1b $yc1b b [expr {$yc1b-$hw/2}] [expr {$yc1b+$hw/2}] 1.81 inn 0.55 -0.55 -5] \
+        [list 2a [expr {-$yc1b}] t [expr {-$yc1b+$hw/2}] [expr {-$yc1b-$hw/2}] -1.81 inp -0.55 0.55 5] \
+        [list 2b [expr {-$yc1a}] b [expr {-$yc1a-$hw/2}] [expr {-$yc1a+$hw/2}] [expr {-$ytd-0.39}] inn [expr {-$ytd-1.45}] [expr {-$ytd-2.65}] 0]]
+    foreach row $subrows {
+        lassign $row name yc side ya yb_
+        foreach cx $qx s [dict get $patterns $name] {
+            put pair$side $cx $yc
+            # drains (even strips) on their side's strap
+            for {set k 0} {$k <= $PAIR_NF} {incr k 2} {
+                v1 [sx $cx $PAIR_NF $p $k] [expr {$s eq "A" ? $ya : $yb_}]
+            }
+            gatebar $cx $yc $PAIR_NF $p $hw 0.275 $side
+        }
+        foreach cx [list [expr {-$xdq}] $xdq] { put dum$side $cx $yc }
+        # side A's drain straps run out to the left lane, side B's to the right one
+        r m2 [expr {$lA-0.5}] [expr {$ya-0.4}] $qend [expr {$ya+0.4}]
+        r m2 [expr {-$qend}] [expr {$yb_-0.4}] [expr {$lB+0.5}] [expr {$yb_+0.4}]
+        vias 2 quad_$dA [expr {$lA-0.4}] [expr {$ya-0.35}] [expr {$lA+0.4}] [expr {$ya+0.35}]
+        vias 2 quad_$dB [expr {$lB-0.4}] [expr {$yb_-0.35}] [expr {$lB+0.4}] [expr {$yb_+0.35}]
+    }
+    # tail rails at y = +-yrail, each with a p+ tap under it (local interconnect only, out to the
+    # frame's); source strips
+    foreach yr [list $yrail [expr {-$yrail}]] {
+        r m1 [expr {-$qend}] [expr {$yr-0.5}] $qend [expr {$yr+0.5}]
+        tapbar p [expr {-$XF-1.0}] [expr {$yr-0.3}] [expr {$XF+1.0}] [expr {$yr+0.3}] 0 0.6
+    }
+    strap tail_rail m1 1.0
+    foreach cx $qx {
+        for {set k 1} {$k <= $PAIR_NF} {incr k 2} {
+            set x [sx $cx $PAIR_NF $p $k]
+            foreach s {1 -1} {
+                r m1 [expr {$x-0.115}] [expr {$s*$yrail+0.45}] [expr {$x+0.115}] [expr {$s*$yrail+1.1}]
+                r m1 [expr {$x-0.115}] [expr {$s*$yrail-1.1}] [expr {$x+0.115}] [expr {$s*$yrail-0.45}]
+            }
+        }
+    }
+    # gate channels (direct and jumper, layout/draw.tcl). T: inp near, inn far. M: inn near 1b, inp
+    # near 2a. B: inn near, inp far. Each side so has four direct and four jumped connections. (Only
+    # metal1 and metal2 inside the quad: the Cc MIMs lie over it.)
+    foreach row $subrows {
+        lassign $row name yc side ya yb_ ybar near ynear yfar joff
+        foreach cx $qx s [dict get $patterns $name] {
+            if {($s eq "A") == ($near eq "inp")} {
+                direct $cx $ybar $ynear
+            } else {
+                jumper [expr {$cx+$joff}] $ybar $yfar
+            }
+        }
+    }
+    # tracks across the whole quad, so that each sees both MIM arrays alike: inp's out to the left
+    # lane, inn's to the right one
+    set yT1 [expr {$ytd+1.45}]; set yT2 [expr {$ytd+2.65}]
+    foreach {net y} [list inp $yT1 inn $yT2 inn 0.55 inp -0.55 inn [expr {-$yT1}] inp [expr {-$yT2}]] {
+        if {$net eq "inp"} {
+            r m2 [expr {$L_inp-0.5}] [expr {$y-0.25}] $qend [expr {$y+0.25}]
+            v2 $L_inp $y
+        } else {
+            r m2 [expr {-$qend}] [expr {$y-0.25}] [expr {$L_inn+0.5}] [expr {$y+0.25}]
+            v2 $L_inn $y
+        }
+    }
+    # p+ tap in the M channel, under its tracks (local interconnect only, out to the frame's)
+    tapbar p [expr {-$XF-1.0}] -0.3 [expr {$XF+1.0}] 0.3 0 0.6
+    # dummies: gate, drain and source on the frame (vss)
+    foreach row $subrows {
+        lassign $row name yc side
+        foreach cx [list [expr {-$xdq}] $xdq] {
+            if {$cx < 0} {
+                set x1 [expr {-$XF-0.5}]; set x2 [expr {[sx $cx 2 $p 2] + 0.115}]
+            } else {
+                set x1 [expr {[sx $cx 2 $p 0] - 0.115}]; set x2 [expr {$XF+0.5}]
+            }
+            gatebar $cx $yc 2 $p $hw 0.275 $side $x1 $x2
+            set ye [expr {$side eq "t" ? $yc+$hw : $yc-$hw}]
+            for {set k 0} {$k <= 2} {incr k} {
+                set x [sx $cx 2 $p $k]
+                if {$side eq "t"} {
+                    r m1 [expr {$x-0.115}] [expr {$ye-0.1}] [expr {$x+0.115}] [expr {$ye+0.3}]
+                } else {
+                    r m1 [expr {$x-0.115}] [expr {$ye-0.3}] [expr {$x+0.115}] [expr {$ye+0.1}]
+                }
+            }
+        }
+    }
+}
+
 # ---------------------------------------------------------------- write and check
 # The GDS is written before Magic's DRC runs: in Magic 8.3.629 a `drc check` first makes
 # `gds write` leave out the RPM layer (86/20), and every high-poly resistor then reads back as

@@ -217,101 +217,15 @@ puts [format "olf_ota_flt: frame at +-%.2f, PMOS ring +-%.2f, rows y %.2f %.2f %
           $XF $XP $yc0 $yc1 $yc2 $HQ $yp $yb $ytop]
 
 # ---------------------------------------------------------------- input quad
-# Sub-rows, top to bottom: 1a and 1b (A B B A), 2a and 2b (B A A B); device columns at qx.
-# Tail rails between 1a and 1b and between 2a and 2b take the source strips (odd) of both;
-# the gate channels: T above 1a, M between 1b and 2a, B below 2b.
-# Each sub-row's pattern (A: inp and d1p, B: inn and d1n) alone decides each unit's drain strap
-# and gate track: the quad's common centroid.
+# the pair's common-centroid quad, its rails, channels and tracks (layout/draw.tcl); each
+# sub-row's units, A (inp, d1p) or B (inn, d1n)
 set patterns {
     1a {A B B A}
     1b {A B B A}
     2a {B A A B}
     2b {B A A B}
 }
-# each sub-row: centre, gate side, the drain straps' y for A and for B, then its gate channel:
-# the gate bar's y, the near track's net and y, the far track's y, and the jumpers' x offset
-set subrows [list \
-    [list 1a $yc1a t [expr {$yc1a+$hw/2}] [expr {$yc1a-$hw/2}] [expr {$ytd+0.39}] inp [expr {$ytd+1.45}] [expr {$ytd+2.65}] 0] \
-    [list 1b $yc1b b [expr {$yc1b-$hw/2}] [expr {$yc1b+$hw/2}] 1.81 inn 0.55 -0.55 -5] \
-    [list 2a [expr {-$yc1b}] t [expr {-$yc1b+$hw/2}] [expr {-$yc1b-$hw/2}] -1.81 inp -0.55 0.55 5] \
-    [list 2b [expr {-$yc1a}] b [expr {-$yc1a-$hw/2}] [expr {-$yc1a+$hw/2}] [expr {-$ytd-0.39}] inn [expr {-$ytd-1.45}] [expr {-$ytd-2.65}] 0]]
-foreach row $subrows {
-    lassign $row name yc side ya yb_
-    foreach cx $qx s [dict get $patterns $name] {
-        put pair$side $cx $yc
-        for {set k 0} {$k <= $PAIR_NF} {incr k 2} {
-            v1 [sx $cx $PAIR_NF $pq $k] [expr {$s eq "A" ? $ya : $yb_}]
-        }
-        gatebar $cx $yc $PAIR_NF $pq $hw 0.275 $side
-    }
-    foreach cx [list [expr {-$xdq}] $xdq] { put dum$side $cx $yc }
-    # d1p straps run out to the left lane, d1n straps to the right one
-    r m2 [expr {$L_d1p-0.5}] [expr {$ya-0.4}] $qend [expr {$ya+0.4}]
-    r m2 [expr {-$qend}] [expr {$yb_-0.4}] [expr {$L_d1n+0.5}] [expr {$yb_+0.4}]
-    vias 2 quad_d1p [expr {$L_d1p-0.4}] [expr {$ya-0.35}] [expr {$L_d1p+0.4}] [expr {$ya+0.35}]
-    vias 2 quad_d1n [expr {$L_d1n-0.4}] [expr {$yb_-0.35}] [expr {$L_d1n+0.4}] [expr {$yb_+0.35}]
-}
-# tail rails at y = +-yrail, each with a p+ tap under it (local interconnect only); source strips
-foreach yr [list $yrail [expr {-$yrail}]] {
-    r m1 [expr {-$qend}] [expr {$yr-0.5}] $qend [expr {$yr+0.5}]
-    tapbar p [expr {-$XF-1.0}] [expr {$yr-0.3}] [expr {$XF+1.0}] [expr {$yr+0.3}] 0 0.6
-}
-strap tail_rail m1 1.0
-foreach cx $qx {
-    for {set k 1} {$k <= $PAIR_NF} {incr k 2} {
-        set x [sx $cx $PAIR_NF $pq $k]
-        foreach s {1 -1} {
-            r m1 [expr {$x-0.115}] [expr {$s*$yrail+0.45}] [expr {$x+0.115}] [expr {$s*$yrail+1.1}]
-            r m1 [expr {$x-0.115}] [expr {$s*$yrail-1.1}] [expr {$x+0.115}] [expr {$s*$yrail-0.45}]
-        }
-    }
-}
-# gate channels (direct and jumper, layout/draw.tcl). T: inp near, inn far. M: inn near 1b, inp
-# near 2a. B: inn near, inp far. (Only metal1 and metal2 inside the quad: the Cc MIMs lie over it.)
-foreach row $subrows {
-    lassign $row name yc side ya yb_ ybar near ynear yfar joff
-    foreach cx $qx s [dict get $patterns $name] {
-        if {($s eq "A") == ($near eq "inp")} {
-            direct $cx $ybar $ynear
-        } else {
-            jumper [expr {$cx+$joff}] $ybar $yfar
-        }
-    }
-}
-# tracks across the whole quad: inp's out to the left lane, inn's to the right one
-set yT1 [expr {$ytd+1.45}]; set yT2 [expr {$ytd+2.65}]
-foreach {net y} [list inp $yT1 inn $yT2 inn 0.55 inp -0.55 inn [expr {-$yT1}] inp [expr {-$yT2}]] {
-    if {$net eq "inp"} {
-        r m2 [expr {$L_inp-0.5}] [expr {$y-0.25}] $qend [expr {$y+0.25}]
-        v2 $L_inp $y
-    } else {
-        r m2 [expr {-$qend}] [expr {$y-0.25}] [expr {$L_inn+0.5}] [expr {$y+0.25}]
-        v2 $L_inn $y
-    }
-}
-# p+ tap in the M channel, under its tracks (local interconnect only)
-tapbar p [expr {-$XF-1.0}] -0.3 [expr {$XF+1.0}] 0.3 0 0.6
-# dummies: gate, drain and source on the frame (vss)
-foreach row $subrows {
-    lassign $row name yc side
-    foreach cx [list [expr {-$xdq}] $xdq] {
-        if {$cx < 0} {
-            set x1 [expr {-$XF-0.5}]; set x2 [expr {[sx $cx 2 $pq 2] + 0.115}]
-        } else {
-            set x1 [expr {[sx $cx 2 $pq 0] - 0.115}]; set x2 [expr {$XF+0.5}]
-        }
-        gatebar $cx $yc 2 $pq $hw 0.275 $side $x1 $x2
-        set ye [expr {$side eq "t" ? $yc+$hw : $yc-$hw}]
-        for {set k 0} {$k <= 2} {incr k} {
-            set x [sx $cx 2 $pq $k]
-            if {$side eq "t"} {
-                r m1 [expr {$x-0.115}] [expr {$ye-0.1}] [expr {$x+0.115}] [expr {$ye+0.3}]
-            } else {
-                r m1 [expr {$x-0.115}] [expr {$ye-0.3}] [expr {$x+0.115}] [expr {$ye+0.1}]
-            }
-        }
-    }
-}
+quad $pq d1p d1n
 # the quad ring's top bar (p+, vss) between the frame's sides (its bottom is the tail row's rail)
 tapbar p [expr {-$XF-1.0}] [expr {$HQ-0.6}] [expr {$XF+1.0}] $HQ 1 0.2
 # the tail goes down to MT in three metal1 lines in the gaps between the device columns, through
@@ -333,35 +247,9 @@ foreach s {-1 1} {
     tapbar p [expr {$xc-0.3}] [expr {$ybot+0.3}] [expr {$xc+0.3}] [expr {$yb+0.6}] 1 0.5 2.0
 }
 strap frame m1 2.0
-# class-A sinks, SINK_NF fingers a unit, two units a device, crossed over two rows: M6p (outp)
-# drains run left to the outp lane on the row's upper strap, M6n (outn) drains right on the
-# lower; vbn fed to the gate bar from the vbn lane
-foreach {yc dirs} [list $yc1 [list [expr {-$xs}] l $xs r] $yc0 [list [expr {-$xs}] r $xs l]] {
-    rail $yc [expr {$yc == $yc0 ? 3.0 : 1.6}] [expr {$yc == $yc0 ? "rail_bottom" : "rail_sinks"}]
-    foreach {cx dir} $dirs {
-        put ns $cx $yc
-        sources_down $cx $SINK_NF $yc $pp
-        if {$dir eq "l"} {
-            set y [expr {$yc+1}]
-            r m2 [expr {$L_outp-0.5}] [expr {$y-0.5}] [expr {[sx $cx $SINK_NF $pp $SINK_NF]+0.2}] [expr {$y+0.5}]
-            vias 2 sink_outp [expr {$L_outp-0.4}] [expr {$y-0.4}] [expr {$L_outp+0.4}] [expr {$y+0.4}]
-        } else {
-            set y [expr {$yc-1}]
-            r m2 [expr {[sx $cx $SINK_NF $pp 0]-0.2}] [expr {$y-0.5}] [expr {$L_outn+0.5}] [expr {$y+0.5}]
-            vias 2 sink_outn [expr {$L_outn-0.4}] [expr {$y-0.4}] [expr {$L_outn+0.4}] [expr {$y+0.4}]
-        }
-        for {set k 0} {$k <= $SINK_NF} {incr k 2} { v1 [sx $cx $SINK_NF $pp $k] $y }
-    }
-    strap sink_drain m2 1.0
-    gatebar [expr {-$xs}] $yc $SINK_NF $pp 2.5 0.275 t [expr {[gx [expr {-$xs}] $SINK_NF $pp 0]-0.48}] \
-        [expr {[gx $xs $SINK_NF $pp [expr {$SINK_NF-1}]]+0.48}]
-    set xf [gx $xs $SINK_NF $pp [expr {$SINK_NF-1}]]
-    v1 $xf [expr {$yc+2.89}]
-    r m2 [expr {$xf-0.2}] [expr {$yc+2.69}] [expr {$L_vbn+0.5}] [expr {$yc+3.09}]
-    v2 $L_vbn [expr {$yc+2.89}]
-    dummy n2 [expr {-$xds}] $yc [expr {-$XF-0.5}] [expr {$yc-3.0}] [expr {-$xds}] $yc
-    dummy n2 $xds $yc $xds [expr {$yc-3.0}] [expr {$XF+0.5}] $yc
-}
+# class-A sinks M6p (outp) and M6n (outn), crossed over two rows, vbn from its lane (sinks,
+# layout/draw.tcl)
+sinks $pp $L_vbn
 # tail row, the quad ring's bottom: MSp | MT | MNB0 | MT | MSn, dummies at the ends; gates on top
 # (vbn), sources down to the rail, MT's drains on a metal2 strap that the tail lines reach. MS
 # (W 10, L 4, one finger) stands on the row's lower edge; its gate bar joins the row's by a
