@@ -214,7 +214,7 @@ and gnuplot for `make datasheet` only); .ci/run installs the Debian packages amo
 | folder | what |
 |---|---|
 | xschem/ | the leaf cells, schematics and symbols: olf_ota_lna, olf_lna_fb (the LNA's feedback network, R2's taps as ports), olf_ota_flt, olf_bias |
-| layout/ | the drawn cells, Magic scripts on the kit's device generators, their counts and sizes at each script's top: olf_ota_lna.tcl, olf_lna_fb.tcl, olf_ota_flt.tcl, olf_bias.tcl; draw.tcl (the drawing procs the three MOS cells share); flat_ext.tcl (the flat extraction the matching check reads and the flat dump the supply check reads) and core_png.py (the picture) |
+| layout/ | the drawn cells, Magic scripts on the kit's device generators, their counts and sizes at each script's top: olf_ota_lna.tcl, olf_lna_fb.tcl, olf_ota_flt.tcl, olf_bias.tcl; draw.tcl (the drawing procs the three MOS cells share, the two OTAs' input quad and sink rows among them); flat_ext.tcl (the flat extraction the matching check reads and the flat dump the supply check reads) and core_png.py (the picture) |
 | spice/ | the levels above them: olf_lna, olf_eq, olf_bq, olf_top |
 | benches/ | the ngspice decks, one for each bench of the configuration (loop_lna_open: the line unplugged; cm_tone: the line's common mode; cm_tone_5pct: the same with the coupling pair 5 % apart), and headroom.sp, a bench of `make crossings`; benches/inc/ holds the line, the ADC input model, the chain with its operating-point guess and the loop probes, benches/inc/start/ the loop decks' operating-point guesses; crossings.tcl runs `make crossings`, records_run.tcl `make records` |
 | meas/ | measurement procedures in Tcl, run as the benches' post steps and command benches (among them cm_tone.tcl, the CM tone's largest product, and supply.tcl, each supply's pieces of metal in a drawn cell) |

@@ -639,8 +639,12 @@ Runs: `make layout` (Magic 8.3, the kit's generators), `signoff run signoff/olf_
 --samples 0` for the biquad's corner.
 - **Shared procs.** The LNA OTA's drawing procs (boxes, vias, via groups, straps, tap bars, rings,
   labels, device cells, fingers, gate bars) moved to layout/draw.tcl, which olf_ota_lna.tcl,
-  olf_ota_flt.tcl and olf_bias.tcl source; the LNA OTA's flat extraction and flat dump came out
-  identical, byte for byte but for the dump's date line. olf_lna_fb keeps its own four procs.
+  olf_ota_flt.tcl and olf_bias.tcl source; so did, once the filter OTA was drawn from the LNA's
+  floorplan, the two OTAs' common parts (the input quad, the crossed sink rows, the rails, the
+  gate channels) and every script's write-and-check tail. After each move the four cells' flat
+  extractions and flat dumps came out identical, byte for byte but for the dump's date line.
+  olf_lna_fb keeps its own four procs. The OTAs' PMOS rows and CMFB bands differ in their devices
+  and stay in each script.
 - **olf_ota_flt**, 153.0 x 166.6 um (25,490 um2): two sink rows (M6p, M6n crossed); the quad ring
   with the tail row and the input pair as an ABBA over BAAB quad of 16 units (12 fingers of W 10,
   L 2), CCp and CCn (2 x 3 MIM units of 29 x 25 a side) over it; three PMOS rows, each with M3p/M3n
