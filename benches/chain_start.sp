@@ -23,6 +23,9 @@ Vsn emfn 0 dc 0 sin(0 -25m 100k 2050u)
 Xline emfp emfn inp inn olf_tb_line
 Xtop inp inn outp outn vocm vdd 0 olf_top
 Xadc outp outn vocm olf_tb_adc
+* KLU, the sparse solver for the extracted chain: about a tenth off a run (not in the noise deck:
+* ngspice's .noise fails with it)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -26,6 +26,9 @@ Vsp emfp cmp dc 0 ac 0.5 sin(0 {amp} 200k 0 0 {ph})
 Vsn emfn cmn dc 0 ac 0.5 180 sin(0 {-amp} 200k 0 0 {ph})
 Vcp cmp 0 dc 0 ac 0 sin(0 {acm} 50k 0 0 {phc})
 Vcn cmn 0 dc 0 ac 0 sin(0 {acm} 50k 0 0 {phc})
+* KLU, the sparse solver for the extracted chain: about a tenth off a run (not in the noise deck:
+* ngspice's .noise fails with it)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,6 +13,9 @@
 .param amp=0.05 ph=0
 Vsp emfp 0 dc 0 ac 0.5 sin(0 {amp} 200k 0 0 {ph})
 Vsn emfn 0 dc 0 ac 0.5 180 sin(0 {-amp} 200k 0 0 {ph})
+* KLU, the sparse solver for the extracted chain: about a tenth off a run (not in the noise deck:
+* ngspice's .noise fails with it)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,6 +6,9 @@
 .include inc/chain.spice
 Vsp emfp 0 dc 0 ac 0.5
 Vsn emfn 0 dc 0 ac 0.5 180
+* KLU, the sparse solver for the extracted chain: about a tenth off a run (not in the noise deck:
+* ngspice's .noise fails with it)
+.option klu
 .control
 op
 let vos_out = v(outp)-v(outn)

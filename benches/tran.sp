@@ -29,6 +29,9 @@ Xadc outp outn vocm olf_tb_adc
 .include inc/start/flt_xeq.spice
 .include inc/start/flt_xbq.spice
 .include inc/start/bias.spice
+* KLU, the sparse solver for the extracted chain: about a tenth off a run (not in the noise deck:
+* ngspice's .noise fails with it)
+.option klu
 .control
 tran 50n 100u 0 100n
 meas tran ibias avg i(Vd_bias) from=5u to=20u

@@ -14,6 +14,9 @@ Vip xp oa_p dc 0 ac {vi/2}
 Vin xn oa_n dc 0 ac {vi/2} 180
 Iip 0 xp dc 0 ac {ii/2}
 Iin 0 xn dc 0 ac {ii/2} 180
+* KLU, the sparse solver for the extracted chain: about a tenth off a run (not in the noise deck:
+* ngspice's .noise fails with it)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
