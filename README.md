@@ -44,8 +44,10 @@ records of doc/records.md (`make records`). The user guide is doc/datasheet.md.
 
 The table is the `signoff run` of the four configurations inside `.ci/run` on a clean clone of
 commit e7e0bc3 (2026-12-25, with an empty HOME; 16 min 45 s in all on 8 cores, 107.1 CPU-minutes),
-read from signoff's own tables of each run (build/signoff/NAME/spec/table.md, with report.json); the
-loop benches' figures are the same to the last digit on 033eb5d, which only shortened their runs.
+read from signoff's own tables of each run (build/signoff/NAME/spec/table.md, with report.json). The
+CI run of dd94e58 (the same circuits, benches shortened: the loop benches' resets gone, KLU) gave
+every one of the chain's 479 figures within 2e-5 of its value there, the same verdicts and the
+same faults caught.
 "Worst" is the worst corner or sample, "Least" and "Greatest" the spread, over the corners tt,
 slow_cold (ss, 1.71 V, -40 C, passives high), fast_hot (ff, 1.89 V, 85 C, passives low) and, in the
 chain's configuration, the project's slow_lowrc (ss, 1.89 V, -40 C, passives low) and fast_highrc
@@ -157,21 +159,23 @@ From the project's root:
   own deck runs it), then `signoff run` on every configuration in signoff/: olelinefront.toml (the
   chain, kind models), and the drawn blocks' own, kind analog: olf_bias.toml (the bias's start-up),
   olf_flt.toml (the biquad's loop on the drawn filter OTA) and olf_lna.toml (the LNA core).
-  CI's budget is 120 CPU-minutes (user + sys) and 30 minutes on 8 cores. The CI run of aba6333 on
-  a clean clone (2026-12-25, empty HOME) took 16 min 51 s on 8 cores and 105.8 CPU-minutes in all
-  (e7e0bc3, before the loop benches lost their resets: 16 min 45 s and 107.1). Each
-  configuration's share, timed alone on the same clone afterwards: olf_bias.toml 4.9 CPU-minutes
-  (DRC, LVS and extraction of the four cells, the start-up at three corners and its planted fault),
-  olf_flt.toml 3.4 and olf_lna.toml 3.3 (the same checks, their loop at three corners and two
-  temperatures, the geometry checks, and quad_swap in olf_lna), the known-answer tests and decks
-  0.3, the builds 0.2 (timed on a fresh clone); olelinefront.toml the rest, about 94 (its benches at five corners and
-  40 samples, and the planted fault flt_cc_row, 124 s of wall). With every leaf drawn the chain's
-  share doubled (35.5 CPU-minutes in the CI run of 6352ae8, with the filters and the bias from their
-  schematics): the extraction keeps every finger a device, 768 in the filter OTA, which the chain
-  holds twice, and 898 in the LNA's OTA, against 26 in the filter OTA's schematic (design notes,
-  section 25). On a 2-core machine that is about 55 minutes of wall. Earlier runs of one commit on
-  this machine varied by up to half in CPU time with the machine's load (38.1 to 59.5 CPU-minutes
-  for 6352ae8 to 2e81109).
+  CI's budget is 120 CPU-minutes (user + sys) and 30 minutes on 8 cores. The CI run of dd94e58 on
+  a clean clone (2026-12-25, empty HOME) took 15 min 30 s on 8 cores and 95.4 CPU-minutes in all.
+  Each configuration's share, timed alone on a clean clone of aba6333 (the same drawn cells and
+  benches but for the chain decks' solver): olf_bias.toml 4.9 CPU-minutes (DRC, LVS and extraction
+  of the four cells, the start-up at three corners and its planted fault), olf_flt.toml 3.4 and
+  olf_lna.toml 3.3 (the same checks, their loop at three corners and two temperatures, the
+  geometry checks, and quad_swap in olf_lna), the known-answer tests and decks 0.3, the builds 0.2
+  (timed on a fresh clone); olelinefront.toml the rest, about 83 (its benches at five corners and
+  40 samples, and the planted fault flt_cc_row, 127 s of wall). Earlier clean-clone runs with
+  every leaf drawn: e7e0bc3 16 min 45 s and 107.1 CPU-minutes, aba6333 16 min 51 s and 105.8,
+  3ac6f05 (the same benches as aba6333) 18 min 15 s and 115.4; runs of one commit on this machine
+  vary by a tenth or more with its load (38.1 to 59.5 CPU-minutes for 6352ae8 to 2e81109). With
+  every leaf drawn the chain's share more than doubled (35.5 CPU-minutes in the CI run of 6352ae8,
+  with the filters and the bias from their schematics): the extraction keeps every finger a device,
+  768 in the filter OTA, which the chain holds twice, and 898 in the LNA's OTA, against 26 in the
+  filter OTA's schematic, and each deck spends about 7 s of its load expanding the kit's device
+  subcircuits (design notes, section 25). On a 2-core machine that is about 50 minutes of wall.
 - `make layout` writes build/layout/CELL.gds, the flat extraction CELL_flat.ext and the flat dump
   CELL_flat.cif (which meas/supply.tcl reads) of each drawn cell (every layout/CELL.tcl but the
   shared procs); `make png` draws doc/lna_core.png and doc/flt_bias.png from them.

@@ -746,7 +746,7 @@ fast_highrc`, and `make datasheet`'s curve_psr (2026-12-25).
 
 ## 25. Every chain row on the layout, and CI's time
 
-Runs: `.ci/run` on clean clones of e7e0bc3 and aba6333 (2026-12-25, empty HOME), green; the three
+Runs: `.ci/run` on clean clones of e7e0bc3, aba6333, 3ac6f05 and dd94e58 (2026-12-25, empty HOME), green; the three
 drawn blocks' configurations SIGNOFF PASS, the chain's SIGNOFF OPEN with only pending rows open.
 - **The binding rows on the layout against the last run with the filters and the bias from their
   schematics** (the CI run of 6352ae8), worst over the five corners (and 40 samples where asked):
@@ -772,15 +772,19 @@ drawn blocks' configurations SIGNOFF PASS, the chain's SIGNOFF OPEN with only pe
   schematics' device names): every row met, the biquad's corner 1.1033 to 1.8921 MHz, the gain
   11.674 to 12.302 dB. The schematics no longer carry the wire-load estimates, and the corner there
   sits 0.03 % under the extraction's at the low end.
-- **CI's time.** 16 min 51 s on 8 cores and 105.8 CPU-minutes for aba6333 (107.1 for e7e0bc3),
-  against 35 to 60 CPU-minutes before. Cause: the extraction keeps every MOS finger a device, so
+- **CI's time.** 16 min 51 s on 8 cores and 105.8 CPU-minutes for aba6333 (107.1 for e7e0bc3,
+  115.4 for 3ac6f05 with the same benches), against 35 to 60 CPU-minutes before; 15 min 30 s and
+  95.4 CPU-minutes for dd94e58, after the two cuts below, every figure within 2e-5 of e7e0bc3's. Cause: the extraction keeps every MOS finger a device, so
   the chain holds 898 (the LNA's OTA) + 2 x 768 (the filter OTA) + 36 (the bias) devices where the
-  schematics held 26 an OTA; each deck's load and operating point takes several times as long (a
-  loop run 23 s, an ac or offset sample 8 s; `make crossings` on schematics takes 6 CPU-minutes for
-  352 bench runs). The olelinefront configuration takes about 94 CPU-minutes, the three drawn
-  blocks' 11.6. Taken out: each loop bench's two resets (the three injections now switch by their
-  sources' AC magnitude in one loaded circuit, same figures to the last digit): 46 to 39 CPU-s a
-  loop run at tt. Tried and not kept: 20 points a decade in the loop benches in place of 40 (39 to
-  36 CPU-s a run). Left as levers: the filter OTA's class-A sinks and tail drawn as 10 um fingers
-  in place of 5 um (about 130 fewer devices an instance), KLU in the decks but the noise bench's
-  (42 against 46 CPU-s on a loop run with the resets), and the faults' reruns.
+  schematics held 26 an OTA. An ac sample at tt (ngspice's rusage): 5.1 s expanding subcircuits
+  and parameters (every kit device is a subcircuit), 1.9 s parsing, 0.3 s for the operating point,
+  0.75 s for the whole sweep; a loop run 23 s; `make crossings` on schematics takes 6 CPU-minutes
+  for 352 bench runs. Taken out: each loop bench's two resets, which loaded and expanded the whole
+  circuit again (the three injections now switch by their sources' AC magnitude, same figures to
+  the last digit; 46 to 39 CPU-s a loop run at tt), and KLU as the solver in every chain and loop
+  deck but the noise bench (about a tenth of a run; every figure at the five corners within 2e-5).
+  Tried and not kept: 20 points a decade in the loop benches in place of 40 (39 to 36 CPU-s a run:
+  the sweep is not the cost). Left as levers: a merged extraction of the project's own (parallel
+  fingers as one device, signoff's `extracted =`, which meas/matching.tcl's finger counts would then
+  have to read), the filter OTA's class-A sinks and tail drawn as 10 um fingers in place of 5 um
+  (about 130 fewer devices an instance), and the faults' reruns.
