@@ -228,6 +228,33 @@ proc sinks {p lb} {
     }
 }
 
+# the output stage's source devices (nf fingers of pitch p at -+xm, one a side): each source strip
+# (odd) on the S strap at yS by a via1 group, out to the n+ ring's side at -+XP; each drain strip
+# (even) on the D strap at yD, out to the outp / outn lane; name prefixes the current table's lines
+proc source_straps {xm nf p name} {
+    global XP yS yD L_outp L_outn
+    foreach s {-1 1} {
+        set cx [expr {$s*$xm}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [sx $cx $nf $p $k]
+            if {$k % 2} {
+                vias 1 ${name}_source_strip [expr {$x-0.13}] [expr {$yS+0.2}] [expr {$x+0.13}] [expr {$yS+1.4}]
+            } else {
+                vias 1 ${name}_drain_strip [expr {$x-0.13}] [expr {$yD+0.2}] [expr {$x+0.13}] [expr {$yD+1.4}]
+            }
+        }
+        set xin [expr {$s < 0 ? [sx $cx $nf $p [expr {$nf-1}]]+0.2 : [sx $cx $nf $p 1]-0.2}]
+        set xdin [expr {$s < 0 ? [sx $cx $nf $p $nf]+0.2 : [sx $cx $nf $p 0]-0.2}]
+        set lane [expr {$s < 0 ? $L_outp : $L_outn}]
+        r m2 [expr {$s*($XP-0.1)}] $yS $xin [expr {$yS+1.6}]
+        vias 1 ${name}_source_ring [expr {$s*$XP-$s*0.1}] [expr {$yS+0.1}] [expr {$s*$XP-$s*1.9}] [expr {$yS+1.5}]
+        r m2 [expr {$lane+$s*0.5}] $yD $xdin [expr {$yD+1.6}]
+        vias 2 ${name}_drain_lane [expr {$lane-0.4}] [expr {$yD+0.1}] [expr {$lane+0.4}] [expr {$yD+1.5}]
+    }
+    strap ${name}_source m2 1.6
+    strap ${name}_drain m2 1.6
+}
+
 # ---------------------------------------------------------------- the OTAs' input quad
 # The pair's 16 units (PAIR_NF fingers of pitch p each, columns at qx) in four sub-rows centred on
 # yc1a, yc1b, -yc1b and -yc1a, with their tail rails, gate channels, tracks, and the row ends'

@@ -364,28 +364,9 @@ foreach nl $LOAD_NF y0 [list $yp $y2 $y3] {
     v2 $L_d1p [expr {$y0+$bA+$bh/2}]
     v2 $L_d1n [expr {$y0+$bB+$bh/2}]
 }
-# M5p and M5n (pitch p5): sources (odd) on the S strap, out over the dummy to the ring's side and
-# down to its metal1 by a via1 group; drains (even) on the D strap out to the outp / outn lane
-foreach s {-1 1} {
-    set cx [expr {$s*$xm5}]
-    for {set k 0} {$k <= $M5_NF} {incr k} {
-        set x [sx $cx $M5_NF $p5 $k]
-        if {$k % 2} {
-            vias 1 m5_source_strip [expr {$x-0.13}] [expr {$yS+0.2}] [expr {$x+0.13}] [expr {$yS+1.4}]
-        } else {
-            vias 1 m5_drain_strip [expr {$x-0.13}] [expr {$yD+0.2}] [expr {$x+0.13}] [expr {$yD+1.4}]
-        }
-    }
-    set xin [expr {$s < 0 ? [sx $cx $M5_NF $p5 [expr {$M5_NF-1}]]+0.2 : [sx $cx $M5_NF $p5 1]-0.2}]
-    set xdin [expr {$s < 0 ? [sx $cx $M5_NF $p5 $M5_NF]+0.2 : [sx $cx $M5_NF $p5 0]-0.2}]
-    set lane [expr {$s < 0 ? $L_outp : $L_outn}]
-    r m2 [expr {$s*($XP-0.1)}] $yS $xin [expr {$yS+1.6}]
-    vias 1 m5_source_ring [expr {$s*$XP-$s*0.1}] [expr {$yS+0.1}] [expr {$s*$XP-$s*1.9}] [expr {$yS+1.5}]
-    r m2 [expr {$lane+$s*0.5}] $yD $xdin [expr {$yD+1.6}]
-    vias 2 m5_drain_lane [expr {$lane-0.4}] [expr {$yD+0.1}] [expr {$lane+0.4}] [expr {$yD+1.5}]
-}
-strap m5_source m2 1.6
-strap m5_drain m2 1.6
+# M5p and M5n (pitch p5): sources to the ring's side, drains to the outp / outn lane
+# (source_straps, layout/draw.tcl)
+source_straps $xm5 $M5_NF $p5 m5
 # M5 gate bars above and below (its pads alternate), joined at the inner end; fed from the
 # d1p / d1n lane on the lower bar's outer end
 foreach s {-1 1} {

@@ -313,29 +313,9 @@ r m2 [expr {$firstB-0.2}] $yB [expr {$L_x1n+0.5}] [expr {$yB+0.8}]
 vias 2 load_x1p [expr {$L_x1p-0.4}] [expr {$yA+0.05}] [expr {$L_x1p+0.4}] [expr {$yA+0.75}]
 vias 2 load_x1n [expr {$L_x1n-0.4}] [expr {$yB+0.05}] [expr {$L_x1n+0.4}] [expr {$yB+0.75}]
 strap load_drain m2 0.8
-# M8 and M9 (pitch p8): sources (odd) on the S strap, out over the dummy to the ring's side and
-# down to its metal1 by a via1 group; drains (even) on the D strap out to the outp / outn lane.
-# Each strip takes its strap by a via1 group the strap's height.
-foreach s {-1 1} {
-    set cx [expr {$s*$xm8}]
-    for {set k 0} {$k <= $M8_NF} {incr k} {
-        set x [sx $cx $M8_NF $p8 $k]
-        if {$k % 2} {
-            vias 1 m8_source_strip [expr {$x-0.13}] [expr {$yS+0.2}] [expr {$x+0.13}] [expr {$yS+1.4}]
-        } else {
-            vias 1 m8_drain_strip [expr {$x-0.13}] [expr {$yD+0.2}] [expr {$x+0.13}] [expr {$yD+1.4}]
-        }
-    }
-    set xin [expr {$s < 0 ? [sx $cx $M8_NF $p8 [expr {$M8_NF-1}]]+0.2 : [sx $cx $M8_NF $p8 1]-0.2}]
-    set xdin [expr {$s < 0 ? [sx $cx $M8_NF $p8 $M8_NF]+0.2 : [sx $cx $M8_NF $p8 0]-0.2}]
-    set lane [expr {$s < 0 ? $L_outp : $L_outn}]
-    r m2 [expr {$s*($XP-0.1)}] $yS $xin [expr {$yS+1.6}]
-    vias 1 m8_source_ring [expr {$s*$XP-$s*0.1}] [expr {$yS+0.1}] [expr {$s*$XP-$s*1.9}] [expr {$yS+1.5}]
-    r m2 [expr {$lane+$s*0.5}] $yD $xdin [expr {$yD+1.6}]
-    vias 2 m8_drain_lane [expr {$lane-0.4}] [expr {$yD+0.1}] [expr {$lane+0.4}] [expr {$yD+1.5}]
-}
-strap m8_source m2 1.6
-strap m8_drain m2 1.6
+# M8 and M9 (pitch p8): sources to the ring's side, drains to the outp / outn lane, each strip by
+# a via1 group the strap's height (source_straps, layout/draw.tcl)
+source_straps $xm8 $M8_NF $p8 m8
 # M8/M9 gate bars: top pads on odd fingers, bottom pads on even ones, joined at the inner end;
 # fed from the x1p / x1n lane on the lower bar's outer end
 foreach s {-1 1} {
