@@ -213,7 +213,7 @@ input-referred; at the ADC input it is about four times as much (the passband ga
 | Bias output current at the start-up window's end | the least of the three, 60 us | 7.0153 | 10.0 | 14.173 | at least 5 | uA | slow_cold | extracted |
 | Bias start-up, the drawn bias's own configuration (olf_bias) | as above; tt, slow_cold, fast_hot | 0 | 0 | 0 | at most 20 | us | - | extracted (olf_bias's `signoff run`) |
 | Bias output current at the window's end, the drawn bias's own configuration (bias_live) | the least of the three, 60 us; tt, slow_cold, fast_hot | 7.0153 | 10.0 | 14.173 | at least 5 | uA | slow_cold | extracted (olf_bias's `signoff run`) |
-| Chain start-up from zero | line ground-referenced, supply ramped in 10 us; until every OTA's CMs and outputs and every bias current stay near the live operating point | 1083.2 | 1253.6 | 1418.4 | at most 2000 | us | fast_highrc | extracted |
+| Chain start-up from zero | line ground-referenced, supply ramped in 10 us; from the supply's 90 % until every OTA's input and output CM stays within 20 mV, each differential output within 10 mV and each bias current within 5 % of the live operating point | 1083.2 | 1253.6 | 1418.4 | at most 2000 | us | fast_highrc | extracted |
 | Supply power | no signal, averaged over a transient window, tt only | - | 7.208 | - | at most 8 | mW | tt | extracted |
 
 A bias start-up of 0 us means that every output was within 5 % before the supply reached 90 %.
@@ -265,6 +265,15 @@ samples show the spread, not its tail: read their worst as typical, not as a bou
 | Phase margin, LNA loops under mismatch | 40 samples, tt: differential / CM | 93.282 / 62.523 | 94.145 / 64.852 | at least 55 / 50 | deg | samples 30 / 1 | extracted |
 | Phase margin, LNA differential loop, the drawn LNA core's own configuration (olf_lna) | tt, slow_cold, fast_hot; -40 and 85 C | 90.385 | 96.925 | at least 55 | deg | fast_hot, -40 C | extracted (olf_lna's `signoff run`) |
 | Phase margin, biquad differential loop, the drawn filter OTA's own configuration (olf_flt) | tt, slow_cold, fast_hot; -40 and 85 C | 75.844 | 83.105 | at least 55 | deg | fast_hot, -40 C | extracted (olf_flt's `signoff run`) |
+
+The CM margins are taken with the loop opened at the gate of each OTA's CM error pair (net cms, MC1
+and MC2). Opened at the CM amplifier's output (vcmfb, between the diode MC3 and the first stage's
+PMOS loads) instead, the LNA's and the biquad's CM margins read lower, under 50 degrees at several
+corners (double injection on the extracted chain, -40 and 85 C, run outside CI: no CI bench opens
+the loop there), because each OTA's bias line (nb in olf_ota_lna, vbn in olf_ota_flt), which is not
+decoupled, is a second path for the output common mode: it reaches that line through the output
+sinks' gate-drain capacitance and moves the main tail, the CM pair's tail and the sinks. Only the
+vcmfb opening counts that path.
 
 The drawn blocks' own configurations hold the locked rows on their blocks (pm_lna_dm, pm_bq_dm)
 with every cell that the bench lists drawn, so signoff judges them on the layout; at their three
@@ -533,14 +542,14 @@ differential (0.65 to 1.15 V a side); the class-A output stages are sized for it
 
 From zero, with the supply ramped in 10 us and the line ground-referenced, the bias starts before
 the supply's 90 % at every corner (startup, bias_live), and the chain reaches its live operating
-point within 1.08 to 1.42 ms (chain_start: every OTA's input CM, output CM and differential output
-and every bias current near their operating-point values), within the 2 ms project limit; that
-operating point's CM lies within 19.2 mV of VOCM, and a 100 kHz tone right after it has
-11.68 to 12.28 dB of gain (chain_start_live, chain_start_gain). Each OTA's first stage has a small
-always-on sink on its outputs, so that the chain leaves the all-low state in which every OTA's
-input pair starts off (design review F1). Allow 2 ms after the supply before using the ADC's
-data. The output common mode alone is at VOCM within about 10 us (Figure 5): it does not show
-that the chain is ready.
+point within 1.08 to 1.42 ms from the supply's 90 % (chain_start: every OTA's input and output CM
+within 20 mV, each differential output within 10 mV and each bias current within 5 % of the live
+operating point), within the 2 ms project limit; that operating point's CM lies within 19.2 mV of
+VOCM, and a 100 kHz tone right after it has 11.68 to 12.28 dB of gain (chain_start_live,
+chain_start_gain). Each OTA's first stage has a small always-on sink on its outputs, so that the
+chain leaves the all-low state in which every OTA's input pair starts off (design review F1).
+Allow 2 ms after the supply before using the ADC's data. The output common mode alone is at VOCM
+within about 10 us (Figure 5): it does not show that the chain is ready.
 
 ### The line unplugged, and the line's common mode
 
